@@ -1,0 +1,30 @@
+#!/usr/bin/env python3
+"""Search bench"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from winxo import measure, search, spice  # noqa: E402
+
+
+def main():
+    context = spice.bench_context("search", sys.argv[1:])
+    print(f"search bench at {context.corner}, seed {context.seed}", flush=True)
+    result = search.run_search(context)
+
+    # Figures on transistors at the searched code
+    print(f"rn_lpm_ohm = {result['rn'][result['code']]:.2f}")
+    if result["lowest"] is None:
+        print("note: no code meets 200 ohm, so codes_above_min has no reference and is not printed")
+    else:
+        print(f"codes_above_min = {result['code'] - result['lowest']}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, measure.MeasureError) as error:
+        print(f"search bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

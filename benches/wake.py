@@ -1,0 +1,41 @@
+#!/usr/bin/env python3
+"""Wake bench"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from winxo import crystal, measure, search, spice, wake  # noqa: E402
+
+
+def main():
+    context = spice.bench_context("wake", sys.argv[1:])
+    print(f"wake bench at {context.corner}, seed {context.seed}", flush=True)
+
+    # Search at the corner
+    result = search.run_search(context)
+    if result["fault"]:
+        print("note: the search ended in FAULT, so the whole circuit runs at code 31")
+    code = result["code"]
+
+    # Run the whole circuit from HOLD
+    print(f"whole circuit at code {code}, preloaded at {result['amplitude'] * 1e3:.4f} mV on XI", flush=True)
+    figures = wake.run(context, code, result["amplitude"], result["transimpedance"][code])
+    net = result["rn"][code] - crystal.RM
+    print(f"envelope_ratio = {figures['envelope_ratio']:.6f}")
+    print(f"expected_ratio = {crystal.envelope_ratio_expected(net):.6f}")
+    print(f"margin_ohm = {crystal.margin_ohm(figures['envelope_ratio']):.2f}")
+    print(f"expected_margin_ohm = {net:.2f}")
+    print(f"code_held = {figures['code_held']}")
+    print(f"idd_lpm_ua = {figures['idd_lpm_ua']:.4f}")
+    print(f"bench_reference_ua = {figures['bench_reference_ua']:.4f}")
+    print(f"xi_amplitude_mv = {figures['xi_amplitude_mv']:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, measure.MeasureError) as error:
+        print(f"wake bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,167 @@
+// Winxo search and mode sequencer
+
+`timescale 1ns / 1ps
+
+module xo_search #(
+    parameter int QUENCH_CYCLES      = 1024,
+    parameter int DWELL_CYCLES       = 7168,
+    parameter int MODE_QUENCH_CYCLES = 320
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       hp,
+    input  logic       start,
+    input  logic       load,
+    input  logic [4:0] load_code,
+    input  logic       det,
+    output logic [4:0] code,
+    output logic       hpe,
+    output logic       lpe,
+    output logic       quench,
+    output logic       det_en,
+    output logic       det_clk,
+    output logic       hold,
+    output logic       fault
+);
+
+  localparam int MaxCycles = (DWELL_CYCLES > QUENCH_CYCLES) ?
+      ((DWELL_CYCLES > MODE_QUENCH_CYCLES) ? DWELL_CYCLES : MODE_QUENCH_CYCLES) :
+      ((QUENCH_CYCLES > MODE_QUENCH_CYCLES) ? QUENCH_CYCLES : MODE_QUENCH_CYCLES);
+  localparam int CountBits = $clog2(MaxCycles + 1);
+  localparam logic [4:0] FullCode = 5'd31;
+
+  typedef enum logic [2:0] {
+    Init,
+    HighPower,
+    ModeQuench,
+    StepQuench,
+    Dwell,
+    Strobe,
+    Decide,
+    Hold
+  } state_t;
+
+  state_t               state, state_next;
+  logic [CountBits-1:0] count, count_next;
+  logic [4:0]           code_next;
+  logic                 valid, valid_next;
+  logic                 fault_next;
+
+  // Next state
+  always_comb begin
+    state_next = state;
+    count_next = '0;
+    code_next  = code;
+    valid_next = valid;
+    fault_next = fault;
+
+    if (load) begin
+      // Firmware override takes the code and holds it in the mode that HP selects
+      code_next  = load_code;
+      valid_next = 1'b1;
+      fault_next = 1'b0;
+      if (hp) state_next = HighPower;
+      else state_next = Hold;
+    end else if (hp) begin
+      // HP wins at once, and a search that it cuts short runs again on the next LPM entry
+      if (start) valid_next = 1'b0;
+      state_next = HighPower;
+    end else if (start && state != HighPower && state != ModeQuench) begin
+      valid_next = 1'b0;
+      fault_next = 1'b0;
+      code_next  = FullCode;
+      state_next = StepQuench;
+    end else begin
+      if (start) valid_next = 1'b0;
+
+      case (state)
+        Init: begin
+          code_next  = FullCode;
+          state_next = StepQuench;
+        end
+
+        // Damp the HPM swing with the bank still connected before LPM takes over
+        HighPower: state_next = ModeQuench;
+
+        ModeQuench: begin
+          if (count == CountBits'(MODE_QUENCH_CYCLES - 1)) begin
+            if (valid_next) begin
+              state_next = Hold;
+            end else begin
+              fault_next = 1'b0;
+              code_next  = FullCode;
+              state_next = StepQuench;
+            end
+          end else begin
+            count_next = count + 1'b1;
+          end
+        end
+
+        StepQuench: begin
+          if (count == CountBits'(QUENCH_CYCLES - 1)) state_next = Dwell;
+          else count_next = count + 1'b1;
+        end
+
+        Dwell: begin
+          if (count == CountBits'(DWELL_CYCLES - 1)) state_next = Strobe;
+          else count_next = count + 1'b1;
+        end
+
+        Strobe: state_next = Decide;
+
+        Decide: begin
+          if (det && code != 5'd0) begin
+            code_next  = code - 1'b1;
+            state_next = StepQuench;
+          end else if (det || code == FullCode) begin
+            // Stuck detector at code 0, or no start-up at full code
+            code_next  = FullCode;
+            fault_next = 1'b1;
+            valid_next = 1'b1;
+            state_next = Hold;
+          end else begin
+            code_next  = (code >= 5'd29) ? FullCode : code + 5'd2;
+            valid_next = 1'b1;
+            state_next = Hold;
+          end
+        end
+
+        Hold: state_next = Hold;
+
+        default: state_next = Init;
+      endcase
+    end
+  end
+
+  // Registers, outputs decoded from the next state so that none can glitch
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state   <= Init;
+      count   <= '0;
+      code    <= FullCode;
+      valid   <= 1'b0;
+      fault   <= 1'b0;
+      hpe     <= 1'b0;
+      lpe     <= 1'b0;
+      quench  <= 1'b0;
+      det_en  <= 1'b0;
+      det_clk <= 1'b0;
+      hold    <= 1'b0;
+    end else begin
+      state   <= state_next;
+      count   <= count_next;
+      code    <= code_next;
+      valid   <= valid_next;
+      fault   <= fault_next;
+      hpe     <= (state_next == HighPower) || (state_next == ModeQuench);
+      lpe     <= (state_next == Dwell) || (state_next == Strobe) ||
+                 (state_next == Decide) || (state_next == Hold);
+      quench  <= (state_next == ModeQuench) || (state_next == StepQuench);
+      det_en  <= (state_next == StepQuench) || (state_next == Dwell) ||
+                 (state_next == Strobe) || (state_next == Decide);
+      det_clk <= (state_next == Strobe);
+      hold    <= (state_next == Hold);
+    end
+  end
+
+endmodule

@@ -1,0 +1,184 @@
+"""Measurement code against networks with known answers"""
+
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from winxo import crystal, decks, measure, search, spice
+
+
+def run_deck(folder, lines):
+    spice.write_spiceinit(folder)
+    deck = folder / "net.sp"
+    deck.write_text("\n".join(["* measurement test network"] + lines + [".end", ""]))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+
+
+def crystal_ratio(folder, series_ohm):
+    """Envelope ratio of the bare crystal with a given arm resistance, preloaded at 1 uA."""
+    lines = crystal.crystal_lines(series_ohm=series_ohm, arm_current=1e-6)
+    lines += decks.tran_lines("wave.txt")
+    run_deck(folder, lines)
+    table = measure.read_table(folder / "wave.txt", ["time", "i(lxtalm)"])
+    return measure.envelope_ratio(table["time"], table["i(lxtalm)"])
+
+
+# Envelope ratio on the RLC crystal
+def test_lossless_ratio(tmp_path):
+    ratio = crystal_ratio(tmp_path, 0.0)
+    print(f"lossless ratio {ratio:.6f}")
+    assert ratio == pytest.approx(1.0, abs=2e-4)
+
+
+@pytest.mark.parametrize("net_ohm", [5.0, -5.0])
+def test_five_ohm_ratio(tmp_path, net_ohm):
+    ratio = crystal_ratio(tmp_path, -net_ohm)
+    expected = crystal.envelope_ratio_expected(net_ohm)
+    print(f"net {net_ohm:+} ohm ratio {ratio:.6f} expected {expected:.6f}")
+    assert (ratio - 1) * net_ohm > 0
+    assert ratio == pytest.approx(expected, abs=1e-4)
+
+
+def test_rm_alone_ratio(tmp_path):
+    ratio = crystal_ratio(tmp_path, crystal.RM)
+    print(f"Rm alone ratio {ratio:.6f}")
+    assert ratio == pytest.approx(0.99296, abs=1e-4)
+
+
+def test_margin_from_ratio():
+    assert crystal.margin_ohm(crystal.envelope_ratio_expected(-crystal.RM)) == pytest.approx(-crystal.RM)
+    assert crystal.margin_ohm(crystal.envelope_ratio_expected(12.0)) == pytest.approx(12.0)
+
+
+# Negative resistance on an ideal Pierce
+def test_pierce_rn(tmp_path):
+    gm, c1, c2 = 100e-6, 4.4e-12, 6.6e-12
+    lines = [
+        f"c1 xi 0 {c1}",
+        f"c2 xo 0 {c2}",
+        f"c0 xi xo {crystal.C0}",
+        f"gm xo 0 xi 0 {gm}",
+    ] + decks.rn_sweep_lines("rn.txt")
+    run_deck(tmp_path, lines)
+    table = measure.read_table(tmp_path / "rn.txt", ["frequency", "zr"])
+    rn = measure.negative_resistance(table["frequency"], table["zr"], crystal.FS)
+    expected = decks.pierce_rn(gm, c1, c2, crystal.C0)
+    print(f"Pierce Rn {rn:.2f} ohm, expected {expected:.2f} ohm")
+    assert rn == pytest.approx(expected, rel=0.01)
+
+
+def test_inverted_gm_gives_loss(tmp_path):
+    lines = ["c1 xi 0 4.4p", "c2 xo 0 4.4p", f"c0 xi xo {crystal.C0}", "gm 0 xo xi 0 100u"]
+    run_deck(tmp_path, lines + decks.rn_sweep_lines("rn.txt"))
+    table = measure.read_table(tmp_path / "rn.txt")
+    assert measure.negative_resistance(table["frequency"], table["zr"], crystal.FS) < 0
+
+
+# Picks and tables
+@pytest.mark.parametrize("values", [[210.0, 180.0], [180.0, 210.0]])
+def test_worst_in_both_orders(values):
+    assert measure.worst(values) == 180.0
+    assert measure.worst(values, lowest=False) == 210.0
+
+
+def test_lowest_code_meeting():
+    rn = {code: 2.0 * code**2 for code in range(32)}
+    assert measure.lowest_code_meeting(rn, 200) == 10
+    assert measure.lowest_code_meeting({0: 5.0, 1: 7.0}, 200) is None
+
+
+def test_phasor_sign_and_size():
+    time = np.linspace(0, 2e-6, 20001)
+    value = 0.3 * np.cos(2 * math.pi * 16e6 * time - 0.5)
+    found = measure.phasor(time, value, 16e6)
+    assert abs(found) == pytest.approx(0.3, rel=1e-3)
+    assert np.angle(found) == pytest.approx(-0.5, abs=1e-2)
+
+
+# Missing and garbled inputs
+def test_missing_table(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "absent.txt")
+
+
+def test_garbled_table(tmp_path):
+    path = tmp_path / "bad.txt"
+    path.write_text("time i(lxtalm)\n0 1e-6\n1e-9 garbage\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path)
+
+
+def test_ragged_table(tmp_path):
+    path = tmp_path / "ragged.txt"
+    path.write_text("time i(lxtalm)\n0 1e-6\n1e-9\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path)
+
+
+def test_missing_column(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("time v(xi)\n0 1\n1 2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, ["i(lxtalm)"])
+
+
+def test_short_record():
+    time = np.linspace(0, 100 / 16e6, 20001)
+    with pytest.raises(measure.MeasureError):
+        measure.envelope_ratio(time, np.sin(2 * math.pi * 16e6 * time))
+
+
+def test_no_oscillation():
+    time = np.linspace(0, 300 / 16e6, 60001)
+    with pytest.raises(measure.MeasureError):
+        measure.envelope_ratio(time, np.full_like(time, 1e-6))
+
+
+def test_rn_outside_sweep():
+    with pytest.raises(measure.MeasureError):
+        measure.negative_resistance([15e6, 15.5e6], [1.0, 2.0], 16e6)
+
+
+# Envelope search against a known Rn table
+def linear_rn(per_code):
+    return {code: per_code * code for code in range(32)}
+
+
+def test_search_holds_first_failing_code_plus_two():
+    # Boundary Rm + 2 Lm ln(50 mV / 1 uV) / 7.168 ms is 195.7 ohm, so code 9 (180 ohm) fails
+    result = search.envelope_search(linear_rn(20.0), 0.05, -3000.0)
+    assert not result["fault"]
+    assert result["code"] == 11
+    assert [code for code, _, detected in result["record"] if not detected] == [9]
+
+
+def test_search_boundary_moves_with_threshold():
+    # A threshold ten times lower moves the boundary down by 2 Lm ln(10) / T_dwell, 32.6 ohm
+    result = search.envelope_search(linear_rn(20.0), 0.005, -3000.0)
+    assert result["code"] == 10
+
+
+def test_search_faults():
+    dead = search.envelope_search(linear_rn(1.0), 0.05, -3000.0)
+    assert dead["fault"] and dead["code"] == 31 and len(dead["record"]) == 1
+    stuck = search.envelope_search(linear_rn(20.0), 0.0, -3000.0)
+    assert stuck["fault"] and stuck["code"] == 31 and len(stuck["record"]) == 32
+
+
+def test_quench_resets_to_floor():
+    # Without the quench switch the residual of each step carries over and the search runs to code 0
+    result = search.envelope_search(linear_rn(20.0), 0.05, -3000.0)
+    assert result["record"][0][1] > 0.05
+    weak = search.envelope_search(linear_rn(20.0), 0.05, 0.0)
+    assert weak["fault"] and len(weak["record"]) == 32
+
+
+def test_compression_is_flat_below_the_drives():
+    scale = search.compression_from({0.01: 250.0, 0.1: 200.0, 0.2: 125.0})
+    assert scale(0.001) == pytest.approx(1.0)
+    assert scale(0.1) == pytest.approx(0.8)
+    assert scale(0.5) == pytest.approx(0.5)

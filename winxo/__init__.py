@@ -1,0 +1,1 @@
+"""Winxo measurement and search code."""

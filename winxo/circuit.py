@@ -1,0 +1,81 @@
+"""Whole-circuit bench around the winxo top"""
+
+from . import crystal
+
+CONTROLS = ["hpe", "lpe", "quench", "code0", "code1", "code2", "code3", "code4", "det_en", "det_clk"]
+
+# Detector threshold from the bench, below VDD like the follower gates
+THRESHOLD = 0.05
+
+
+def supplies():
+    return [
+        "* supplies: core measured alone, logic drivers apart",
+        "vdd vdd 0 {vdd}",
+        "vddl vddl 0 {vdd}",
+        "* bench references through their source impedance",
+        "iiref iref_s 0 dc 200n",
+        "riref_p iref_s 0 1g",
+        "riref iref_s iref 10k",
+        "iibhp ibhp_s 0 dc 5u",
+        "ribhp_p ibhp_s 0 1g",
+        "ribhp ibhp_s ibhp 10k",
+        "vvthp vthp_s 0 dc {vdd}",
+        "rvthp vthp_s vthp 10k",
+        f"vvthn vthn_s 0 dc {{vdd - {THRESHOLD}}}",
+        "rvthn vthn_s vthn 10k",
+    ]
+
+
+def top():
+    return [
+        "xdut xi xo ibhp iref vthp vthn hpe lpe quench code0 code1 code2 code3 code4",
+        "+ det_en det_clk det vdd 0 winxo",
+        "* logic input load on DET",
+        "xdetbuf det_l det vddl 0 sg13g2_buf_1",
+    ]
+
+
+def static_controls(levels):
+    """Drive each control pin from a bench level through its source resistance.
+
+    A pin given a source as text (a strobe) switches, so it goes through a kit buffer
+    for real edges.
+    """
+    lines = ["* control pins"]
+    for name in CONTROLS:
+        level = levels.get(name, 0)
+        if isinstance(level, str):
+            lines += [
+                f"v{name}_s {name}_s 0 {level}",
+                f"r{name}_s {name}_s {name}_a 1k",
+                f"x{name}_buf {name} {name}_a vddl 0 sg13g2_buf_2",
+            ]
+        else:
+            lines += [
+                f"v{name}_s {name}_s 0 dc {'{vdd}' if level else 0}",
+                f"r{name}_s {name}_s {name} 1k",
+            ]
+    return lines
+
+
+def code_levels(code, mode):
+    """Control levels of a static mode: lpm, hpm, quench or search (detector on)."""
+    if not 0 <= code <= 31:
+        raise ValueError(f"code {code} is outside 0 to 31")
+    levels = {f"code{bit}": (code >> bit) & 1 for bit in range(5)}
+    if mode == "hpm":
+        levels.update(hpe=1)
+    elif mode == "lpm":
+        levels.update(lpe=1)
+    elif mode == "search":
+        levels.update(lpe=1, det_en=1)
+    elif mode == "quench":
+        levels.update(quench=1)
+    else:
+        raise ValueError(f"unknown mode {mode!r} (lpm, hpm, quench or search)")
+    return levels
+
+
+def crystal_network(arm=True, arm_current=None):
+    return crystal.crystal_lines("xi", "xo", "0", arm=arm, arm_current=arm_current)

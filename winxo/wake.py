@@ -1,0 +1,135 @@
+"""Whole circuit with the search logic for 300 crystal cycles"""
+
+import re
+import subprocess
+
+from . import circuit, crystal, measure, search, spice
+
+# d_cosim vectors, first listed node on the top bit of the wrapper's ports
+LOGIC_INPUTS = ["clk", "rst_n", "hp", "start", "load", "load_code4", "load_code3", "load_code2", "load_code1",
+                "load_code0", "det"]
+LOGIC_OUTPUTS = ["code4", "code3", "code2", "code1", "code0", "hpe", "lpe", "quench", "det_en", "det_clk", "hold",
+                 "fault"]
+SETTLE = 1e-6
+CYCLES = 300
+NODE = re.compile(r"^\s*(v\()?([A-Za-z0-9_.#]+)\)?\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def compile_logic(context):
+    """Compile the search logic for d_cosim in the run folder."""
+    image = context.folder / "xo_search.vvp"
+    sources = [str(spice.ROOT / "rtl" / name) for name in ("xo_search.sv", "xo_search_cosim.sv")]
+    result = subprocess.run(["iverilog", "-g2012", "-s", "xo_search_cosim", "-o", str(image)] + sources,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise spice.SpiceError(f"iverilog failed: {result.stderr.strip()}")
+    return image
+
+
+def operating_point(context, code, arm_current):
+    """Node voltages of the held state, with the preload current in the arm."""
+    body = search.static_bench(circuit.code_levels(code, "lpm"), crystal_with_preload(arm_current))
+    body += [".control", "op", "print all", ".endc"]
+    context.run("wake_op", "\n".join(body))
+    voltages = {}
+    for line in (context.folder / "wake_op.log").read_text().splitlines():
+        match = NODE.match(line)
+        if match and match.group(2).startswith(("xdut.", "xi", "xo")):
+            voltages[match.group(2)] = float(match.group(3))
+    if "xi" not in voltages or "xo" not in voltages or len(voltages) < 10:
+        raise spice.SpiceError("operating point of the held state was not printed")
+    return voltages
+
+
+def crystal_with_preload(arm_current, release=SETTLE):
+    """Crystal whose inductor carries arm_current until the bench source lets it go."""
+    return circuit.crystal_network(arm=True) + [
+        "* preload: the inductor carries the source's current at DC, released after the settle time",
+        f"ipreload xtal_m2 xtal_m1 pwl(0 {arm_current:.9g} {release:.9g} {arm_current:.9g}"
+        f" {release + 10e-12:.9g} 0)",
+    ]
+
+
+def logic_lines(image, code, vdd):
+    """Search logic through d_cosim, fed and read through bridges with real edges."""
+    bits = [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
+    lines = [
+        "* bench clock, reset and commands through a source impedance",
+        f"vclk clk_s 0 pulse(0 {vdd} 1n 0.2n 0.2n 499.8n 1u)",
+        f"vrst rst_n_s 0 pwl(0 0 0.5n 0 0.6n {vdd})",
+        "vhp hp_s 0 dc 0",
+        "vstart start_s 0 dc 0",
+        f"vload load_s 0 pwl(0 {vdd} 1.2u {vdd} 1.3u 0)",
+    ]
+    for bit, level in zip((4, 3, 2, 1, 0), bits):
+        lines.append(f"vload_code{bit} load_code{bit}_s 0 dc {vdd if level else 0}")
+    for name in LOGIC_INPUTS[:-1]:
+        lines += [f"r{name}_in {name}_s {name}_in 1k", f"c{name}_in {name}_in 0 10f"]
+    lines += [
+        "* logic",
+        f"alogic_in [{' '.join(name + '_in' for name in LOGIC_INPUTS[:-1])} det] "
+        f"[{' '.join('d_' + name for name in LOGIC_INPUTS)}] logic_adc",
+        f".model logic_adc adc_bridge in_low={vdd * 0.3:.4g} in_high={vdd * 0.7:.4g}",
+        f"alogic [{' '.join('d_' + name for name in LOGIC_INPUTS)}] [{' '.join('q_' + name for name in LOGIC_OUTPUTS)}]"
+        " null search_logic",
+        f'.model search_logic d_cosim simulation="ivlng" sim_args=["{image}"]',
+        f"alogic_out [{' '.join('q_' + name for name in LOGIC_OUTPUTS)}] [{' '.join(name + '_a' for name in LOGIC_OUTPUTS)}]"
+        " logic_dac",
+        f".model logic_dac dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n",
+        "* logic outputs through kit buffers",
+    ]
+    for name in LOGIC_OUTPUTS:
+        target = name if name in circuit.CONTROLS else f"{name}_pin"
+        lines.append(f"x{name}_buf {target} {name}_a vddl 0 sg13g2_buf_2")
+    return lines
+
+
+def run(context, code, hold_amplitude, transimpedance):
+    """The 300-cycle run; returns the figures of the whole circuit."""
+    arm_current = hold_amplitude / transimpedance
+    voltages = operating_point(context, code, arm_current)
+    image = compile_logic(context)
+
+    period = 1 / crystal.FS
+    step = period / 200
+    stop = SETTLE + CYCLES * period
+    body = circuit.supplies() + circuit.top() + crystal_with_preload(arm_current)
+    body += logic_lines(image, code, context.vdd)
+    body += [f".ic v({node})={value:.9g}" for node, value in sorted(voltages.items())]
+    body += [
+        ".options method=trap reltol=1e-5 abstol=1e-14 vntol=1e-8",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {step:.6g} {stop:.9g} {SETTLE:.9g} {step:.6g}",
+        "let idd = -i(vdd)",
+        "let iref_pin = (v(iref) - v(iref_s)) / 10k",
+        "let ibhp_pin = (v(ibhp) - v(ibhp_s)) / 10k",
+        "wrdata wake.txt i(lxtalm) idd iref_pin ibhp_pin v(xi) v(xo) "
+        + " ".join(f"v({name if name in circuit.CONTROLS else name + '_pin'})" for name in LOGIC_OUTPUTS),
+        ".endc",
+    ]
+    context.run("wake", "\n".join(body))
+    columns = ["time", "i(lxtalm)", "idd", "iref_pin", "ibhp_pin"]
+    table = measure.read_table(context.folder / "wake.txt", columns)
+    time = table["time"] - table["time"][0]
+    ratio = measure.envelope_ratio(time, table["i(lxtalm)"], CYCLES)
+
+    # Held code: HOLD high and CODE equal to the loaded code over the whole record
+    threshold = context.vdd / 2
+    held_code = [table[f"v({name})"] > threshold for name in ("code4", "code3", "code2", "code1", "code0")]
+    value = sum(bits.astype(int) * 2 ** (4 - index) for index, bits in enumerate(held_code))
+    hold = table["v(hold_pin)"] > threshold
+    lpe = table["v(lpe)"] > threshold
+    code_held = int(bool((value == code).all() and hold.all() and lpe.all()))
+
+    # Core current, bench references excluded
+    core = table["idd"] - table["iref_pin"] - table["ibhp_pin"]
+    idd = float(core.mean())
+    return {
+        "envelope_ratio": ratio,
+        "code_held": code_held,
+        "idd_lpm_ua": idd * 1e6,
+        "bench_reference_ua": float((table["iref_pin"] + table["ibhp_pin"]).mean()) * 1e6,
+        "xi_amplitude_mv": float((table["v(xi)"].max() - table["v(xi)"].min()) / 2) * 1e3,
+    }

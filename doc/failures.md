@@ -1,0 +1,31 @@
+# Design failures
+
+Each entry is a failure met while the first cut was built, with its cause and the fix that was made.
+
+## gm_lpm
+
+**Stage 2 capped the LPM swing.** With wide weak-inversion input devices in stages 1 and 2, stage 2's output limited near 2 I2 R2 (about 70 mV), so XI settled at 47 mV (slow_cold) to 68 mV (tt) at c200, too small for the detector. Small moderate-inversion input devices (0.5u/0.5u) on five-unit tails raised the steady XI amplitude to 72 to 102 mV, for about 0.5 uA more. Stage 3 also runs at twice the stage 1 current for the same reason.
+
+**Stage 3 gate bias was undefined at slow_cold.** A pseudo-resistor pair (PMOS at VGS = 0) biasing the stage 3 gate let leakage set the gate at 0.42 V against XO at 0.92 V, and the stage 3 tail fell into triode. An rhigh resistor replaced it.
+
+**The gate-bias resistor pulled the stage 2 pole down.** A 1 Mohm rhigh from XO added its parasitic capacitance to the stage 3 gate and put the stage 2 pole at 59 MHz at tt. A 590 kohm rhigh from XI moved it to 81 MHz.
+
+**Strong-inversion stages widened the code spread.** With stages 1 and 2 in strong inversion the spread of c200 over the corners grew and slow_hot never reached 200 ohm. The stages went back to moderate inversion.
+
+## gm_hpm and load_bank
+
+**The HPM bypass capacitor loaded XO in LPM.** The off inverter's PMOS channel joined XO to the 19 pF bypass node at large LPM swing and loaded XO with 11 to 48 uS at 250 to 450 mV. The bypass gate is now driven by the inverted HPE so that it is not inverted in LPM, and the header sits between the bypass and the inverter.
+
+**A minimum HPE inverter cost Rn.** Its kilohm output resistance sat in series with the bypass capacitor and Rn fell from 575 to 469 ohm. A 12 um NMOS (about 50 ohm) drives the bypass gate now.
+
+**A very large R_F let leakage split XI and XO.** With 1 Tohm from XO to XI, gate leakage (37 pA at tt, 0.3 nA at fast_hot) pulled XI and XO about 0.5 V apart. R_F is now a long PMOS with its gate on VSS, 2.4 Mohm at the LPM level and about 225 Mohm at the HPM level.
+
+## Benches and measurement
+
+**Gear integration damped the crystal.** With gear at 62 points a cycle, the HPM crystal decayed from 251 to 95 mV in 750 cycles, which is numerical damping alone. Every run that judges the crystal envelope uses trapezoidal integration.
+
+**A zero resistor is not a short in ngspice.** The lossless crystal with a 0 ohm arm resistor gave an envelope ratio of 0.981 instead of 1.000. The lossless arm now ends on XO directly.
+
+**A sine drive starting at zero phase shifted the DC levels.** The first half cycle left amp/w of charge on the node capacitances, which R_F removes only slowly, and moved the mean of XI by up to 0.25 V. Large-signal drives now start at the peak of the current, which leaves no net charge, and take Rn from whole periods at the end of the run.
+
+**d_cosim puts the first listed node on the top bit.** The wrapper first unpacked its input vector in the opposite order, so the logic never saw its clock and its outputs stayed at reset. The wrapper now unpacks in port order.
