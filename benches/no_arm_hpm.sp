@@ -14,9 +14,9 @@ ribhp ibhp_s ibhp 10k
 iiref iref_s 0 dc 200n
 riref_p iref_s 0 1g
 riref iref_s iref 10k
-vvthp vthp_s 0 dc 0.63
+vvthp vthp_s 0 dc {vdd}
 rvthp vthp_s vthp 10k
-vvthn vthn_s 0 dc 0.60
+vvthn vthn_s 0 dc {vdd - 0.011}
 rvthn vthn_s vthn 10k
 
 * controls through kit buffers, HPM at code 0

@@ -15,7 +15,7 @@ riref_p iref_s 0 1g
 riref iref_s iref 10k
 vvthp vthp_s 0 dc {vdd}
 rvthp vthp_s vthp 10k
-vvthn vthn_s 0 dc {vdd - 0.05}
+vvthn vthn_s 0 dc {vdd - 0.011}
 rvthn vthn_s vthn 10k
 
 * controls, LPM at code 31

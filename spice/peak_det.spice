@@ -6,7 +6,7 @@ Xinvert_p disable DET_EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 Xinvert_n disable DET_EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * bias copy from VBP
-Xcopy mirror VBP VDD VDD sg13_lv_pmos w=1u l=4u       ; half the 2u/4u reference diode, 100 nA
+Xcopy mirror VBP VDD VDD sg13_lv_pmos w=2u l=4u ng=4  ; four of the reference diode's nine units, 89 nA
 Xswitch mirror DET_EN sink_gate VSS sg13_lv_nmos w=0.5u l=0.13u
 Xdiode sink_gate sink_gate VSS VSS sg13_lv_nmos w=1.5u l=24u   ; same unit as the sinks
 Xclamp sink_gate disable VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; holds the sinks off
@@ -15,7 +15,7 @@ Cwire_sink sink_gate VSS 2f       ; est. wire
 * gate bias from VDD
 * The replica gate gets the same resistor and a dummy coupling capacitor so that
 * both gates filter supply steps alike.
-Xpeak_bias VDD peak_gate VSS rhigh w=0.5u l=170u       ; 0.5 Mohm, corner 1.4 MHz with the gate node
+Xpeak_bias VDD peak_gate VSS rhigh w=0.5u l=170u       ; 0.5 Mohm, corner 0.7 MHz with the gate node
 Xreplica_bias VDD replica_gate VSS rhigh w=0.5u l=170u ; matches the peak side
 Xcouple peak_gate XI cap_cmim w=16.3u l=16.3u          ; 400 fF, 0.85 of XI reaches the gate
 Xdummy replica_gate VSS cap_cmim w=16.3u l=16.3u      ; matches the coupling capacitor

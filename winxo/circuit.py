@@ -4,8 +4,8 @@ from . import crystal
 
 CONTROLS = ["hpe", "lpe", "quench", "code0", "code1", "code2", "code3", "code4", "det_en", "det_clk"]
 
-# Detector threshold from the bench, below VDD like the follower gates
-THRESHOLD = 0.05
+# Detector threshold from the bench, taken from VDD like the follower gates
+THRESHOLD = 0.011
 
 
 def supplies():

@@ -95,7 +95,7 @@ def quench_rn(context):
     return rn[31]
 
 
-def detector_trips(context, xi_amplitude, transimpedance, code=31, strobes=2, strobe_period=3e-6):
+def detector_trips(context, xi_amplitude, transimpedance, code=31, strobes=2, strobe_period=4e-6):
     """DET after a few strobes with XI driven at an amplitude, in the search state."""
     current = xi_amplitude / transimpedance
     levels = circuit.code_levels(code, "search")

@@ -61,7 +61,7 @@ The project is judged by `signoff`, a tool that the project needs and does not c
 | XI, XO | analog | crystal input and output |
 | IBHP | analog in | HPM bias, 5 uA sunk by the bench |
 | IREF | analog in | DAC reference, 200 nA sunk by the bench |
-| VTHP, VTHN | analog in | detector threshold, VTHN 50 mV below VTHP, both near VDD |
+| VTHP, VTHN | analog in | detector threshold, VTHP at VDD and VTHN 11 mV below it |
 | HPE, LPE, QUENCH | input | HPM enable (gm_hpm and load_bank), LPM enable (gm_lpm), quench switch |
 | CODE[4:0] | input | LPM bias code |
 | DET_EN, DET_CLK | input | detector enable and latch strobe |
