@@ -22,7 +22,8 @@ def main():
     # Run the whole circuit from HOLD
     print(f"whole circuit at code {code}, preloaded at {result['amplitude'] * 1e3:.4f} mV on XI", flush=True)
     figures = wake.run(context, code, result["amplitude"], result["transimpedance"][code])
-    net = result["rn"][code] - crystal.RM
+    # Expected growth from the block sweep, compressed to the preload amplitude
+    net = result["rn"][code] * result["compression"](result["amplitude"]) - crystal.RM
     print(f"envelope_ratio = {figures['envelope_ratio']:.6f}")
     print(f"expected_ratio = {crystal.envelope_ratio_expected(net):.6f}")
     print(f"margin_ohm = {crystal.margin_ohm(figures['envelope_ratio']):.2f}")

@@ -23,9 +23,11 @@ xinv_p XO XI SOURCE_P VDD sg13_lv_pmos w=30u l=0.13u ng=6   ; weak inversion at 
 xinv_n XO XI BOTTOM VSS sg13_lv_nmos w=20u l=0.13u ng=4     ; weak inversion at 25 uA, 540 uS
 
 * DC feedback
-* R_F is one long PMOS with its gate on VSS. It gives about 3 Mohm at the LPM level near 1 V and
-* 20 to 500 Mohm at the HPM level near 0.4 V, low enough that gate leakage on XI moves it by millivolts.
+* R_F is a long PMOS with its gate on VSS beside a long NMOS with its gate on VDD. The PMOS gives about
+* 3 Mohm at the LPM level near 1 V and the NMOS a few Mohm at the HPM level near 0.4 V, where the PMOS
+* alone reached 500 Mohm and leakage on XI could pull the inverter off its trip point.
 xfeedback XI VSS XO VDD sg13_lv_pmos w=0.15u l=30u          ; 27 fF per node when inverted
+xfeedback_n XI VDD XO VSS sg13_lv_nmos w=0.15u l=30u        ; same size, conducts at the HPM level
 
 cw_top TOP VSS 5f            ; est. wire
 cw_source SOURCE_P VSS 3f    ; est. wire

@@ -197,11 +197,12 @@ def run_search(context):
     for amplitude, value in sorted(large.items()):
         print(f"rn_large_{amplitude * 1e3:.0f}mv_ohm = {value:.1f}")
 
-    result = envelope_search(rn, trip, quench, compression_from(large))
+    compression = compression_from(large)
+    result = envelope_search(rn, trip, quench, compression)
     for code, amplitude, detected in result["record"]:
         print(f"  step code {code:2d}: XI {amplitude * 1e3:9.4f} mV, DET {int(detected)}")
     print(f"searched_code = {result['code']}")
     print(f"search_fault = {int(result['fault'])}")
     print(f"hold_xi_mv = {result['amplitude'] * 1e3:.4f}")
-    result.update(rn=rn, lowest=lowest, transimpedance=transimpedance)
+    result.update(rn=rn, lowest=lowest, transimpedance=transimpedance, compression=compression)
     return result

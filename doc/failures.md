@@ -12,6 +12,12 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Strong-inversion stages widened the code spread.** With stages 1 and 2 in strong inversion the spread of c200 over the corners grew and slow_hot never reached 200 ohm. The stages went back to moderate inversion.
 
+**The quench was too weak at fast_hot and slow_cold.** The transmission gate alone spanned 1 to 29 kohm over the corners and the DC level of the crystal nodes, which only leakage set while both gm were off. At fast_hot its damping was 723 ohm instead of about 1550 ohm, so 1024 cycles left about 40 uV of the previous step's swing, and the search passed codes with Rn near 160 ohm (rn_lpm of 167 to 190 ohm over the fast_hot samples). A 2.4 kohm rppd resistor in series with the gate now sets most of the quench resistance, and a weak pull-down holds the nodes low while the switch is closed, where the gate's NMOS is strong. The damping is 1540 to 1620 ohm at every corner.
+
+**A wider quench gate upset the HPM operating point at slow_cold.** With 4 um devices in the quench gate, the HPM operating point at slow_cold settled with XI at 0.43 V and XO at 1.05 V and HPM Rn read -115 ohm, while an AC run started from another operating point gave 486 ohm. The gate went back to 1.5 um, and R_F got a long NMOS beside its PMOS so that it stays at a few Mohm at the HPM level.
+
+**The quench state's operating point did not converge in two samples.** With both gm off and the nodes floating, slow_cold samples 5 and 1 (in two runs) failed their operating point. The pull-down above defines the level, and both samples now converge.
+
 ## gm_hpm and load_bank
 
 **The HPM bypass capacitor loaded XO in LPM.** The off inverter's PMOS channel joined XO to the 19 pF bypass node at large LPM swing and loaded XO with 11 to 48 uS at 250 to 450 mV. The bypass gate is now driven by the inverted HPE so that it is not inverted in LPM, and the header sits between the bypass and the inverter.
