@@ -53,6 +53,8 @@ vkick_on kick_on 0 pwl(0 0 1u 0 1.001u 1 1.011u 1 1.012u 0)
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * return ratio by voltage and current injection
 echo "no_arm_lpm: return ratio from 10 mHz to 1 GHz"
@@ -67,29 +69,10 @@ let tv = ac1.voltage_ratio
 let return_ratio = (tv * current_ratio - 1) / (tv + current_ratio + 2)
 * loop gain taken as minus the return ratio, so that 1 at 0 degrees oscillates
 let loop = -return_ratio
-let phase = ph(loop)
-let magnitude = mag(loop)
-let count = length(phase)
-let worst = 0
-let crossings = 0
-let k = 0
-while k < count - 1
-  let p0 = phase[k]
-  let p1 = phase[k + 1]
-  if (p0 * p1 <= 0) & (abs(p0) < 1.5708) & (abs(p1) < 1.5708)
-    let crossings = crossings + 1
-    let m = max(magnitude[k], magnitude[k + 1])
-    if m > worst
-      let worst = m
-    end
-  end
-  let k = k + 1
-end
-let loop_gain_at_0deg = worst
-let zero_degree_crossings = crossings
-let loop_gain_max = vecmax(magnitude)
-print loop_gain_at_0deg
-print zero_degree_crossings
+let loop_magnitude = mag(loop)
+let loop_phase = ph(loop)
+let loop_gain_max = vecmax(loop_magnitude)
+wrdata loop_gain.txt loop_magnitude loop_phase
 print loop_gain_max
 
 * ring after a kick, ten times the R_F time constant of about 14 us

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from winxo import measure, search, spice  # noqa: E402
+from winxo import command, search, spice  # noqa: E402
 
 
 def main():
@@ -23,8 +23,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SpiceError, measure.MeasureError) as error:
-        print(f"search bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    command.run(main, "search bench")

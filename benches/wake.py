@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from winxo import crystal, measure, search, spice, wake  # noqa: E402
+from winxo import command, crystal, search, spice, wake  # noqa: E402
 
 
 def main():
@@ -35,8 +35,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SpiceError, measure.MeasureError) as error:
-        print(f"wake bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    command.run(main, "wake bench")

@@ -27,17 +27,20 @@ in ``signoff/pending`` and has not been made.
        strobes after 7168 cycles, so a code passes only when Rn clears a boundary set
        by Lm, the dwell and the logarithm of the threshold over the start level.
      - search bench (envelope search at true Q on transistor Rn, quench and detector
-       trip amplitude): shown at tt. Corners, mismatch samples and the model's first
-       failing code: later.
+       trip amplitude): shown at the four corners with eight samples each, on the
+       schematic, with the searched code 0 to 2 codes above c200 and Rn at the searched
+       code of 206 to 338 ohm. The model's first failing code: later.
    * - R2
      - AC-coupled grounded-source stages rectify, so the oscillating core drew 5 to
        14 uA against 3.3 uA at rest.
      - serious
      - Every stage has a DAC-fed tail with a bypassed source, so its mean current is
        fixed at any swing, and current is budgeted while oscillating.
-     - wake bench ``idd_lpm_ua`` while oscillating: shown at tt. gm_lpm driven at 123 mV
-       on XI drew 4.05 uA against 3.98 uA at rest (block run at tt). A logged sweep of
-       mean IDD from 10 to 300 mV: later.
+     - wake bench ``idd_lpm_ua`` while oscillating: 3.73 uA at tt (2.48 uA at
+       slow_cold, 6.62 uA at slow_hot and 6.56 uA at fast_hot, where the searched code
+       is higher; the limit is stated at tt). gm_lpm driven at 123 mV on XI drew
+       4.05 uA against 3.98 uA at rest (block run at tt). A logged sweep of mean IDD
+       from 10 to 300 mV: later.
    * - R3
      - Three AC couplings and three inversions made a slow phase-shift loop with a
        low-frequency gain of 7 to 1500, which could motorboat with or without the arm.
@@ -45,7 +48,9 @@ in ``signoff/pending`` and has not been made.
      - Tails make each stage's gain fall away below a few MHz, and one AC coupling
        remains (the stage 3 gate).
      - ``no_arm_lpm`` and ``no_arm_hpm`` with a return-ratio sweep from 10 mHz to
-       1 GHz: shown at tt. Other corners: later.
+       1 GHz: shown at the four corners. The LPM probe sits at the gm_lpm input, which
+       every LPM loop passes. The HPM sweep breaks only the loop through C0, because
+       R_F lies inside gm_hpm, so the R_F loop is shown by the kick transient alone.
    * - R4
      - The logic could not see HP. A reset in HPM walked CODE to 0 or held 31, and an
        HP edge during a dwell corrupted the search.
@@ -78,7 +83,9 @@ in ``signoff/pending`` and has not been made.
      - The search absorbs each sample's gm, so mismatch only has to keep c200 within
        8 to 24. Devices were sized from that window, and the poles were restated.
      - gm_lpm AC run: the stage 2 pole is 81 MHz at tt and 61 MHz at slow_cold, with
-       gm_eff at -5 degrees there (block run). c200 over samples: later.
+       gm_eff at -5 degrees there (block run). c200 over the samples of the search
+       bench spans 7 to 25, just outside the 8 to 24 window at both ends, and is listed
+       in ``signoff/pending``.
    * - R8
      - A stuck or missing detector ended in HOLD at a dead code or at code 31.
      - moderate
@@ -91,8 +98,8 @@ in ``signoff/pending`` and has not been made.
      - moderate
      - A matched follower pair buffers VTHP and VTHN to the peak and replica common
        mode.
-     - Detector trip amplitude in the search bench: shown at tt. Corners and samples
-       under one bench threshold: later.
+     - Detector trip amplitude in the search bench under one bench threshold: 28 to
+       56 mV of XI over the four corners and eight samples each.
    * - R10
      - Stage gates took the code through pseudo-resistors with time constants up to
        20 ms, so a search lagged by one or two codes.
@@ -121,10 +128,11 @@ in ``signoff/pending`` and has not been made.
        follower turns that into about 25 mV, so a 50 mV threshold was never passed.
      - serious
      - Stage 3 runs at twice the stage 1 current (steady XI about 100 mV at c200 at
-       tt, 72 mV at slow_cold), and the latch's signal pair is four times the
-       threshold pair, so the bench's 50 mV threshold trips near 21 mV of XI at tt.
-     - search bench trip amplitude: shown at tt. Corners and mismatch samples of the
-       trip and of the searched code: later.
+       tt, 72 mV at slow_cold). The latch has two equal input pairs with an input
+       offset sigma of about 2.9 mV (eight samples), against a bench threshold of
+       11 mV, and trips at 35 mV of XI at tt.
+     - search bench at the four corners with eight samples each: trip 28 to 56 mV,
+       searched code 0 to 2 codes above c200. Searched codes on the model: later.
    * - S3
      - After a reset in HPM the first LPM entry could use a code that was never
        searched.

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from winxo import crystal, measure, search, spice  # noqa: E402
+from winxo import command, crystal, measure, search, spice  # noqa: E402
 
 
 def main():
@@ -48,7 +48,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SpiceError, measure.MeasureError) as error:
-        sys.exit(f"rn: {error}")
+    command.run(main, "rn")

@@ -2,12 +2,15 @@
 
 import math
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from winxo import crystal, decks, measure, search, spice
+
+LOOP_GAIN = Path(__file__).resolve().parent.parent / "benches" / "loop_gain.py"
 
 
 def run_deck(folder, lines):
@@ -79,16 +82,17 @@ def test_inverted_gm_gives_loss(tmp_path):
 
 
 # Picks and tables
-@pytest.mark.parametrize("values", [[210.0, 180.0], [180.0, 210.0]])
-def test_worst_in_both_orders(values):
-    assert measure.worst(values) == 180.0
-    assert measure.worst(values, lowest=False) == 210.0
-
-
-def test_lowest_code_meeting():
-    rn = {code: 2.0 * code**2 for code in range(32)}
+@pytest.mark.parametrize("order", [range(32), reversed(range(32))])
+def test_lowest_code_meeting(order):
+    rn = {code: 2.0 * code**2 for code in order}
     assert measure.lowest_code_meeting(rn, 200) == 10
     assert measure.lowest_code_meeting({0: 5.0, 1: 7.0}, 200) is None
+
+
+@pytest.mark.parametrize("order", [(12, 11), (11, 12)])
+def test_lowest_code_meeting_takes_the_lower_of_two(order):
+    rn = {code: 250.0 for code in order}
+    assert measure.lowest_code_meeting(rn, 200) == 11
 
 
 def test_phasor_sign_and_size():
@@ -182,3 +186,36 @@ def test_compression_is_flat_below_the_drives():
     assert scale(0.001) == pytest.approx(1.0)
     assert scale(0.1) == pytest.approx(0.8)
     assert scale(0.5) == pytest.approx(0.5)
+
+
+# Loop gain at 0-degree crossings
+@pytest.mark.parametrize("reverse", [False, True])
+def test_zero_degree_crossings_in_both_orders(reverse):
+    phase = [0.5, -0.5, -1.0, 3.0, -3.0, -0.2, 0.2]
+    magnitude = [0.3, 0.2, 1.5, 4.0, 4.0, 0.05, 0.07]
+    if reverse:
+        phase, magnitude = phase[::-1], magnitude[::-1]
+    largest, count = measure.gain_at_zero_degrees(phase, magnitude)
+    # The +/-180 degree wrap at 4.0 is no crossing
+    assert count == 2
+    assert largest == pytest.approx(0.3)
+
+
+def test_no_zero_degree_crossing():
+    assert measure.gain_at_zero_degrees([3.0, 2.5, 2.0], [1.2, 1.1, 0.9]) == (0.0, 0)
+
+
+def test_loop_gain_post_script(tmp_path):
+    (tmp_path / "loop_gain.txt").write_text(
+        "frequency loop_magnitude loop_phase\n1 0.4 0.3\n10 0.6 -0.3\n100 0.2 -2.0\n"
+    )
+    result = subprocess.run([sys.executable, str(LOOP_GAIN), str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "loop_gain_at_0deg = 0.6" in result.stdout
+    assert "zero_degree_crossings = 1" in result.stdout
+
+
+def test_loop_gain_post_script_fails_without_its_table(tmp_path):
+    result = subprocess.run([sys.executable, str(LOOP_GAIN), str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "loop gain" in result.stderr

@@ -123,19 +123,27 @@ def negative_resistance(frequency_hz, real_ohm, at_frequency):
     return -float(np.interp(at_frequency, frequency_hz, real_ohm))
 
 
-def worst(values, lowest=True):
-    """The worst of several figures: the lowest, or the highest."""
-    values = [float(value) for value in values]
-    if not values:
-        raise MeasureError("no figure to pick from")
-    if any(math.isnan(value) for value in values):
-        raise MeasureError("a figure is not a number")
-    return min(values) if lowest else max(values)
-
-
 def lowest_code_meeting(rn_by_code, limit):
     """Lowest code whose Rn meets the limit, or None."""
     for code in sorted(rn_by_code):
         if rn_by_code[code] >= limit:
             return code
     return None
+
+
+def gain_at_zero_degrees(phase, magnitude):
+    """Largest loop-gain magnitude where the phase crosses 0 degrees, and the count of crossings.
+
+    A sign change between points that both lie within 90 degrees of zero is a crossing.
+    The wrap between +180 and -180 degrees is not.
+    """
+    phase = np.asarray(phase, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    if phase.size < 2 or phase.size != magnitude.size:
+        raise MeasureError("loop gain sweep too short or ragged")
+    near = np.abs(phase) < math.pi / 2
+    crossing = (phase[:-1] * phase[1:] <= 0) & near[:-1] & near[1:]
+    if not crossing.any():
+        return 0.0, 0
+    largest = np.maximum(magnitude[:-1], magnitude[1:])[crossing]
+    return float(largest.max()), int(crossing.sum())

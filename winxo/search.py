@@ -37,15 +37,9 @@ def rn_sweep(context, mode="lpm", codes=range(32)):
     """Small-signal Rn at fs and the XI transimpedance against code, from AC runs."""
     codes = list(codes)
     body = static_bench(circuit.code_levels(codes[0], mode))
-    body += ["itest xo xi dc 0 ac 1", ".control", "set wr_singlescale", "set wr_vecnames"]
+    body += [decks.TEST_SOURCE, ".control", "set wr_singlescale", "set wr_vecnames"]
     for code in codes:
-        body += _code_alters(code, context.vdd)
-        body += [
-            f"ac lin 11 {crystal.FS * 0.995:.6g} {crystal.FS * 1.005:.6g}",
-            "let zr = real(v(xi) - v(xo))",
-            "let xim = mag(v(xi))",
-            f"wrdata rn_{mode}_{code}.txt zr xim",
-        ]
+        body += _code_alters(code, context.vdd) + decks.impedance_lines(f"rn_{mode}_{code}.txt")
     body += [".endc"]
     context.run(f"rn_sweep_{mode}", "\n".join(body))
     rn, transimpedance = {}, {}

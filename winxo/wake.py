@@ -3,7 +3,7 @@
 import re
 import subprocess
 
-from . import circuit, crystal, measure, search, spice
+from . import circuit, decks, measure, search, spice
 
 # d_cosim vectors, first listed node on the top bit of the wrapper's ports
 LOGIC_INPUTS = ["clk", "rst_n", "hp", "start", "load", "load_code4", "load_code3", "load_code2", "load_code1",
@@ -90,25 +90,20 @@ def run(context, code, hold_amplitude, transimpedance):
     voltages = operating_point(context, code, arm_current)
     image = compile_logic(context)
 
-    period = 1 / crystal.FS
-    step = period / 200
-    stop = SETTLE + CYCLES * period
     body = circuit.supplies() + circuit.top() + crystal_with_preload(arm_current)
     body += logic_lines(image, code, context.vdd)
     body += [f".ic v({node})={value:.9g}" for node, value in sorted(voltages.items())]
-    body += [
-        ".options method=trap reltol=1e-5 abstol=1e-14 vntol=1e-8",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran {step:.6g} {stop:.9g} {SETTLE:.9g} {step:.6g}",
-        "let idd = -i(vdd)",
-        "let iref_pin = (v(iref) - v(iref_s)) / 10k",
-        "let ibhp_pin = (v(ibhp) - v(ibhp_s)) / 10k",
-        "wrdata wake.txt i(lxtalm) idd iref_pin ibhp_pin v(xi) v(xo) "
-        + " ".join(f"v({name if name in circuit.CONTROLS else name + '_pin'})" for name in LOGIC_OUTPUTS),
-        ".endc",
-    ]
+    vectors = ["i(lxtalm)", "idd", "iref_pin", "ibhp_pin", "v(xi)", "v(xo)"]
+    vectors += [f"v({name if name in circuit.CONTROLS else name + '_pin'})" for name in LOGIC_OUTPUTS]
+    body += decks.tran_lines(
+        "wake.txt", CYCLES, vectors, start=SETTLE, uic=False,
+        before_write=[
+            "let idd = -i(vdd)",
+            "let iref_pin = (v(iref) - v(iref_s)) / 10k",
+            "let ibhp_pin = (v(ibhp) - v(ibhp_s)) / 10k",
+        ],
+        options="reltol=1e-5 abstol=1e-14 vntol=1e-8",
+    )
     context.run("wake", "\n".join(body))
     columns = ["time", "i(lxtalm)", "idd", "iref_pin", "ibhp_pin"]
     table = measure.read_table(context.folder / "wake.txt", columns)

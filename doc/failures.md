@@ -26,6 +26,16 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **A very large R_F let leakage split XI and XO.** With 1 Tohm from XO to XI, gate leakage (37 pA at tt, 0.3 nA at fast_hot) pulled XI and XO about 0.5 V apart. R_F is now a long PMOS with its gate on VSS, 2.4 Mohm at the LPM level and about 225 Mohm at the HPM level.
 
+## peak_det and strongarm_latch
+
+**The hold latch added about 12 mV of hysteresis.** A NAND set-reset latch driven straight from the StrongARM outputs loaded the two sides unequally, depending on the state it held. Identical inverters now buffer both StrongARM outputs into a NOR latch, and the hysteresis is below 0.75 mV.
+
+**The cross-coupled NMOS doubled their offset at the input.** With a wide tail the input pairs ran at about 0.6 V of overdrive, so a 5 mV shift on a cross-coupled NMOS gave 10 mV of input offset. A current-limiting tail keeps the input pairs in weak inversion, which brought that factor to about 0.3.
+
+**A 4 to 1 pair ratio compressed the threshold.** With the threshold pair a quarter of the signal pair, 33 mV on TP - TN acted like 1.5 mV on PK - RP instead of about 8 mV, because the small pair ran in weak inversion with a large input difference. The two pairs are now equal, and the bench threshold is 11 mV.
+
+**The detector's follower current was half its design value.** The follower bias copies the DAC's reference diode, which was drawn as nine units rather than the two units that the copy assumed, so each follower ran near 50 nA. The copy is now four of the reference's nine units.
+
 ## Benches and measurement
 
 **Gear integration damped the crystal.** With gear at 62 points a cycle, the HPM crystal decayed from 251 to 95 mV in 750 cycles, which is numerical damping alone. Every run that judges the crystal envelope uses trapezoidal integration.
