@@ -1,30 +1,17 @@
 """Whole-circuit bench around the winxo top"""
 
+from pathlib import Path
+
 from . import crystal
 
 CONTROLS = ["hpe", "lpe", "quench", "code0", "code1", "code2", "code3", "code4", "det_en", "det_clk"]
 
-# Detector threshold from the bench, taken from VDD like the follower gates
-THRESHOLD = 0.011
+REFERENCES = Path(__file__).resolve().parent.parent / "benches" / "references.inc"
 
 
 def supplies():
-    return [
-        "* supplies: core measured alone, logic drivers apart",
-        "vdd vdd 0 {vdd}",
-        "vddl vddl 0 {vdd}",
-        "* bench references through their source impedance",
-        "iiref iref_s 0 dc 200n",
-        "riref_p iref_s 0 1g",
-        "riref iref_s iref 10k",
-        "iibhp ibhp_s 0 dc 5u",
-        "ribhp_p ibhp_s 0 1g",
-        "ribhp ibhp_s ibhp 10k",
-        "vvthp vthp_s 0 dc {vdd}",
-        "rvthp vthp_s vthp 10k",
-        f"vvthn vthn_s 0 dc {{vdd - {THRESHOLD}}}",
-        "rvthn vthn_s vthn 10k",
-    ]
+    """Core and logic supplies, bench references and threshold, shared with the plain decks."""
+    return [f".include {REFERENCES}"]
 
 
 def top():
