@@ -15,7 +15,13 @@ def static_bench(levels, crystal_lines=None):
     """The top with static control levels, and the crystal without its arm unless given."""
     if crystal_lines is None:
         crystal_lines = circuit.crystal_network(arm=False)
-    return circuit.supplies() + circuit.top() + circuit.static_controls(levels) + crystal_lines
+    lines = circuit.supplies() + circuit.top() + circuit.static_controls(levels) + crystal_lines
+    # Give the detector's bistable hold latch a state, and start the LPM stage sources at VSS
+    # while LPE leaves them floating, since either failed operating points at slow_cold
+    lines.append(".nodeset v(xdut.xlatch.held)=0 v(xdut.xlatch.held_n)={vdd}")
+    if not levels.get("lpe"):
+        lines.append(".nodeset v(xdut.xlpm.source1)=0 v(xdut.xlpm.source2)=0 v(xdut.xlpm.source3)=0")
+    return lines
 
 
 def _code_alters(code, vdd):

@@ -16,7 +16,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **A wider quench gate upset the HPM operating point at slow_cold.** With 4 um devices in the quench gate, the HPM operating point at slow_cold settled with XI at 0.43 V and XO at 1.05 V and HPM Rn read -115 ohm, while an AC run started from another operating point gave 486 ohm. The gate went back to 1.5 um, and R_F got a long NMOS beside its PMOS so that it stays at a few Mohm at the HPM level.
 
-**The quench state's operating point did not converge in two samples.** With both gm off and the nodes floating, slow_cold samples 5 and 1 (in two runs) failed their operating point. The pull-down above defines the level, and both samples now converge.
+**Operating points failed where blocks are off.** With LPE low the LPM stage sources float, and the detector's hold latch is bistable whatever the mode. In the quench state slow_cold sample 5 failed its operating point in two of three runs, and HPM at slow_cold fell back to a transient operating point. The static benches now start the stage sources at VSS while LPE is low and give the latch a state, and all 36 quench runs of the corners and samples converge. Three slow_cold samples still reach their operating point only through ngspice's transient fallback.
 
 ## gm_hpm and load_bank
 
