@@ -22,21 +22,21 @@ Winxo is a dual-mode 16 MHz crystal-oscillator core for IHP SG13G2. It is the re
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet), at the typical corner (tt, 1.2 V, 27 C), from the sign-off run named beside it. Rows at the other corners and under mismatch are in `signoff/pending` with their best figures.
+Every figure below is from the schematic, since no block is drawn yet. They come from one `signoff run signoff/winxo.toml` made by `.ci/run` on a clean clone (SIGNOFF OPEN, 708 s in all on 8 cores). The typical corner is tt at 1.2 V and 27 C. The last column gives the worst value over the four corners of the limits (tt, slow_cold, slow_hot and fast_hot), with eight mismatch samples each where the row asks for them.
 
-| Figure | Limit | Result | Run |
-|---|---|---|---|
-| Whole circuit, envelope ratio over 300 cycles | at least 1.0 | RESULT_RATIO | `signoff run`, bench wake, tt |
-| Whole circuit, code held by the logic | 1 | RESULT_HELD | `signoff run`, bench wake, tt |
-| LPM supply current, detector off, references excluded | at most 6 uA | RESULT_IDD_LPM | `signoff run`, bench wake, tt |
-| LPM negative resistance at the searched code | at least 200 ohm | RESULT_RN_LPM | `signoff run`, bench search, tt |
-| Searched code above c200 | at most 3 | RESULT_CODES | `signoff run`, bench search, tt |
-| HPM negative resistance | at least 250 ohm | RESULT_RN_HPM | `signoff run`, bench rn_hpm, tt |
-| HPM supply current, references excluded | at most 50 uA | RESULT_IDD_HPM | `signoff run`, bench idd_hpm, tt |
-| LPM ring ratio without the motional arm | at most 0.5 | RESULT_RING_LPM | `signoff run`, bench no_arm_lpm, tt |
-| HPM ring ratio without the motional arm | at most 0.5 | RESULT_RING_HPM | `signoff run`, bench no_arm_hpm, tt |
+| Figure | Limit | tt | Worst of the corners | Bench |
+|---|---|---|---|---|
+| Whole circuit, envelope ratio over 300 cycles | at least 1.0 | 1.0316 | 1.0243 (slow_hot) | wake |
+| Whole circuit, code held by the logic | 1 | 1 | 1 | wake |
+| LPM supply current, detector off, references excluded | at most 6 uA | 3.73 uA | stated at tt only | wake |
+| LPM negative resistance at the searched code | at least 200 ohm | 236.1 ohm | 206.5 ohm (slow_hot sample 5) | search |
+| Searched code above c200 | at most 3 | 1 | 2 (slow_cold samples 1 and 3) | search |
+| HPM negative resistance | at least 250 ohm | 553.2 ohm | 485.8 ohm (slow_cold) | rn_hpm |
+| HPM supply current, references excluded | at most 50 uA | 25.1 uA | stated at tt only | idd_hpm |
+| LPM ring ratio without the motional arm | at most 0.5 | 0 | 0.0003 (slow_hot) | no_arm_lpm |
+| HPM ring ratio without the motional arm | at most 0.5 | 0 | 0 | no_arm_hpm |
 
-The mode-to-mode pulling, the phase noise, the model's agreement and the logic's flow are not built yet and are listed in `signoff/pending`.
+The wake bench also prints the growth that the block sweep predicts at the preload amplitude. At tt the measured ratio of 1.0316 is 187 ohm of margin (2 Lm d ln A / dt) against 194 ohm predicted. The LPM loop gain at its 0-degree crossings is at most 0.043 over the corners, and the HPM loop through C0 has no 0-degree crossing. The LPM current at the hot corners, where the searched code is higher, is 6.6 uA. The stretch row of 3 uA for the LPM current is missed (3.73 uA at tt). The mode-to-mode pulling, the phase noise, the model's agreement and the logic's bench and flow are not built yet and are listed in `signoff/pending`.
 
 ## Getting started
 
