@@ -115,7 +115,7 @@ class Context:
 
 def header_text(spec, temp, vdd):
     process = spec["process"]
-    res = {"typ": "typ"}.get(spec.get("res", "typ"), spec.get("res", "typ"))
+    res = spec.get("res", "typ")
     cap = spec.get("cap", "typ")
     hbt = spec.get("hbt", "typ")
     return "\n".join([
