@@ -22,7 +22,7 @@ Winxo is a dual-mode 16 MHz crystal-oscillator core for IHP SG13G2. It is the re
 
 ## Results
 
-Every figure below is from the schematic, since no block is drawn yet. They come from one `signoff run signoff/winxo.toml` made by `.ci/run` on a clean clone (SIGNOFF OPEN, 708 s in all on 8 cores). The typical corner is tt at 1.2 V and 27 C. The last column gives the worst value over the four corners of the limits (tt, slow_cold, slow_hot and fast_hot), with eight mismatch samples each where the row asks for them.
+Every figure below is from the schematic, since no block is drawn yet. They come from one `signoff run signoff/winxo.toml` made by `.ci/run` on a clean clone (SIGNOFF OPEN, 670 s in all on 8 cores). The typical corner is tt at 1.2 V and 27 C. The last column gives the worst value over the four corners of the limits (tt, slow_cold, slow_hot and fast_hot), with eight mismatch samples each where the row asks for them.
 
 | Figure | Limit | tt | Worst of the corners | Bench |
 |---|---|---|---|---|
