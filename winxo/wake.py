@@ -15,6 +15,11 @@ CYCLES = 300
 NODE = re.compile(r"^\s*(v\()?([A-Za-z0-9_.#]+)\)?\s*=\s*([-+0-9.eE]+)\s*$")
 
 
+def output_net(name):
+    """Net of a logic output: the core's control pin, or a net of its own for HOLD and FAULT."""
+    return name if name in circuit.CONTROLS else f"{name}_pin"
+
+
 def compile_logic(context):
     """Compile the search logic for d_cosim in the run folder."""
     image = context.folder / "xo_search.vvp"
@@ -79,8 +84,7 @@ def logic_lines(image, code, vdd):
         "* logic outputs through kit buffers",
     ]
     for name in LOGIC_OUTPUTS:
-        target = name if name in circuit.CONTROLS else f"{name}_pin"
-        lines.append(f"x{name}_buf {target} {name}_a vddl 0 sg13g2_buf_2")
+        lines.append(f"x{name}_buf {output_net(name)} {name}_a vddl 0 sg13g2_buf_2")
     return lines
 
 
@@ -94,7 +98,7 @@ def run(context, code, hold_amplitude, transimpedance):
     body += logic_lines(image, code, context.vdd)
     body += [f".ic v({node})={value:.9g}" for node, value in sorted(voltages.items())]
     vectors = ["i(lxtalm)", "idd", "iref_pin", "ibhp_pin", "v(xi)", "v(xo)"]
-    vectors += [f"v({name if name in circuit.CONTROLS else name + '_pin'})" for name in LOGIC_OUTPUTS]
+    vectors += [f"v({output_net(name)})" for name in LOGIC_OUTPUTS]
     body += decks.tran_lines(
         "wake.txt", CYCLES, vectors, start=SETTLE, uic=False,
         before_write=[
