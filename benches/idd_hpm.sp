@@ -2,16 +2,11 @@ HPM supply current while oscillating
 
 .include benches/hpm_bench.inc
 
-* crystal, motional current preloaded
-* ipreload circulates the preload current through lxtalm in the operating point and lets go at 1 ns,
-* so the transient starts from the true bias point with the crystal already swinging.
-cxtal0 xi xo 1p
-cxtalpi xi 0 4p
-cxtalpo xo 0 4p
-cxtalm xi xtal_m1 1.95f
-lxtalm xtal_m1 xtal_m2 50.7423m
-rxtalm xtal_m2 xo 42.5
-ipreload xtal_m2 xtal_m1 pwl(0 {ipreload} 1n {ipreload} 1.1n 0)
+* crystal, motional current preloaded and let go at 1 ns
+.include benches/crystal.inc
+xpads xi xo 0 crystal_pads
+xshunt xi xo crystal_shunt
+xxtal xi xo crystal_arm preload={ipreload} release=1n
 
 * preload for about 260 mV at XI, near the settled HPM swing
 .param ipreload=0.32m

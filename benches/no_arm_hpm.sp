@@ -6,12 +6,12 @@ HPM stability without the motional arm
 * C0 reaches XO through lbreak. In the AC sweep lbreak is open and cinject drives the far end of C0,
 * which breaks the loop through C0 for the return ratio. Both are altered to vanish before the
 * transient.
-cxtal0 xi xtal_c0 1p
+.include benches/crystal.inc
+xshunt xi xtal_c0 crystal_shunt
 lbreak xtal_c0 xo 1g
 cinject xtal_c0 inject 1
 vinject inject 0 dc 0 ac 1
-cxtalpi xi 0 4p
-cxtalpo xo 0 4p
+xpads xi xo 0 crystal_pads
 
 * kick, 10 ns of VDD into XI through 10 kohm
 vkick kick_s 0 {vdd}

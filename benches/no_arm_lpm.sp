@@ -39,9 +39,9 @@ vprobe xi gate dc 0 ac 0
 iprobe 0 xi dc 0 ac 0
 
 * crystal without its motional arm
-cxtal0 xi xo 1p
-cxtalpi xi 0 4p
-cxtalpo xo 0 4p
+.include benches/crystal.inc
+xpads xi xo 0 crystal_pads
+xshunt xi xo crystal_shunt
 
 * kick, 10 ns of VDD into XI through 10 kohm
 vkick kick_s 0 {vdd}

@@ -3,9 +3,9 @@ HPM small-signal negative resistance
 .include benches/hpm_bench.inc
 
 * crystal with the motional arm replaced by the test source
-cxtal0 xi xo 1p
-cxtalpi xi 0 4p
-cxtalpo xo 0 4p
+.include benches/crystal.inc
+xpads xi xo 0 crystal_pads
+xshunt xi xo crystal_shunt
 itest xo xi dc 0 ac 1
 
 .control

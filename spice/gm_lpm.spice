@@ -14,7 +14,6 @@ xinput1 drain1 XI source1 VSS sg13_lv_nmos w=0.5u l=0.5u   ; moderate inversion,
 xbypass1 source1 VSS cap_cmim w=32u l=32u                  ; 1.5 pF, source corner near 2 MHz
 xenable1 source1 LPE tail1 VSS sg13_lv_nmos w=1u l=0.13u   ; drops a few mV, keeps tail1 VGS clean
 xtail1 tail1 VB VSS VSS sg13_lv_nmos w=5u l=2u ng=5        ; five 1u/2u units against two in the DAC diode
-cwire_drain1 drain1 VSS 2f                                 ; est. wire
 
 * stage 2
 xload2 VDD drain2 VSS rhigh w=0.5u l=40u                   ; 118 kohm, gain near 1.6
@@ -22,14 +21,12 @@ xinput2 drain2 drain1 source2 VSS sg13_lv_nmos w=0.5u l=0.5u ; small gate on dra
 xbypass2 source2 VSS cap_cmim w=32u l=32u                  ; 1.5 pF, source corner near 2 MHz
 xenable2 source2 LPE tail2 VSS sg13_lv_nmos w=1u l=0.13u   ; drops a few mV
 xtail2 tail2 VB VSS VSS sg13_lv_nmos w=5u l=2u ng=5        ; five units, same current as stage 1
-cwire_drain2 drain2 VSS 2f                                 ; est. wire
 
 * stage 3 coupling
 * Stage 3 is the loop's only AC coupling. Its gate sits at the DC level of XI, which equals XO, so
 * stage 3 keeps one VGS of drain headroom at every code while drain2 stays near VDD.
 xcouple drain2 gate3 cap_cmim w=11.5u l=11.5u              ; 200 fF, 0.92 of drain2 reaches gate3
 xgate_bias XI gate3 VSS rhigh w=0.5u l=200u                ; 590 kohm, corner near 1.3 MHz, light on drain2
-cwire_gate3 gate3 VSS 2f                                   ; est. wire
 
 * stage 3
 xload_switch load3 lpe_bar VDD VDD sg13_lv_pmos w=1u l=0.13u ; about 5 kohm in series with the load
@@ -38,7 +35,6 @@ xinput3 XO gate3 source3 VSS sg13_lv_nmos w=2u l=0.5u      ; 39 uS at 1.8 uA, cl
 xbypass3 source3 VSS cap_cmim w=45u l=45u                  ; 3 pF, source corner near 2 MHz
 xenable3 source3 LPE tail3 VSS sg13_lv_nmos w=2u l=0.13u   ; drops a few mV
 xtail3 tail3 VB VSS VSS sg13_lv_nmos w=10u l=2u ng=10      ; ten units, twice stage 1 for a larger XI amplitude
-cwire_source3 source3 VSS 2f                               ; est. wire
 
 * quench switch
 * The rppd resistor sets most of the quench resistance, because the transmission gate alone spans

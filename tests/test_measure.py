@@ -26,13 +26,14 @@ def crystal_ratio(folder, series_ohm):
     lines = crystal.crystal_lines(series_ohm=series_ohm, arm_current=1e-6)
     lines += decks.tran_lines("wave.txt")
     run_deck(folder, lines)
-    table = measure.read_table(folder / "wave.txt", ["time", "i(lxtalm)"])
-    return measure.envelope_ratio(table["time"], table["i(lxtalm)"])
+    table = measure.read_table(folder / "wave.txt", ["time", crystal.MOTIONAL])
+    return measure.envelope_ratio(table["time"], table[crystal.MOTIONAL])
 
 
 # Envelope ratio on the RLC crystal
 def test_lossless_ratio(tmp_path):
-    ratio = crystal_ratio(tmp_path, 0.0)
+    # ngspice sets a zero resistor to 1e-12 ohm, which the trapezoidal run loses energy through
+    ratio = crystal_ratio(tmp_path, 1e-6)
     print(f"lossless ratio {ratio:.6f}")
     assert ratio == pytest.approx(1.0, abs=2e-4)
 

@@ -64,5 +64,5 @@ def code_levels(code, mode):
     return levels
 
 
-def crystal_network(arm=True, arm_current=None):
-    return crystal.crystal_lines("xi", "xo", "0", arm=arm, arm_current=arm_current)
+def crystal_network(arm=True, arm_current=None, release=None):
+    return crystal.crystal_lines("xi", "xo", "0", arm=arm, arm_current=arm_current, release=release)

@@ -23,7 +23,7 @@ def rn_sweep_lines(output):
     return [TEST_SOURCE, ".control", "set wr_singlescale", "set wr_vecnames"] + impedance_lines(output) + [".endc"]
 
 
-def tran_lines(output, cycles=300, vectors=("i(lxtalm)",), start=0.0, uic=True, before_write=(), options=""):
+def tran_lines(output, cycles=300, vectors=(crystal.MOTIONAL,), start=0.0, uic=True, before_write=(), options=""):
     """Trapezoidal run of `cycles` crystal periods after `start`, at T/200, written to a table."""
     period = 1.0 / crystal.FS
     step = period / TRAN_POINTS

@@ -15,6 +15,12 @@ STDCELL = PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 LIMITS = ROOT / "signoff" / "winxo.limits.toml"
 LEAVES = ["gm_lpm", "bias_dac", "gm_hpm", "load_bank", "peak_det", "strongarm_latch"]
 
+# Log lines that void a run. The co-simulation lines are warnings to ngspice, which then runs on
+# with the logic dead, so they are caught here.
+FAILURE = re.compile(
+    r"\b(error|aborted|timestep too small)\b|unable to open input file|mismatched xspice/co-simulator",
+    re.IGNORECASE,
+)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
@@ -103,9 +109,7 @@ class Context:
         text = log.read_text(errors="replace")
         if result.returncode != 0:
             raise SpiceError(f"{name}: ngspice exit {result.returncode}, see {log}")
-        for line in text.splitlines():
-            if re.search(r"\b(error|aborted|timestep too small)\b", line, re.IGNORECASE):
-                raise SpiceError(f"{name}: {line.strip()} (see {log})")
+        check_log(text, f"{name}: ", f" (see {log})")
         values = parse_figures(text)
         missing = [figure for figure in figures if figure not in values]
         if missing:
@@ -136,6 +140,13 @@ def write_spiceinit(folder):
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
     lines += [f"osdi {OSDI / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def check_log(text, prefix="", suffix=""):
+    """Raise on the first log line that voids a run."""
+    for line in text.splitlines():
+        if FAILURE.search(line):
+            raise SpiceError(f"{prefix}{line.strip()}{suffix}")
 
 
 def parse_figures(text):

@@ -3,7 +3,7 @@
 import re
 import subprocess
 
-from . import circuit, decks, measure, search, spice
+from . import circuit, crystal, decks, measure, search, spice
 
 # d_cosim vectors, first listed node on the top bit of the wrapper's ports
 LOGIC_INPUTS = ["clk", "rst_n", "hp", "start", "load", "load_code4", "load_code3", "load_code2", "load_code1",
@@ -21,7 +21,11 @@ def output_net(name):
 
 
 def compile_logic(context):
-    """Compile the search logic for d_cosim in the run folder."""
+    """Compile the search logic for d_cosim in the run folder.
+
+    The deck names the image relative to the run folder, because ngspice lowercases the
+    d_cosim arguments and a path with capitals would not open.
+    """
     image = context.folder / "xo_search.vvp"
     sources = [str(spice.ROOT / "rtl" / name) for name in ("xo_search.sv", "xo_search_cosim.sv")]
     result = subprocess.run(["iverilog", "-g2012", "-s", "xo_search_cosim", "-o", str(image)] + sources,
@@ -47,12 +51,8 @@ def operating_point(context, code, arm_current):
 
 
 def crystal_with_preload(arm_current, release=SETTLE):
-    """Crystal whose inductor carries arm_current until the bench source lets it go."""
-    return circuit.crystal_network(arm=True) + [
-        "* preload: the inductor carries the source's current at DC, released after the settle time",
-        f"ipreload xtal_m2 xtal_m1 pwl(0 {arm_current:.9g} {release:.9g} {arm_current:.9g}"
-        f" {release + 10e-12:.9g} 0)",
-    ]
+    """Crystal whose inductor carries arm_current until the settle time."""
+    return circuit.crystal_network(arm=True, arm_current=arm_current, release=release)
 
 
 def logic_lines(image, code, vdd):
@@ -77,7 +77,7 @@ def logic_lines(image, code, vdd):
         f".model logic_adc adc_bridge in_low={vdd * 0.3:.4g} in_high={vdd * 0.7:.4g}",
         f"alogic [{' '.join('d_' + name for name in LOGIC_INPUTS)}] [{' '.join('q_' + name for name in LOGIC_OUTPUTS)}]"
         " null search_logic",
-        f'.model search_logic d_cosim simulation="ivlng" sim_args=["{image}"]',
+        f'.model search_logic d_cosim simulation="ivlng" sim_args=["{image.name}"]',
         f"alogic_out [{' '.join('q_' + name for name in LOGIC_OUTPUTS)}] [{' '.join(name + '_a' for name in LOGIC_OUTPUTS)}]"
         " logic_dac",
         f".model logic_dac dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n",
@@ -97,7 +97,7 @@ def run(context, code, hold_amplitude, transimpedance):
     body = circuit.supplies() + circuit.top() + crystal_with_preload(arm_current)
     body += logic_lines(image, code, context.vdd)
     body += [f".ic v({node})={value:.9g}" for node, value in sorted(voltages.items())]
-    vectors = ["i(lxtalm)", "idd", "iref_pin", "ibhp_pin", "v(xi)", "v(xo)"]
+    vectors = [crystal.MOTIONAL, "idd", "iref_pin", "ibhp_pin", "v(xi)", "v(xo)"]
     vectors += [f"v({output_net(name)})" for name in LOGIC_OUTPUTS]
     body += decks.tran_lines(
         "wake.txt", CYCLES, vectors, start=SETTLE, uic=False,
@@ -109,10 +109,10 @@ def run(context, code, hold_amplitude, transimpedance):
         options="reltol=1e-5 abstol=1e-14 vntol=1e-8",
     )
     context.run("wake", "\n".join(body))
-    columns = ["time", "i(lxtalm)", "idd", "iref_pin", "ibhp_pin"]
+    columns = ["time", crystal.MOTIONAL, "idd", "iref_pin", "ibhp_pin"]
     table = measure.read_table(context.folder / "wake.txt", columns)
     time = table["time"] - table["time"][0]
-    ratio = measure.envelope_ratio(time, table["i(lxtalm)"], CYCLES)
+    ratio = measure.envelope_ratio(time, table[crystal.MOTIONAL], CYCLES)
 
     # Held code: HOLD high and CODE equal to the loaded code over the whole record
     threshold = context.vdd / 2
