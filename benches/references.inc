@@ -5,11 +5,11 @@ vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 
 * bench references
-iibhp ibhp_s 0 dc 5u
-ribhp_p ibhp_s 0 1g
+* Each sink runs out of compliance below about 0.1 V, so a pin that the core opens falls to VSS
+* and carries nothing.
+bibhp ibhp_s 0 i = 5u * tanh(max(v(ibhp_s), 0) / 50m)
 ribhp ibhp_s ibhp 10k
-iiref iref_s 0 dc 200n
-riref_p iref_s 0 1g
+biref iref_s 0 i = 200n * tanh(max(v(iref_s), 0) / 50m)
 riref iref_s iref 10k
 vvthp vthp_s 0 dc {vdd}
 rvthp vthp_s vthp 10k

@@ -8,12 +8,16 @@ xlpe_invert_p lpe_bar LPE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; minimum size, dr
 
 * reference diode
 * VBP is the diode's gate, joined to its drain through a resistor that also filters the mirror gates.
-xreference IREF VBP VDD VDD sg13_lv_pmos w=4.5u l=4u ng=9      ; nine 0.5u/4u units at 200 nA
-xfilter IREF VBP VSS rhigh w=0.5u l=68u                         ; 200 kohm, carries no DC current
+* The reference is opened while LPE is low, so IREF draws nothing in HPM, and VBP is parked at VDD
+* with every mirror off.
+xcut IREF lpe_bar reference VDD sg13_lv_pmos w=1u l=0.13u        ; a few mV at 200 nA
+xreference reference VBP VDD VDD sg13_lv_pmos w=3.5u l=4u ng=7  ; seven 0.5u/4u units at 200 nA, 28.6 nA a unit
+xfilter reference VBP VSS rhigh w=0.5u l=68u                    ; 200 kohm, carries no DC current
+xpark VBP LPE VDD VDD sg13_lv_pmos w=0.3u l=0.13u               ; mirrors off while LPE is low
 cwire_vbp VBP VSS 2f                                            ; est. wire
 
 * binary branches
-xbranch0 branch0 VBP VDD VDD sg13_lv_pmos w=0.5u l=4u           ; one unit, 22 nA
+xbranch0 branch0 VBP VDD VDD sg13_lv_pmos w=0.5u l=4u           ; one unit
 xbranch1 branch1 VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=2        ; two units
 xbranch2 branch2 VBP VDD VDD sg13_lv_pmos w=2u l=4u ng=4        ; four units
 xbranch3 branch3 VBP VDD VDD sg13_lv_pmos w=4u l=4u ng=8        ; eight units
