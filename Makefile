@@ -7,7 +7,7 @@ CORNER ?= tt
 TEMP ?=
 CONFIG := signoff/winxo.toml
 
-.PHONY: all deps rn wake search test test-python test-rtl rtl signoff clean
+.PHONY: all deps rn wake search drive-sweep code-step preload-sweep test test-python test-rtl rtl signoff clean
 
 all: test
 
@@ -26,6 +26,15 @@ wake: deps
 
 search: deps
 	$(PYTHON) benches/search.py $(CORNER) $(TEMP)
+
+drive-sweep: deps
+	$(PYTHON) scripts/drive_sweep.py --corner $(CORNER) --code $(CODE) $(if $(TEMP),--temp $(TEMP))
+
+preload-sweep: deps
+	for scale in 0.85 1.15; do $(PYTHON) benches/wake.py $(CORNER) $(TEMP) --preload-scale $$scale || exit 1; done
+
+code-step: deps
+	$(PYTHON) scripts/code_step.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP))
 
 rtl: build/xo_search.vvp
 

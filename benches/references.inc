@@ -5,11 +5,11 @@ vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 
 * bench references
-* Each sink runs out of compliance below about 0.1 V, so a pin that the core opens falls to VSS
-* and carries nothing.
-bibhp ibhp_s 0 i = 5u * tanh(max(v(ibhp_s), 0) / 50m)
+* Each sink runs out of compliance below about 0.1 V, smoothly through zero, so a pin that the
+* core opens settles at VSS and carries nothing.
+bibhp ibhp_s 0 i = 5u * tanh(v(ibhp_s) / 50m)
 ribhp ibhp_s ibhp 10k
-biref iref_s 0 i = 200n * tanh(max(v(iref_s), 0) / 50m)
+biref iref_s 0 i = 200n * tanh(v(iref_s) / 50m)
 riref iref_s iref 10k
 vvthp vthp_s 0 dc {vdd}
 rvthp vthp_s vthp 10k

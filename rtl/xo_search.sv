@@ -4,7 +4,7 @@
 
 module xo_search #(
     parameter int QUENCH_CYCLES      = 1024,
-    parameter int DWELL_CYCLES       = 7168,
+    parameter int DWELL_CYCLES       = 5632,
     parameter int MODE_QUENCH_CYCLES = 320
 ) (
     input  logic       clk,

@@ -66,3 +66,16 @@ def code_levels(code, mode):
 
 def crystal_network(arm=True, arm_current=None, release=None):
     return crystal.crystal_lines("xi", "xo", "0", arm=arm, arm_current=arm_current, release=release)
+
+
+def static_bench(levels, crystal_lines=None):
+    """The top with static control levels, and the crystal without its arm unless given."""
+    if crystal_lines is None:
+        crystal_lines = crystal_network(arm=False)
+    lines = supplies() + top() + static_controls(levels) + crystal_lines
+    # Give the detector's bistable hold latch a state, and start the LPM stage sources at VSS
+    # while LPE leaves them floating, since either failed operating points at slow_cold
+    lines.append(".nodeset v(xdut.xlatch.held)=0 v(xdut.xlatch.held_n)={vdd}")
+    if levels.get("lpe") != 1:
+        lines.append(".nodeset v(xdut.xlpm.source1)=0 v(xdut.xlpm.source2)=0 v(xdut.xlpm.source3)=0")
+    return lines

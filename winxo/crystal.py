@@ -39,12 +39,6 @@ RM = _PARAMETERS["rm"]
 C0 = _PARAMETERS["c0"]
 CPAD = _PARAMETERS["cpad"]
 
-# Search timing at the 1 MHz logic clock
-LOGIC_PERIOD = 1e-6
-QUENCH_CYCLES = 1024
-DWELL_CYCLES = 7168
-
-
 def envelope_ratio_expected(net_ohm, cycles=270, frequency=FS):
     """Envelope growth over `cycles` for Rn - Rm = net_ohm."""
     return math.exp(net_ohm / (2 * LM) * cycles / frequency)

@@ -1,27 +1,33 @@
 """Block sweeps and the start-up search at true Q"""
 
 import math
+import re
+from pathlib import Path
 
 import numpy
 
-from . import circuit, crystal, decks, measure
+from . import circuit, crystal, decks, measure, start
 
 RN_LIMIT = 200.0
-NOISE_FLOOR = 1e-6
 DRIVES = (0.01, 0.03, 0.1, 0.2)
+GUARD_CODES = 2
+TAIL_DRAINS = ("tail1", "tail2", "tail3")
+CLOCK_PERIOD = 1e-6
+RTL = Path(__file__).resolve().parent.parent / "rtl" / "xo_search.sv"
 
 
-def static_bench(levels, crystal_lines=None):
-    """The top with static control levels, and the crystal without its arm unless given."""
-    if crystal_lines is None:
-        crystal_lines = circuit.crystal_network(arm=False)
-    lines = circuit.supplies() + circuit.top() + circuit.static_controls(levels) + crystal_lines
-    # Give the detector's bistable hold latch a state, and start the LPM stage sources at VSS
-    # while LPE leaves them floating, since either failed operating points at slow_cold
-    lines.append(".nodeset v(xdut.xlatch.held)=0 v(xdut.xlatch.held_n)={vdd}")
-    if not levels.get("lpe"):
-        lines.append(".nodeset v(xdut.xlpm.source1)=0 v(xdut.xlpm.source2)=0 v(xdut.xlpm.source3)=0")
-    return lines
+def logic_parameters(path=RTL):
+    """Cycle counts of the search logic, from its parameter defaults."""
+    found = {name: int(value) for name, value in re.findall(r"parameter\s+int\s+(\w+)\s*=\s*(\d+)", Path(path).read_text())}
+    missing = {"QUENCH_CYCLES", "DWELL_CYCLES", "MODE_QUENCH_CYCLES"} - found.keys()
+    if missing:
+        raise measure.MeasureError(f"{path}: no parameter {', '.join(sorted(missing))}")
+    return found
+
+
+LOGIC = logic_parameters()
+QUENCH_TIME = LOGIC["QUENCH_CYCLES"] * CLOCK_PERIOD
+DWELL_TIME = LOGIC["DWELL_CYCLES"] * CLOCK_PERIOD
 
 
 def _code_alters(code, vdd):
@@ -42,12 +48,15 @@ def drive_line(current):
 def rn_sweep(context, mode="lpm", codes=range(32)):
     """Small-signal Rn at fs and the XI transimpedance against code, from AC runs."""
     codes = list(codes)
-    body = static_bench(circuit.code_levels(codes[0], mode))
+    body = circuit.static_bench(circuit.code_levels(codes[0], mode))
     body += [decks.TEST_SOURCE, ".control", "set wr_singlescale", "set wr_vecnames"]
     for code in codes:
         body += _code_alters(code, context.vdd) + decks.impedance_lines(f"rn_{mode}_{code}.txt")
-    body += [".endc"]
-    context.run(f"rn_sweep_{mode}", "\n".join(body))
+    body += ["op"] + [f"let {name}_mv = v(xdut.xlpm.{name}) * 1000" for name in TAIL_DRAINS]
+    body += ["let vb_mv = v(xdut.vb) * 1000", f"print {' '.join(name + '_mv' for name in TAIL_DRAINS)} vb_mv", ".endc"]
+    levels = context.run(f"rn_sweep_{mode}", "\n".join(body), [name + "_mv" for name in TAIL_DRAINS] + ["vb_mv"])
+    if mode == "lpm":
+        print(f"operating point at code {codes[-1]}: " + ", ".join(f"{name} {value:.1f} mV" for name, value in levels.items()))
     rn, transimpedance = {}, {}
     for code in codes:
         table = measure.read_table(context.folder / f"rn_{mode}_{code}.txt", ["frequency", "zr", "xim"])
@@ -64,7 +73,7 @@ def rn_large_signal(context, code, transimpedance, amplitudes=DRIVES, mode="lpm"
     result = {}
     for amplitude in amplitudes:
         current = amplitude / transimpedance
-        body = static_bench(circuit.code_levels(code, mode))
+        body = circuit.static_bench(circuit.code_levels(code, mode))
         body += [
             drive_line(current),
             ".options method=trap reltol=1e-4",
@@ -101,7 +110,7 @@ def detector_trips(context, xi_amplitude, transimpedance, code=31, strobes=2, st
     levels = circuit.code_levels(code, "search")
     levels["det_clk"] = f"pulse(0 {context.vdd} {strobe_period - 0.5e-6:.6g} 1n 1n 200n {strobe_period:.6g})"
     stop = strobes * strobe_period
-    body = static_bench(levels) + [
+    body = circuit.static_bench(levels) + [
         drive_line(current),
         ".options method=gear reltol=1e-4",
         ".control",
@@ -149,27 +158,31 @@ def growth(rn_small, compression, amplitude):
     return (rn_small * compression(amplitude) - crystal.RM) / (2 * crystal.LM)
 
 
-def envelope_search(rn_by_code, trip, quench_ohm, compression=lambda amplitude: 1.0,
-                    floor=NOISE_FLOOR, step=20e-6):
+def grow(amplitude, rn_small, compression, duration=DWELL_TIME, step=20e-6):
+    """XI amplitude after a dwell at a code, from the amplitude at its release."""
+    floor = amplitude * 1e-3
+    elapsed = 0.0
+    while elapsed < duration:
+        interval = min(step, duration - elapsed)
+        amplitude = max(floor, amplitude * math.exp(growth(rn_small, compression, amplitude) * interval))
+        elapsed += interval
+    return amplitude
+
+
+def envelope_search(rn_by_code, trip, quench_ohm, start_level, compression=lambda amplitude: 1.0):
     """Run the search logic against the crystal envelope at true Q.
 
-    Each step quenches, releases at the code, grows from the floor for the dwell and
-    strobes. Returns the held code, the XI amplitude at HOLD and the step record.
+    Each step quenches, releases at the code, grows from start_level(code) or from what the
+    quench left, whichever is larger, for the dwell and strobes. Returns the held code, the XI
+    amplitude at HOLD and the step record.
     """
-    quench_time = crystal.QUENCH_CYCLES * crystal.LOGIC_PERIOD
-    dwell = crystal.DWELL_CYCLES * crystal.LOGIC_PERIOD
-    amplitude = floor
+    quench_loss = math.exp((quench_ohm - crystal.RM) / (2 * crystal.LM) * QUENCH_TIME)
+    amplitude = 0.0
     code = 31
     record = []
     while True:
-        # Quench with both gm off
-        amplitude = max(floor, amplitude * math.exp((quench_ohm - crystal.RM) / (2 * crystal.LM) * quench_time))
-        # Dwell at the code
-        elapsed = 0.0
-        while elapsed < dwell:
-            interval = min(step, dwell - elapsed)
-            amplitude = max(floor * 1e-3, amplitude * math.exp(growth(rn_by_code[code], compression, amplitude) * interval))
-            elapsed += interval
+        released = max(start_level(code), amplitude * quench_loss)
+        amplitude = grow(released, rn_by_code[code], compression)
         detected = amplitude >= trip
         record.append((code, amplitude, detected))
         if detected and code > 0:
@@ -177,11 +190,50 @@ def envelope_search(rn_by_code, trip, quench_ohm, compression=lambda amplitude: 
             continue
         if detected or code == 31:
             return {"code": 31, "amplitude": amplitude, "fault": True, "record": record}
-        return {"code": min(code + 2, 31), "amplitude": amplitude, "fault": False, "record": record}
+        return {"code": min(code + GUARD_CODES, 31), "amplitude": amplitude, "fault": False, "record": record}
+
+
+def pass_boundary(trip, start_level_at, compression, high=5000.0, steps=40):
+    """Small-signal Rn that just reaches the trip amplitude at the end of the dwell.
+
+    start_level_at(rn) gives the XI start level for a code of that Rn, since the noise
+    part of the start depends on the growth rate.
+    """
+    low = crystal.RM
+    if grow(start_level_at(high), high, compression) < trip:
+        raise measure.MeasureError(f"no code of Rn up to {high:.0f} ohm reaches the trip amplitude in the dwell")
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if grow(start_level_at(middle), middle, compression) >= trip:
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def start_levels(context, code, rn, transimpedance):
+    """Start level of the crystal at a release, from transistors at the reference code.
+
+    The release transient gives the motional current that the bias step leaves in the arm,
+    and .noise the current that the noise leaves over a growth. The larger one is the start,
+    taken at each code through its own growth rate and transimpedance.
+    """
+    rate = lambda rn_small: (rn_small - crystal.RM) / (2 * crystal.LM)
+    released, frequency = start.release_level(context, code, rate(rn[code]))
+    density = start.port_noise(context, code)
+    print(f"release_frequency_mhz = {frequency / 1e6:.6f}")
+    print(f"release_na = {released * 1e9:.4f}")
+    print(f"port_noise_nv = {density * 1e9:.3f}")
+    print(f"noise_start_na = {start.noise_level(density, rate(rn[code]), context.temp) * 1e9:.4f}")
+
+    def motional(rn_small):
+        return max(released, start.noise_level(density, rate(rn_small), context.temp))
+
+    return motional
 
 
 def run_search(context):
-    """Block sweep, quench, detector and compression at this corner, then the search."""
+    """Block sweep, quench, detector, compression and start level at this corner, then the search."""
     rn, transimpedance = rn_sweep(context, "lpm")
     for code in sorted(rn):
         print(f"rn_code_{code}_ohm = {rn[code]:.2f}")
@@ -196,9 +248,24 @@ def run_search(context):
     large = rn_large_signal(context, reference, transimpedance[reference])
     for amplitude, value in sorted(large.items()):
         print(f"rn_large_{amplitude * 1e3:.0f}mv_ohm = {value:.1f}")
-
     compression = compression_from(large)
-    result = envelope_search(rn, trip, quench, compression)
+
+    # Start level at the reference code
+    motional = start_levels(context, reference, rn, transimpedance)
+    start_xi = motional(rn[reference]) * transimpedance[reference]
+    print(f"start_level_uv = {start_xi * 1e6:.3f}")
+
+    # Pass boundary and its window
+    boundary = pass_boundary(trip, lambda rn_small: motional(rn_small) * transimpedance[reference], compression)
+    print(f"rb_ohm = {boundary:.1f}")
+    if lowest is not None:
+        below = rn[lowest - GUARD_CODES] if lowest >= GUARD_CODES else -math.inf
+        above = rn[lowest + GUARD_CODES] if lowest + GUARD_CODES <= 31 else math.inf
+        print(f"window_low_ohm = {below:.1f}")
+        print(f"window_high_ohm = {above:.1f}")
+        print(f"rb_in_window = {int(below < boundary <= above)}")
+
+    result = envelope_search(rn, trip, quench, lambda code: motional(rn[code]) * transimpedance[code], compression)
     for code, amplitude, detected in result["record"]:
         print(f"  step code {code:2d}: XI {amplitude * 1e3:9.4f} mV, DET {int(detected)}")
     print(f"searched_code = {result['code']}")

@@ -162,12 +162,12 @@ def have_ngspice():
     return shutil.which("ngspice") is not None
 
 
-def bench_context(bench, arguments):
+def bench_context(bench, arguments, tag=""):
     """Context of a command bench: the sign-off run's, or CORNER [TEMP] given by hand."""
     if os.environ.get("SIGNOFF_HEADER"):
         return Context()
     name = arguments[0] if arguments else "tt"
     temp = arguments[1] if len(arguments) > 1 and arguments[1] else None
     corner = resolve_corner(name, temp)
-    folder = ROOT / "build" / bench / f"{corner}_{temp or 'nominal'}"
+    folder = ROOT / "build" / bench / f"{corner}_{temp or 'nominal'}{tag}"
     return Context(corner, folder, temp)

@@ -37,7 +37,7 @@ def compile_logic(context):
 
 def operating_point(context, code, arm_current):
     """Node voltages of the held state, with the preload current in the arm."""
-    body = search.static_bench(circuit.code_levels(code, "lpm"), crystal_with_preload(arm_current))
+    body = circuit.static_bench(circuit.code_levels(code, "lpm"), crystal_with_preload(arm_current))
     body += [".control", "op", "print all", ".endc"]
     context.run("wake_op", "\n".join(body))
     voltages = {}
@@ -129,6 +129,7 @@ def run(context, code, hold_amplitude, transimpedance):
         "envelope_ratio": ratio,
         "code_held": code_held,
         "idd_lpm_ua": idd * 1e6,
-        "bench_reference_ua": float((table["iref_pin"] + table["ibhp_pin"]).mean()) * 1e6,
+        "iref_pin_ua": float(table["iref_pin"].mean()) * 1e6,
+        "ibhp_pin_ua": float(table["ibhp_pin"].mean()) * 1e6,
         "xi_amplitude_mv": float((table["v(xi)"].max() - table["v(xi)"].min()) / 2) * 1e3,
     }

@@ -1,0 +1,92 @@
+"""Start level of the crystal after a quench"""
+
+import math
+
+from . import circuit, crystal, measure
+
+BOLTZMANN = 1.380649e-23
+RELEASE_AT = 1e-6
+AFTER_RELEASE = 12e-6
+FIT_FROM = 4e-6
+STEPS_PER_PERIOD = 100
+
+
+def release_lines(code, vdd):
+    """Control levels of the quench state, switched to the search state at RELEASE_AT.
+
+    QUENCH and LPE change on the same clock edge in the logic, so both switch together here,
+    through the kit buffers, with DET_EN held high as it is during a search.
+    """
+    levels = circuit.code_levels(code, "search")
+    edge = 0.2e-9
+    levels["quench"] = f"pwl(0 {vdd} {RELEASE_AT:.6g} {vdd} {RELEASE_AT + edge:.6g} 0)"
+    levels["lpe"] = f"pwl(0 0 {RELEASE_AT:.6g} 0 {RELEASE_AT + edge:.6g} {vdd})"
+    return levels
+
+
+def release_level(context, code, growth_rate):
+    """Motional current amplitude at the release, from a transient of the crystal at rest.
+
+    The amplitude is fitted on the window from FIT_FROM after the release to the end, where the
+    bias has settled, and taken back to the release at the small-signal growth rate (1/s).
+    """
+    period = 1.0 / crystal.FS
+    step = period / STEPS_PER_PERIOD
+    stop = RELEASE_AT + AFTER_RELEASE
+    body = circuit.static_bench(release_lines(code, context.vdd), circuit.crystal_network(arm=True))
+    body += [
+        ".options method=trap reltol=1e-4",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {step:.6g} {stop:.9g} {RELEASE_AT + FIT_FROM:.9g} {step:.6g}",
+        f"wrdata release.txt {crystal.MOTIONAL}",
+        ".endc",
+    ]
+    context.run(f"release_{code}", "\n".join(body))
+    table = measure.read_table(context.folder / "release.txt", ["time", crystal.MOTIONAL])
+    return amplitude_at_release(table["time"], table[crystal.MOTIONAL], growth_rate, RELEASE_AT)
+
+
+def amplitude_at_release(time, current, growth_rate, release_at):
+    """Amplitude of a growing sinusoid, fitted on the record and taken back to release_at.
+
+    Returns the amplitude and the measured frequency.
+    """
+    found = measure.frequency(time, current)
+    amplitude = measure.window_amplitude(time, current, found)
+    centre = 0.5 * (time[0] + time[-1]) - release_at
+    return amplitude * math.exp(-growth_rate * centre), found
+
+
+def port_noise(context, code):
+    """Open-circuit noise density (V/rtHz) across the motional arm's port at fs."""
+    body = circuit.static_bench(circuit.code_levels(code, "search"))
+    body += [
+        "itest xo xi dc 0 ac 1",
+        ".control",
+        f"noise v(xi, xo) itest lin 1 {crystal.FS:.9g} {crystal.FS:.9g}",
+        "setplot noise1",
+        "let port_noise_density = onoise_spectrum",
+        "print port_noise_density",
+        ".endc",
+    ]
+    values = context.run(f"noise_{code}", "\n".join(body), ["port_noise_density"])
+    return values["port_noise_density"]
+
+
+def noise_level(density, growth_rate, temp):
+    """Motional current that the noise leaves at the start of a growth at this rate.
+
+    A series noise voltage of one-sided density S drives the arm's complex envelope, which
+    grows at the rate a. The noise added during the growth sums to an rms start amplitude of
+    sqrt(S / a) / 2 Lm, with the arm's own Rm noise added to the port's.
+    """
+    return noise_start(density**2 + 4 * BOLTZMANN * (temp + 273.15) * crystal.RM, growth_rate)
+
+
+def noise_start(density_squared, growth_rate, inductance=crystal.LM):
+    """Rms start amplitude of a series resonator's current growing at growth_rate from noise."""
+    if growth_rate <= 0:
+        return 0.0
+    return math.sqrt(density_squared / growth_rate) / (2 * inductance)
