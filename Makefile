@@ -7,7 +7,7 @@ CORNER ?= tt
 TEMP ?=
 CONFIG := signoff/winxo.toml
 
-.PHONY: all deps rn wake search drive-sweep code-step preload-sweep test test-python test-rtl rtl signoff clean
+.PHONY: all deps rn wake search drive-sweep code-step preload-sweep crossings test test-python test-rtl rtl signoff clean
 
 all: test
 
@@ -32,6 +32,9 @@ drive-sweep: deps
 
 preload-sweep: deps
 	for scale in 0.85 1.15; do $(PYTHON) benches/wake.py $(CORNER) $(TEMP) --preload-scale $$scale || exit 1; done
+
+crossings: deps
+	$(PYTHON) scripts/crossings.py
 
 code-step: deps
 	$(PYTHON) scripts/code_step.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP))

@@ -8,8 +8,10 @@ vddl vddl 0 {vdd}
 * Each sink runs out of compliance below about 0.1 V, smoothly through zero, so a pin that the
 * core opens settles at VSS and carries nothing.
 bibhp ibhp_s 0 i = 5u * tanh(v(ibhp_s) / 50m)
+cibhp ibhp_s 0 1p
 ribhp ibhp_s ibhp 10k
 biref iref_s 0 i = 200n * tanh(v(iref_s) / 50m)
+ciref iref_s 0 1p
 riref iref_s iref 10k
 vvthp vthp_s 0 dc {vdd}
 rvthp vthp_s vthp 10k

@@ -80,7 +80,7 @@ def main():
     # One transient through every step, sampled just before each strobe
     levels, strobes, stop = search_sequence(codes, context.vdd)
     body = circuit.static_bench(levels) + [".options method=gear reltol=1e-4", ".control"]
-    body += [f"tran 0.1u {stop:.9g} 0 2u"]
+    body += [f"tran 0.1u {stop:.9g} 0 0.5u"]
     for index, (code, time) in enumerate(zip(codes, strobes)):
         for name, expression in STAGES.items():
             body += [f"let {name}_now = {expression}", f"meas tran {name}_at_{index} find {name}_now at={time:.9g}"]

@@ -49,10 +49,11 @@ class Context:
     """Models, cells and folder of one corner and sample.
 
     Under the sign-off command, SIGNOFF_HEADER and SIGNOFF_NETLIST give them. Run by
-    hand, the corner comes from the project's limits and the cells from spice/.
+    hand, the corner comes from the project's limits (or spec) and the cells from spice/
+    (or the files that cells names by leaf).
     """
 
-    def __init__(self, corner=None, folder=None, temp=None, vdd=None):
+    def __init__(self, corner=None, folder=None, temp=None, vdd=None, spec=None, cells=None):
         header = os.environ.get("SIGNOFF_HEADER")
         netlist = os.environ.get("SIGNOFF_NETLIST")
         if header and netlist:
@@ -66,15 +67,17 @@ class Context:
         else:
             table = corners()
             self.corner = corner or "tt"
-            if self.corner not in table:
-                raise SpiceError(f"unknown corner {self.corner!r} (one of {', '.join(table)})")
-            spec = table[self.corner]
+            if spec is None:
+                if self.corner not in table:
+                    raise SpiceError(f"unknown corner {self.corner!r} (one of {', '.join(table)})")
+                spec = table[self.corner]
             self.vdd = float(vdd if vdd is not None else spec["vdd"])
             self.temp = float(temp if temp is not None else spec["temp"])
             self.seed = 0
             self.folder = Path(folder or ROOT / "build" / "runs" / self.corner)
             self.header = header_text(spec, self.temp, self.vdd)
-            self.netlist = "\n".join((ROOT / "spice" / f"{leaf}.spice").read_text() for leaf in LEAVES)
+            cells = cells or {}
+            self.netlist = "\n".join(Path(cells.get(leaf, ROOT / "spice" / f"{leaf}.spice")).read_text() for leaf in LEAVES)
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / "header.spice").write_text(self.header)
         (self.folder / "cells.spice").write_text(self.netlist)
@@ -115,6 +118,33 @@ class Context:
         if missing:
             raise SpiceError(f"{name}: no figure {', '.join(missing)} (see {log})")
         return values
+
+
+def plain_deck(path, provided=("spice/winxo.spice", "sg13g2_stdcell.spice")):
+    """Body of a plain deck for Context.run: its title and .end dropped, and its includes inlined.
+
+    Includes that a Context already loads (the top and the kit's cells) are left out.
+    """
+    return "\n".join(_inlined(Path(path).read_text().splitlines()[1:], Path(path), provided))
+
+
+def _inlined(lines, origin, provided):
+    body = []
+    for line in lines:
+        if line.strip().lower() == ".end":
+            continue
+        match = re.match(r"^\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if not match:
+            body.append(line)
+            continue
+        name = os.path.expandvars(match.group(1))
+        if any(name.endswith(item) for item in provided):
+            continue
+        included = Path(name) if Path(name).is_absolute() else ROOT / name
+        if not included.is_file():
+            raise SpiceError(f"{origin}: no include {name}")
+        body += [f"* {match.group(1)}"] + _inlined(included.read_text().splitlines(), included, provided)
+    return body
 
 
 def header_text(spec, temp, vdd):
