@@ -1,0 +1,463 @@
+# gm_lpm layout, drawn to build/gds/gm_lpm.gds with its picture layout/gm_lpm.png
+
+import os
+import sys
+
+kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [kit, kit + "/pycell4klayout-api/source/python"]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+# Device sizes, as in the schematic
+TAIL_UNIT = ("1u", "2u")
+TAIL_ROW = "D31323231313231323231D"
+LOADS = {"load3": ("0.5u", "44u"), "load2": ("0.5u", "40u"), "load1": ("0.5u", "40u")}
+GATE_BIAS = ("0.5u", "40u", 5)
+QUENCH_R = ("1u", "9u")
+BYPASS = {"bypass1": "32u", "bypass2": "32u", "bypass3": "45u"}
+COUPLE = "11.5u"
+NMOS_ROW = [
+    # name, kind, w, l, left strip, gate, right strip
+    ("lpe_invert_n", "nmos", "0.3u", "0.13u", "lpe_bar", "LPE", "VSS"),
+    ("quench_invert_n", "nmos", "0.3u", "0.13u", "quench_bar", "QUENCH", "VSS"),
+    ("lpe_invert_p", "pmos", "0.5u", "0.13u", "lpe_bar", "LPE", "VDD"),
+    ("quench_invert_p", "pmos", "0.5u", "0.13u", "quench_bar", "QUENCH", "VDD"),
+    ("quench_p", "pmos", "1.5u", "0.13u", "quench_mid", "quench_bar", "XO"),
+    ("quench_n", "nmos", "1.5u", "0.13u", "XO", "QUENCH", "quench_mid"),
+    ("quench_pull", "nmos", "0.15u", "10u", "VSS", "QUENCH", "XO"),
+    ("input3", "nmos", "2u", "0.5u", "XO", "gate3", "source3"),
+    ("enable3", "nmos", "2u", "0.13u", "source3", "LPE", "tail3"),
+    ("input2", "nmos", "0.5u", "0.5u", "drain2", "drain1", "source2"),
+    ("enable2", "nmos", "1u", "0.13u", "source2", "LPE", "tail2"),
+    ("input1", "nmos", "0.5u", "0.5u", "drain1", "XI", "source1"),
+    ("enable1", "nmos", "1u", "0.13u", "source1", "LPE", "tail1"),
+]
+LOAD_SWITCH = ("1u", "0.13u")
+
+# Layers drawn outside the PCells
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
+    "Metal4": (50, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
+    "Metal2.text": (10, 25),
+}
+
+# Wiring pitch and widths
+PITCH = 0.9
+WIRE = 0.3
+WIDE = 0.6
+WIDE_NETS = {"XI", "XO", "VDD", "VSS"}
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("gm_lpm")
+
+
+def layer(name):
+    number, datatype = LAYERS[name]
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.layer == number and info.datatype == datatype:
+            return index
+    return layout.layer(number, datatype)
+
+
+def box(name, x1, y1, x2, y2):
+    top.shapes(layer(name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def width(net):
+    return WIDE if net in WIDE_NETS else WIRE
+
+
+def pcell(kind, x, y, **params):
+    cell = layout.create_cell(kind, "SG13_dev", params)
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+    return cell
+
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+
+
+def via(x, y, bottom, top_layer, columns=1, rows=1):
+    pcell("via_stack", x, y, b_layer=bottom, t_layer=top_layer, vn_columns=columns, vn_rows=rows)
+    # Pad the stack's metals to their minimum area
+    if bottom in METALS:
+        for name in METALS[METALS.index(bottom):METALS.index(top_layer) + 1 if top_layer in METALS else None]:
+            if name == "Metal2":
+                box(name, x - 0.25, y - 0.15, x + 0.25, y + 0.15)
+            elif name == "Metal3":
+                box(name, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+            elif name != "Metal1":
+                box(name, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+class Device:
+    def __init__(self, kind, **params):
+        self.cell = layout.create_cell(kind, "SG13_dev", params)
+        self.x, self.y = 0.0, 0.0
+
+    def place(self, x, y):
+        self.x, self.y = x, y
+        top.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(x, y)))
+        return self
+
+    def boxes(self, name):
+        found = set()
+        iterator = self.cell.begin_shapes_rec(layer(name))
+        while not iterator.at_end():
+            shape = iterator.shape()
+            if not shape.is_text():
+                found.add(shape.dbbox().transformed(iterator.dtrans()).moved(self.x, self.y))
+            iterator.next()
+        return sorted(found, key=lambda item: (item.left, item.bottom))
+
+    def strips(self):
+        return [item for item in self.boxes("Metal1") if item.height() > 0.2]
+
+    def active(self):
+        result = db.DBox()
+        for item in self.boxes("Activ"):
+            result += item
+        return result
+
+    def gate_contact(self):
+        # Extend the gate to a contact above the active area
+        gate = self.boxes("GatPoly")[0]
+        top_edge = self.active().top
+        x, y = gate.center().x, top_edge + 0.35
+        box("GatPoly", gate.left, top_edge, gate.right, y)
+        via(x, y, "GatPoly", "Metal1")
+        return x, y
+
+
+def riser(x, y_from, y_to):
+    box("Metal1", x - 0.08, y_from, x + 0.08, y_to)
+    via(x, y_to, "Metal1", "Metal2")
+
+
+# Metal2 tracks, each spanning the points that join it
+class Tracks:
+    def __init__(self):
+        self.points = {}
+
+    def add(self, net, y, x):
+        self.points.setdefault((net, y), []).append(x)
+
+    def draw(self):
+        for (net, y), xs in self.points.items():
+            half = width(net) / 2
+            box("Metal2", min(xs) - 0.25, y - half, max(xs) + 0.25, y + half)
+
+
+tracks = Tracks()
+
+
+def column(net, x, y1, y2):
+    # Join two Metal2 tracks with a Metal3 column
+    half = width(net) / 2
+    box("Metal3", x - half, min(y1, y2) - 0.2, x + half, max(y1, y2) + 0.2)
+    for y in (y1, y2):
+        via(x, y, "Metal2", "Metal3")
+        tracks.add(net, y, x)
+
+
+def label(net, x, y):
+    top.shapes(layer("Metal2.text")).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
+
+
+# Rows and channels, bottom to top
+TAIL_PITCH = 3.3
+RAIL_Y = -1.9
+BAR_Y = (1.12, 1.42)
+VB_Y = 1.95
+TAIL_TRACK = {"1": 2.85, "2": 3.75, "3": 4.65}
+LOWER = [5.55 + PITCH * index for index in range(6)]
+ROW_Y = 11.0
+GATES = [14.2 + PITCH * index for index in range(4)]
+BOTTOMS = [GATES[-1] + PITCH * (index + 1) for index in range(4)]
+ARRAY_Y = BOTTOMS[-1] + 1.1
+ARRAY_X = 18.5
+ARRAY_PITCH = 2.0
+
+# Draw the tail row, every unit with its drain on the left
+print("gm_lpm: tail row")
+units = []
+for index, kind in enumerate(TAIL_ROW):
+    x = index * TAIL_PITCH
+    device = Device("nmos", w=TAIL_UNIT[0], l=TAIL_UNIT[1], ng="1").place(x, 0.0)
+    drain, source = device.strips()
+    units.append((kind, device))
+    box("Metal1", source.left, RAIL_Y + 0.3, source.right, 0.05)
+    if kind == "D":
+        box("Metal1", drain.left, RAIL_Y + 0.3, drain.right, 0.05)
+        continue
+    riser(drain.center().x, 0.95, TAIL_TRACK[kind])
+    tracks.add("tail" + kind, TAIL_TRACK[kind], drain.center().x)
+
+# Tie the substrate along the row
+row_right = units[-1][1].active().right
+pcell("ptap1", -0.3, RAIL_Y, w="%gu" % (row_right + 0.6), l="0.78u")
+box("Metal1", -0.3, RAIL_Y + 0.09, row_right + 0.3, RAIL_Y + 0.69)
+
+# Tie each dummy's gate to its outer strip
+for (kind, device), side in ((units[0], 0), (units[-1], 1)):
+    gate = device.boxes("GatPoly")[0]
+    strip = device.strips()[side]
+    contact_x = gate.left + 0.26 if side == 0 else gate.right - 0.26
+    box("GatPoly", contact_x - 0.26, BAR_Y[0] - 0.02, contact_x + 0.26, BAR_Y[1])
+    via(contact_x, sum(BAR_Y) / 2, "GatPoly", "Metal1")
+    box("Metal1", strip.left, RAIL_Y + 0.3, strip.right, 1.35)
+    box("Metal1", min(strip.left, contact_x), 1.19, max(strip.right, contact_x), 1.35)
+
+# Join the tail gates with one poly bar, contacted to VB at both ends
+first_gate = units[1][1].boxes("GatPoly")[0]
+last_gate = units[-2][1].boxes("GatPoly")[0]
+vb_left = first_gate.left - 0.65
+vb_right = last_gate.right + 0.65
+box("GatPoly", vb_left - 0.24, BAR_Y[0], vb_right + 0.24, BAR_Y[1])
+for x in (vb_left, vb_right):
+    via(x, sum(BAR_Y) / 2, "GatPoly", "Metal1")
+    riser(x, sum(BAR_Y) / 2, VB_Y)
+    tracks.add("VB", VB_Y, x)
+label("VB", vb_left, VB_Y)
+
+# Place the row of switches, inputs and control inverters
+print("gm_lpm: device row")
+tail_drains = [device.strips()[0].center().x for kind, device in units if kind != "D"]
+
+
+def clear_of_tail_drains(x):
+    return all(abs(x - drain) > 0.75 for drain in tail_drains)
+
+
+row = {}
+cursor = 1.0
+nwell = None
+for name, kind, w, l, left_net, gate_net, right_net in NMOS_ROW:
+    if kind == "pmos" and nwell is None:
+        cursor += 1.2
+        nwell = [cursor - 0.6, None]
+    if kind == "nmos" and nwell is not None and nwell[1] is None:
+        # Tie the NWell at the end of the PMOS group
+        pcell("ntap1", cursor, ROW_Y, w="1u", l="0.78u")
+        riser(cursor + 0.5, ROW_Y + 0.39, LOWER[3])
+        tracks.add("VDD", LOWER[3], cursor + 0.5)
+        nwell[1] = cursor + 1.6
+        cursor = nwell[1] + 1.2
+    device = Device(kind, w=w, l=l, ng="1")
+    if right_net.startswith("tail"):
+        # Keep the tail net's riser clear of the tail drains below
+        offset = device.strips()[1].center().x
+        while not clear_of_tail_drains(cursor + offset):
+            cursor += 0.05
+    device.place(round(cursor, 2), ROW_Y)
+    row[name] = (device, left_net, gate_net, right_net)
+    cursor = device.active().right + 1.2
+
+# Wire sources and drains down, gates up
+LOWER_TRACK = {
+    "VSS": LOWER[0], "lpe_bar": LOWER[1], "quench_bar": LOWER[2], "VDD": LOWER[3],
+    "quench_mid": LOWER[4], "XO": LOWER[5],
+    "source3": LOWER[1], "source2": LOWER[2], "source1": LOWER[3], "drain2": LOWER[4], "drain1": LOWER[5],
+}
+GATE_TRACK = {
+    "QUENCH": GATES[0], "drain1": GATES[0], "LPE": GATES[1], "quench_bar": GATES[2], "gate3": GATES[2],
+    "XI": GATES[3],
+}
+
+for name, (device, left_net, gate_net, right_net) in row.items():
+    for strip, net in zip(device.strips(), (left_net, right_net)):
+        x = strip.center().x
+        y = TAIL_TRACK[net[-1]] if net.startswith("tail") else LOWER_TRACK[net]
+        riser(x, ROW_Y + 0.05, y)
+        tracks.add(net, y, x)
+    x, y = device.gate_contact()
+    riser(x, y, GATE_TRACK[gate_net])
+    tracks.add(gate_net, GATE_TRACK[gate_net], x)
+
+# Cover the PMOS group and its tie with NWell
+box("NWell", nwell[0], ROW_Y - 0.6, nwell[1], ROW_Y + 2.1)
+
+# Place the quench resistor, the gate bias in five segments and the loads side by side
+print("gm_lpm: resistor array")
+stripes = []
+quench_r = Device("rppd", w=QUENCH_R[0], l=QUENCH_R[1]).place(ARRAY_X, ARRAY_Y)
+stripes.append(quench_r)
+for index in range(GATE_BIAS[2]):
+    stripes.append(Device("rhigh", w=GATE_BIAS[0], l=GATE_BIAS[1]).place(ARRAY_X + ARRAY_PITCH * (len(stripes) + 0.25), ARRAY_Y))
+for name, (w, l) in LOADS.items():
+    stripes.append(Device("rhigh", w=w, l=l).place(ARRAY_X + ARRAY_PITCH * (len(stripes) + 0.25), ARRAY_Y))
+
+
+def ends(device):
+    pads = device.boxes("Metal1")
+    return pads[0].center(), pads[-1].center()
+
+
+bottoms = [ends(device)[0] for device in stripes]
+tops = [ends(device)[1] for device in stripes]
+
+# Chain the gate bias segments, joined alternately at the bottom and the top
+for index in range(1, GATE_BIAS[2]):
+    ends_joined = bottoms if index % 2 == 1 else tops
+    point_a, point_b = ends_joined[index], ends_joined[index + 1]
+    box("Metal1", point_a.x, point_a.y - 0.13, point_b.x, point_a.y + 0.13)
+
+# Wire the bottom ends down
+BOTTOM_TRACK = {"drain1": BOTTOMS[0], "XO": BOTTOMS[1], "quench_mid": BOTTOMS[1], "drain2": BOTTOMS[2], "gate3": BOTTOMS[3]}
+bottom_nets = {0: "quench_mid", GATE_BIAS[2]: "gate3", GATE_BIAS[2] + 1: "XO", GATE_BIAS[2] + 2: "drain2",
+               GATE_BIAS[2] + 3: "drain1"}
+for index, net in bottom_nets.items():
+    point = bottoms[index]
+    riser(point.x, point.y, BOTTOM_TRACK[net])
+    tracks.add(net, BOTTOM_TRACK[net], point.x)
+
+# Join XI at the tops of the quench resistor and the first bias segment
+xi_x = bottoms[0].x
+box("Metal1", xi_x, tops[1].y - 0.13, tops[1].x, tops[1].y + 0.13)
+via(xi_x, tops[1].y, "Metal1", "Metal3")
+via(xi_x, tops[0].y, "Metal1", "Metal3")
+box("Metal3", xi_x - WIDE / 2, GATE_TRACK["XI"] - 0.2, xi_x + WIDE / 2, tops[1].y + 0.2)
+via(xi_x, GATE_TRACK["XI"], "Metal2", "Metal3")
+tracks.add("XI", GATE_TRACK["XI"], xi_x)
+
+# Wire the top ends to the supply and the stage 3 load switch
+print("gm_lpm: load switch")
+SUPPLY_TRACK = {"VDD": tops[-1].y + 5.3, "load3": tops[-1].y + 6.2}
+switch_y = SUPPLY_TRACK["load3"] + 1.4
+load3_top = tops[GATE_BIAS[2] + 1]
+for index in (GATE_BIAS[2] + 2, GATE_BIAS[2] + 3):
+    riser(tops[index].x, tops[index].y, SUPPLY_TRACK["VDD"])
+    tracks.add("VDD", SUPPLY_TRACK["VDD"], tops[index].x)
+riser(load3_top.x, load3_top.y, SUPPLY_TRACK["load3"])
+tracks.add("load3", SUPPLY_TRACK["load3"], load3_top.x)
+
+switch = Device("pmos", w=LOAD_SWITCH[0], l=LOAD_SWITCH[1], ng="1").place(load3_top.x - 2.0, switch_y)
+drain, source = switch.strips()
+riser(drain.center().x, switch_y + 0.05, SUPPLY_TRACK["load3"])
+tracks.add("load3", SUPPLY_TRACK["load3"], drain.center().x)
+riser(source.center().x, switch_y + 0.05, SUPPLY_TRACK["VDD"])
+tracks.add("VDD", SUPPLY_TRACK["VDD"], source.center().x)
+gate_x, gate_y = switch.gate_contact()
+switch_gate_y = gate_y + 0.9
+riser(gate_x, gate_y, switch_gate_y)
+tracks.add("lpe_bar", switch_gate_y, gate_x)
+
+# Tie the switch's NWell
+tap_x = switch.active().right + 2.0
+pcell("ntap1", tap_x, switch_y, w="1u", l="0.78u")
+riser(tap_x + 0.5, switch_y + 0.39, SUPPLY_TRACK["VDD"])
+tracks.add("VDD", SUPPLY_TRACK["VDD"], tap_x + 0.5)
+box("NWell", switch.active().left - 0.6, switch_y - 0.6, tap_x + 1.6, switch_y + 1.6)
+
+# Join the channels with Metal3 columns
+print("gm_lpm: columns")
+column("VDD", 12.0, LOWER_TRACK["VDD"], SUPPLY_TRACK["VDD"])
+column("lpe_bar", 13.0, LOWER_TRACK["lpe_bar"], switch_gate_y)
+column("quench_bar", 9.6, LOWER_TRACK["quench_bar"], GATE_TRACK["quench_bar"])
+column("quench_mid", 14.3, LOWER_TRACK["quench_mid"], BOTTOM_TRACK["quench_mid"])
+column("XO", bottoms[GATE_BIAS[2] + 1].x - 0.8, LOWER_TRACK["XO"], BOTTOM_TRACK["XO"])
+column("gate3", bottoms[GATE_BIAS[2]].x - 0.6, GATE_TRACK["gate3"], BOTTOM_TRACK["gate3"])
+column("drain2", bottoms[GATE_BIAS[2] + 2].x - 0.6, LOWER_TRACK["drain2"], BOTTOM_TRACK["drain2"])
+drain1_x = bottoms[GATE_BIAS[2] + 3].x + 0.7
+column("drain1", drain1_x, LOWER_TRACK["drain1"], BOTTOM_TRACK["drain1"])
+via(drain1_x, GATE_TRACK["drain1"], "Metal2", "Metal3")
+tracks.add("drain1", GATE_TRACK["drain1"], drain1_x)
+
+# Take the ground down to the rail
+vss_x = 2.4
+box("Metal3", vss_x - WIDE / 2, RAIL_Y + 0.2, vss_x + WIDE / 2, LOWER_TRACK["VSS"] + 0.2)
+via(vss_x, RAIL_Y + 0.39, "Metal1", "Metal3")
+via(vss_x, LOWER_TRACK["VSS"], "Metal2", "Metal3")
+tracks.add("VSS", LOWER_TRACK["VSS"], vss_x)
+
+# Place the MIM capacitors
+print("gm_lpm: capacitors")
+COUPLE_AT = (38.6, ARRAY_Y + 1.4)
+BYPASS_AT = {"bypass1": (53.2, 6.6), "bypass2": (53.2, 40.8), "bypass3": (87.0, 0.6)}
+TOP_PLATE = 1.64
+
+
+def capacitor(size, x, y):
+    pcell("cmim", x, y, w=size, l=size)
+    side = float(size.rstrip("u"))
+    return db.DBox(x, y, x + side, y + side)
+
+
+def top_plate_tap(plate, x, y):
+    # Take the top plate out to a Metal5 island and down to Metal2
+    half = TOP_PLATE / 2
+    if x < plate.left:
+        box("TopMetal1", x - half, y - half, plate.left + 1.0, y + half)
+    else:
+        box("TopMetal1", x - half, y - half, x + half, plate.bottom + 1.0)
+    box("Metal5", x - half, y - half, x + half, y + half)
+    box("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    via(x, y, "Metal2", "Metal5")
+
+
+# Join the coupling capacitor below the stage 2 load
+couple = capacitor(COUPLE, *COUPLE_AT)
+gate3_x = couple.left + 0.4
+box("Metal5", gate3_x - 0.5, BOTTOM_TRACK["gate3"] - 0.5, gate3_x + 0.5, couple.bottom)
+via(gate3_x, BOTTOM_TRACK["gate3"], "Metal2", "Metal5")
+tracks.add("gate3", BOTTOM_TRACK["gate3"], gate3_x)
+top_plate_tap(couple, couple.left + 6.4, BOTTOM_TRACK["drain2"])
+tracks.add("drain2", BOTTOM_TRACK["drain2"], couple.left + 6.4)
+
+bypass = {name: capacitor(BYPASS[name], *BYPASS_AT[name]) for name in BYPASS}
+
+# Join the bottom plates on Metal5 and take them down to the rail
+plates = [item.enlarged(0.6, 0.6) for item in bypass.values()]
+box("Metal5", plates[0].left, plates[0].top, plates[1].right, plates[1].bottom)
+box("Metal5", plates[0].right, plates[0].bottom, plates[2].left, plates[1].top)
+box("Metal5", plates[2].left, RAIL_Y, plates[2].right, plates[2].bottom)
+cell_right = plates[2].right
+box("Metal1", row_right, RAIL_Y + 0.09, cell_right, RAIL_Y + 0.69)
+for index in range(5):
+    via(plates[2].left + 3.0 + 10.0 * index, RAIL_Y + 0.39, "Metal1", "Metal5", columns=4, rows=1)
+
+# Wire the stage sources to the top plates
+top_plate_tap(bypass["bypass1"], 50.02, LOWER_TRACK["source1"])
+tracks.add("source1", LOWER_TRACK["source1"], 50.02)
+
+source2_x, source2_y = 48.5, bypass["bypass2"].bottom + 1.2
+top_plate_tap(bypass["bypass2"], source2_x, source2_y)
+box("Metal3", source2_x - WIRE / 2, LOWER_TRACK["source2"] - 0.2, source2_x + WIRE / 2, source2_y)
+via(source2_x, LOWER_TRACK["source2"], "Metal2", "Metal3")
+tracks.add("source2", LOWER_TRACK["source2"], source2_x)
+
+source3_x, source3_y = bypass["bypass3"].left - 3.78, bypass["bypass3"].bottom + 1.72
+top_plate_tap(bypass["bypass3"], source3_x, source3_y)
+box("Metal3", source3_x - WIRE / 2, source3_y, source3_x + WIRE / 2, LOWER_TRACK["source3"] + 0.2)
+via(source3_x, LOWER_TRACK["source3"], "Metal2", "Metal3")
+tracks.add("source3", LOWER_TRACK["source3"], source3_x)
+
+# Draw the tracks and label the ports
+tracks.draw()
+label("XI", xi_x + 1.0, GATE_TRACK["XI"])
+label("XO", 20.0, LOWER_TRACK["XO"])
+label("LPE", 5.0, GATE_TRACK["LPE"])
+label("QUENCH", 5.0, GATE_TRACK["QUENCH"])
+label("VDD", 20.0, SUPPLY_TRACK["VDD"])
+label("VSS", 2.0, LOWER_TRACK["VSS"])
+
+# Write the layout and its picture
+root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+gds = os.path.join(root, "build", "gds", "gm_lpm.gds")
+os.makedirs(os.path.dirname(gds), exist_ok=True)
+layout.write(gds)
+print("gm_lpm: wrote %s, %.1f x %.1f um" % (gds, top.dbbox().width(), top.dbbox().height()))
+
+import klayout.lay as lay  # noqa: E402
+
+png = os.path.join(root, "layout", "gm_lpm.png")
+view = lay.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+view.max_hier()
+view.zoom_fit()
+extent = top.dbbox()
+view.save_image(png, 800, max(200, round(800 * extent.height() / extent.width())))
+print("gm_lpm: wrote %s" % png)
