@@ -6,8 +6,13 @@ CODE ?= 15
 CORNER ?= tt
 TEMP ?=
 CONFIG := signoff/winxo.toml
+SIGNOFF_FLAGS ?=
 
-.PHONY: all deps rn wake search test test-python test-rtl rtl signoff clean
+# klayout module: the machine's when PYTHON_EXE is set, else the PyPI package
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),$(PYTHON))
+KLAYOUT_DEPS := $(if $(PYTHON_EXE),,build/.klayout)
+
+.PHONY: all deps rn wake search test test-python test-rtl rtl gds core signoff clean
 
 all: test
 
@@ -16,6 +21,11 @@ deps: build/.deps
 build/.deps:
 	mkdir -p build
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy pytest
+	touch $@
+
+build/.klayout:
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore klayout
 	touch $@
 
 rn: deps
@@ -42,6 +52,12 @@ test-rtl: build/xo_search.vvp
 
 test-python: deps
 	$(PYTHON) -m pytest -v tests
+
+gds: $(KLAYOUT_DEPS)
+	$(KLAYOUT_PYTHON) layout/gm_lpm.py
+
+core: gds
+	signoff run signoff/gm_lpm.toml $(SIGNOFF_FLAGS)
 
 signoff:
 	signoff run $(CONFIG)
