@@ -25,6 +25,8 @@ itest xo xi dc 0 ac 1
 
 .control
 set num_threads=1
+op
+echo "rn_core: DC levels XI $&v(xi) V, XO $&v(xo) V, VB $&v(vb) V"
 echo "rn_core: AC sweep 15.9 to 16.1 MHz at code 31"
 ac lin 201 15.9meg 16.1meg
 let rn = -real(v(xi) - v(xo))
@@ -37,7 +39,6 @@ if abs(frequency[index16] - 16e6) > 1
 end
 let rn_ohm = rn[index16]
 print rn_ohm
-print v(xi)[0] v(xo)[0] v(vb)[0]
 .endc
 
 .end
