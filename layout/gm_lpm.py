@@ -13,7 +13,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 TAIL_UNIT = ("1u", "2u")
 TAIL_ROW = "D31323231313231323231D"
 LOADS = {"load3": ("0.5u", "44u"), "load2": ("0.5u", "40u"), "load1": ("0.5u", "40u")}
-GATE_BIAS = ("0.5u", "40u", 5)
+GATE_BIAS = ("0.5u", "50u", 4)
 QUENCH_R = ("1u", "9u")
 BYPASS = {"bypass1": "32u", "bypass2": "32u", "bypass3": "45u"}
 COUPLE = "11.5u"
@@ -177,7 +177,7 @@ ROW_Y = 11.0
 GATES = [14.2 + PITCH * index for index in range(4)]
 BOTTOMS = [GATES[-1] + PITCH * (index + 1) for index in range(4)]
 ARRAY_Y = BOTTOMS[-1] + 1.1
-ARRAY_X = 18.5
+ARRAY_X = 20.5
 ARRAY_PITCH = 2.0
 
 # Draw the tail row, every unit with its drain on the left
@@ -298,33 +298,32 @@ def ends(device):
 bottoms = [ends(device)[0] for device in stripes]
 tops = [ends(device)[1] for device in stripes]
 
-# Chain the gate bias segments, joined alternately at the bottom and the top
+# Chain the gate bias segments, joined alternately at the top and the bottom
 for index in range(1, GATE_BIAS[2]):
-    ends_joined = bottoms if index % 2 == 1 else tops
+    ends_joined = tops if index % 2 == 1 else bottoms
     point_a, point_b = ends_joined[index], ends_joined[index + 1]
     box("Metal1", point_a.x, point_a.y - 0.13, point_b.x, point_a.y + 0.13)
 
 # Wire the bottom ends down
-BOTTOM_TRACK = {"drain1": BOTTOMS[0], "XO": BOTTOMS[1], "quench_mid": BOTTOMS[1], "drain2": BOTTOMS[2], "gate3": BOTTOMS[3]}
-bottom_nets = {0: "quench_mid", GATE_BIAS[2]: "gate3", GATE_BIAS[2] + 1: "XO", GATE_BIAS[2] + 2: "drain2",
+BOTTOM_TRACK = {"drain1": BOTTOMS[0], "XO": BOTTOMS[1], "XI": BOTTOMS[1], "drain2": BOTTOMS[2], "gate3": BOTTOMS[3]}
+bottom_nets = {0: "XI", 1: "XI", GATE_BIAS[2]: "gate3", GATE_BIAS[2] + 1: "XO", GATE_BIAS[2] + 2: "drain2",
                GATE_BIAS[2] + 3: "drain1"}
 for index, net in bottom_nets.items():
     point = bottoms[index]
     riser(point.x, point.y, BOTTOM_TRACK[net])
     tracks.add(net, BOTTOM_TRACK[net], point.x)
 
-# Join XI at the tops of the quench resistor and the first bias segment
-xi_x = bottoms[0].x
-box("Metal1", xi_x, tops[1].y - 0.13, tops[1].x, tops[1].y + 0.13)
-via(xi_x, tops[1].y, "Metal1", "Metal3")
-via(xi_x, tops[0].y, "Metal1", "Metal3")
-box("Metal3", xi_x - WIDE / 2, GATE_TRACK["XI"] - 0.2, xi_x + WIDE / 2, tops[1].y + 0.2)
-via(xi_x, GATE_TRACK["XI"], "Metal2", "Metal3")
-tracks.add("XI", GATE_TRACK["XI"], xi_x)
+# Take the quench resistor's upper end down to the switches
+quench_x = tops[0].x
+via(quench_x, tops[0].y, "Metal1", "Metal3")
+box("Metal3", quench_x - WIRE / 2, LOWER_TRACK["quench_mid"] - 0.2, quench_x + WIRE / 2, tops[0].y + 0.2)
+via(quench_x, LOWER_TRACK["quench_mid"], "Metal2", "Metal3")
+tracks.add("quench_mid", LOWER_TRACK["quench_mid"], quench_x)
 
 # Wire the top ends to the supply and the stage 3 load switch
 print("gm_lpm: load switch")
-SUPPLY_TRACK = {"VDD": tops[-1].y + 5.3, "load3": tops[-1].y + 6.2}
+highest = max(point.y for point in tops)
+SUPPLY_TRACK = {"VDD": highest + 1.3, "load3": highest + 2.2}
 switch_y = SUPPLY_TRACK["load3"] + 1.4
 load3_top = tops[GATE_BIAS[2] + 1]
 for index in (GATE_BIAS[2] + 2, GATE_BIAS[2] + 3):
@@ -356,7 +355,8 @@ print("gm_lpm: columns")
 column("VDD", 12.0, LOWER_TRACK["VDD"], SUPPLY_TRACK["VDD"])
 column("lpe_bar", 13.0, LOWER_TRACK["lpe_bar"], switch_gate_y)
 column("quench_bar", 9.6, LOWER_TRACK["quench_bar"], GATE_TRACK["quench_bar"])
-column("quench_mid", 14.3, LOWER_TRACK["quench_mid"], BOTTOM_TRACK["quench_mid"])
+xi_x = (bottoms[0].x + bottoms[1].x) / 2
+column("XI", xi_x, GATE_TRACK["XI"], BOTTOM_TRACK["XI"])
 column("XO", bottoms[GATE_BIAS[2] + 1].x - 0.8, LOWER_TRACK["XO"], BOTTOM_TRACK["XO"])
 column("gate3", bottoms[GATE_BIAS[2]].x - 0.6, GATE_TRACK["gate3"], BOTTOM_TRACK["gate3"])
 column("drain2", bottoms[GATE_BIAS[2] + 2].x - 0.6, LOWER_TRACK["drain2"], BOTTOM_TRACK["drain2"])
