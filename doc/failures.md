@@ -36,6 +36,12 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **The detector's follower current was half its design value.** The follower bias copies the DAC's reference diode, which was drawn as nine units rather than the two units that the copy assumed, so each follower ran near 50 nA. The copy is now four of the reference's nine units.
 
+## Layout
+
+**The kit's via stacks left their inner metals under the minimum area.** A via_stack PCell draws each metal only as large as its via, so every stack from Metal1 to Metal3 or from Metal2 to Metal5 that did not land on a wider wire failed M2.d, M3.d or M4.d (0.144 um2). The drawing script now pads each metal of a stack to at least 0.15 um2.
+
+**Square pads notched the tracks.** The first pads were 0.4 um squares on 0.3 um tracks, so two pads 0.2 um apart on one track left a notch that failed M2.b. Each pad is now as wide as its track and longer along it.
+
 ## Benches and measurement
 
 **Gear integration damped the crystal.** With gear at 62 points a cycle, the HPM crystal decayed from 251 to 95 mV in 750 cycles, which is numerical damping alone. Every run that judges the crystal envelope uses trapezoidal integration.
