@@ -18,6 +18,12 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Operating points failed where blocks are off.** With LPE low the LPM stage sources float, and the detector's hold latch is bistable whatever the mode. In the quench state slow_cold sample 5 failed its operating point in two of three runs, and HPM at slow_cold fell back to a transient operating point. The static benches now start the stage sources at VSS while LPE is low and give the latch a state, and all 36 quench runs of the corners and samples converge. Three slow_cold samples still reach their operating point only through ngspice's transient fallback.
 
+## bias_dac and the search
+
+**The search passed codes below 200 ohm once the start level was measured.** The envelope search started every step from an assumed 1 uV. On transistors the release from the quench leaves 2.6 nA in the arm at tt (4.2 uV at XI), because XO steps as the stage 3 load connects, and the noise adds about 1.6 nA over a growth. With the 7168-cycle dwell the pass boundary fell to 174 to 176 ohm at tt and slow_hot, below the row. The search bench now measures the start level at each corner and sample, and a 5632-cycle dwell puts the boundary at 206 to 225 ohm over the corners.
+
+**The DAC range left little room at slow_hot.** With a nine-unit reference the searched code reached 25 at slow_hot, so the drawn core's wiring could push the guard past code 31. A seven-unit reference widens the unit to 28.6 nA, which moves c200 to 6 at slow_cold and 19 at slow_hot (nominal samples), and the detector's copy takes three of the seven units.
+
 ## gm_hpm and load_bank
 
 **The HPM bypass capacitor loaded XO in LPM.** The off inverter's PMOS channel joined XO to the 19 pF bypass node at large LPM swing and loaded XO with 11 to 48 uS at 250 to 450 mV. The bypass gate is now driven by the inverted HPE so that it is not inverted in LPM, and the header sits between the bypass and the inverter.
@@ -46,7 +52,9 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Gear integration damped the crystal.** With gear at 62 points a cycle, the HPM crystal decayed from 251 to 95 mV in 750 cycles, which is numerical damping alone. Every run that judges the crystal envelope uses trapezoidal integration.
 
-**A zero resistor is not a short in ngspice.** The lossless crystal with a 0 ohm arm resistor gave an envelope ratio of 0.981 instead of 1.000. The lossless arm now ends on XO directly.
+**A zero resistor is not a short in ngspice.** The lossless crystal with a 0 ohm arm resistor gave an envelope ratio of 0.981 instead of 1.000, because ngspice sets the resistor to 1e-12 ohm and the trapezoidal run then loses energy. The lossless test arm is 1 micro-ohm, which gives 1.0000.
+
+**Clipped bench sinks stalled a long transient.** The first compliant reference sinks clipped their control voltage at zero, and a search-length transient at slow_cold stopped with a time step too small at the sink node, right after the reference branch reconnected. The sinks now turn smoothly through zero (a tanh of the node voltage) and carry 1 pF, and the same run completes.
 
 **A sine drive starting at zero phase shifted the DC levels.** The first half cycle left amp/w of charge on the node capacitances, which R_F removes only slowly, and moved the mean of XI by up to 0.25 V. Large-signal drives now start at the peak of the current, which leaves no net charge, and take Rn from whole periods at the end of the run.
 
