@@ -74,7 +74,9 @@ def logic_lines(image, code, vdd):
         "* logic",
         f"alogic_in [{' '.join(name + '_in' for name in LOGIC_INPUTS[:-1])} det] "
         f"[{' '.join('d_' + name for name in LOGIC_INPUTS)}] logic_adc",
-        f".model logic_adc adc_bridge in_low={vdd * 0.3:.4g} in_high={vdd * 0.7:.4g}",
+        # Use one threshold, because a level between two thresholds reaches Icarus as X, and 0 to X
+        # to 1 is two rising edges, which ran every counter of the logic at twice the clock
+        f".model logic_adc adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g}",
         f"alogic [{' '.join('d_' + name for name in LOGIC_INPUTS)}] [{' '.join('q_' + name for name in LOGIC_OUTPUTS)}]"
         " null search_logic",
         f'.model search_logic d_cosim simulation="ivlng" sim_args=["{image.name}"]',

@@ -45,3 +45,5 @@ Each entry is a failure met while the first cut was built, with its cause and th
 **A sine drive starting at zero phase shifted the DC levels.** The first half cycle left amp/w of charge on the node capacitances, which R_F removes only slowly, and moved the mean of XI by up to 0.25 V. Large-signal drives now start at the peak of the current, which leaves no net charge, and take Rn from whole periods at the end of the run.
 
 **d_cosim puts the first listed node on the top bit.** The wrapper first unpacked its input vector in the opposite order, so the logic never saw its clock and its outputs stayed at reset. The wrapper now unpacks in port order.
+
+**The logic's input bridge doubled its clock.** The adc_bridge turned levels between 0.3 and 0.7 of VDD into X, and Icarus takes both 0 to X and X to 1 as rising edges, so every counter of the logic under d_cosim ran at twice the clock and the 320-cycle mode quench lasted 160 us. The bridge now has one threshold at VDD / 2.
