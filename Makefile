@@ -7,7 +7,7 @@ CORNER ?= tt
 TEMP ?=
 CONFIG := signoff/winxo.toml
 
-.PHONY: all deps rn wake search test test-python test-rtl rtl signoff clean
+.PHONY: all deps plot-deps rn wake search mode-change test test-python test-rtl rtl signoff clean
 
 all: test
 
@@ -26,6 +26,17 @@ wake: deps
 
 search: deps
 	$(PYTHON) benches/search.py $(CORNER) $(TEMP)
+
+# CODE is passed only when it is given, since the bench otherwise holds the searched code
+mode-change: deps plot-deps
+	$(PYTHON) benches/mode_change.py $(CORNER) $(TEMP) $(if $(filter command line environment,$(origin CODE)),--code $(CODE))
+
+plot-deps: build/.plot-deps
+
+build/.plot-deps:
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
+	touch $@
 
 rtl: build/xo_search.vvp
 

@@ -55,14 +55,17 @@ def crystal_with_preload(arm_current, release=SETTLE):
     return circuit.crystal_network(arm=True, arm_current=arm_current, release=release)
 
 
-def logic_lines(image, code, vdd):
-    """Search logic through d_cosim, fed and read through bridges with real edges."""
+def logic_lines(image, code, vdd, hp="dc 0"):
+    """Search logic through d_cosim, fed and read through bridges with real edges.
+
+    hp is the source of the HP request (LPM unless given).
+    """
     bits = [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
     lines = [
         "* bench clock, reset and commands through a source impedance",
         f"vclk clk_s 0 pulse(0 {vdd} 1n 0.2n 0.2n 499.8n 1u)",
         f"vrst rst_n_s 0 pwl(0 0 0.5n 0 0.6n {vdd})",
-        "vhp hp_s 0 dc 0",
+        f"vhp hp_s 0 {hp}",
         "vstart start_s 0 dc 0",
         f"vload load_s 0 pwl(0 {vdd} 1.2u {vdd} 1.3u 0)",
     ]
