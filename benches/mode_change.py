@@ -29,7 +29,7 @@ def main():
     context = spice.bench_context("mode_change", [options.corner, options.temp or ""])
     print(f"mode-change bench at {context.corner} ({context.temp:g} C, {context.vdd:g} V), schematic", flush=True)
 
-    # Held code
+    # Find the held code
     result = None
     if options.code is None:
         result = search.run_search(context)
@@ -40,22 +40,22 @@ def main():
         code = int(options.code)
         print(f"held code {code} from the command line")
 
-    # Settled HPM swing
+    # Take the settled HPM swing from the idd_hpm deck
     hpm_xi, transimpedance, values = mode_change.hpm_swing(context)
     print(f"idd_hpm: XI {values['xi_start_amplitude_mv']:.2f} mV after release, "
           f"{values['xi_amplitude_mv']:.2f} mV after 50 us", flush=True)
 
-    # Whole sequence
+    # Run the whole sequence
     timeline = mode_change.Timeline()
     print(f"whole circuit at code {code}: HP low at {timeline.hp_low * 1e6:.1f} us, "
           f"LPM from about {timeline.lpm_entry * 1e6:.0f} us, HP high at {timeline.hp_high * 1e6:.1f} us, "
           f"end at {timeline.stop * 1e6:.1f} us", flush=True)
     figures = mode_change.run(context, code, hpm_xi, transimpedance, timeline)
 
-    # Figures
+    # Print the figures
     figures["code"] = code
     figures["idd_hpm_xi_mv"] = hpm_xi * 1e3
-    # Expected LPM margin from the block sweep, compressed to the swing in the window
+    # Predict the LPM margin from the block sweep, compressed to the swing in the window
     if result is not None:
         swing = figures["lpm_window_xi_mv"] * 1e-3
         figures["lpm_expected_margin_ohm"] = result["rn"][code] * result["compression"](swing) - crystal.RM
@@ -66,7 +66,7 @@ def main():
           f"HPM window: {figures['hpm_window_cycles']} cycles from {figures['hpm_window_start_us']:.2f} us")
     print(f"plot: {context.folder / 'mode_change.png'}")
 
-    # Design failures
+    # Print the design failures
     found = mode_change.failures(figures, code, context.vdd)
     for failure in found:
         print(f"failure: {failure}")

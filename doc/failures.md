@@ -26,6 +26,8 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **A very large R_F let leakage split XI and XO.** With 1 Tohm from XO to XI, gate leakage (37 pA at tt, 0.3 nA at fast_hot) pulled XI and XO about 0.5 V apart. R_F is now a long PMOS with its gate on VSS, 2.4 Mohm at the LPM level and about 225 Mohm at the HPM level.
 
+**XO overshoots when LPM takes over.** When HPE falls, the footer opens at once, but the header's gate is HPE_B, which also drives the 19 pF bypass gate and rises through a 2 um PMOS in about 20 ns. The rising bypass gate lifts TOP above VDD (1.43 V at tt and 1.25 V at slow_cold when the controls alone are switched), and the still-closed header and the inverter's PMOS pass it to XO. With the LPM swing on top, XO peaks 65 ns after LPM entry at 1.513 V at tt and 1.399 V at slow_cold, above VDD + 0.3 V (the mode-change bench). This is not fixed yet. Opening the header no later than the footer, from a gate drive apart from the bypass gate, keeps TOP off XO.
+
 ## peak_det and strongarm_latch
 
 **The hold latch added about 12 mV of hysteresis.** A NAND set-reset latch driven straight from the StrongARM outputs loaded the two sides unequally, depending on the state it held. Identical inverters now buffer both StrongARM outputs into a NOR latch, and the hysteresis is below 0.75 mV.
