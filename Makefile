@@ -12,7 +12,8 @@ SIGNOFF_FLAGS ?=
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),$(PYTHON))
 KLAYOUT_DEPS := $(if $(PYTHON_EXE),,build/.klayout)
 
-.PHONY: all deps rn wake search drive-sweep code-step preload-sweep crossings test test-python test-rtl rtl gds core signoff clean
+.PHONY: all deps plot-deps rn wake search mode-change drive-sweep code-step preload-sweep crossings test test-python \
+	test-rtl rtl gds core signoff clean
 
 all: test
 
@@ -36,6 +37,17 @@ wake: deps
 
 search: deps
 	$(PYTHON) benches/search.py $(CORNER) $(TEMP)
+
+# CODE is passed only when it is given, since the bench otherwise holds the searched code
+mode-change: deps plot-deps
+	$(PYTHON) benches/mode_change.py $(CORNER) $(TEMP) $(if $(filter command line environment,$(origin CODE)),--code $(CODE))
+
+plot-deps: build/.plot-deps
+
+build/.plot-deps:
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
+	touch $@
 
 drive-sweep: deps
 	$(PYTHON) scripts/drive_sweep.py --corner $(CORNER) --code $(CODE) $(if $(TEMP),--temp $(TEMP))

@@ -55,14 +55,17 @@ def crystal_with_preload(arm_current, release=SETTLE):
     return circuit.crystal_network(arm=True, arm_current=arm_current, release=release)
 
 
-def logic_lines(image, code, vdd):
-    """Search logic through d_cosim, fed and read through bridges with real edges."""
+def logic_lines(image, code, vdd, hp="dc 0"):
+    """Search logic through d_cosim, fed and read through bridges with real edges.
+
+    hp is the source of the HP request (LPM unless given).
+    """
     bits = [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
     lines = [
         "* bench clock, reset and commands through a source impedance",
         f"vclk clk_s 0 pulse(0 {vdd} 1n 0.2n 0.2n 499.8n 1u)",
         f"vrst rst_n_s 0 pwl(0 0 0.5n 0 0.6n {vdd})",
-        "vhp hp_s 0 dc 0",
+        f"vhp hp_s 0 {hp}",
         "vstart start_s 0 dc 0",
         f"vload load_s 0 pwl(0 {vdd} 1.2u {vdd} 1.3u 0)",
     ]
@@ -74,7 +77,9 @@ def logic_lines(image, code, vdd):
         "* logic",
         f"alogic_in [{' '.join(name + '_in' for name in LOGIC_INPUTS[:-1])} det] "
         f"[{' '.join('d_' + name for name in LOGIC_INPUTS)}] logic_adc",
-        f".model logic_adc adc_bridge in_low={vdd * 0.3:.4g} in_high={vdd * 0.7:.4g}",
+        # Use one threshold, because a level between two thresholds reaches Icarus as X, and 0 to X
+        # to 1 is two rising edges, which ran every counter of the logic at twice the clock
+        f".model logic_adc adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g}",
         f"alogic [{' '.join('d_' + name for name in LOGIC_INPUTS)}] [{' '.join('q_' + name for name in LOGIC_OUTPUTS)}]"
         " null search_logic",
         f'.model search_logic d_cosim simulation="ivlng" sim_args=["{image.name}"]',

@@ -32,6 +32,8 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **A very large R_F let leakage split XI and XO.** With 1 Tohm from XO to XI, gate leakage (37 pA at tt, 0.3 nA at fast_hot) pulled XI and XO about 0.5 V apart. R_F is now a long PMOS with its gate on VSS, 2.4 Mohm at the LPM level and about 225 Mohm at the HPM level.
 
+**XO overshoots when LPM takes over.** When HPE falls, the footer opens at once, but the header's gate is HPE_B, which also drives the 19 pF bypass gate and rises through a 2 um PMOS in about 20 ns. The rising bypass gate lifts TOP above VDD (1.43 V at tt and 1.25 V at slow_cold when the controls alone are switched), and the still-closed header and the inverter's PMOS pass it to XO. With the LPM swing on top, XO peaks 65 ns after LPM entry at 1.513 V at tt and 1.399 V at slow_cold, above VDD + 0.3 V (the mode-change bench). This is not fixed yet. Opening the header no later than the footer, from a gate drive apart from the bypass gate, keeps TOP off XO.
+
 ## peak_det and strongarm_latch
 
 **The hold latch added about 12 mV of hysteresis.** A NAND set-reset latch driven straight from the StrongARM outputs loaded the two sides unequally, depending on the state it held. Identical inverters now buffer both StrongARM outputs into a NOR latch, and the hysteresis is below 0.75 mV.
@@ -59,3 +61,5 @@ Each entry is a failure met while the first cut was built, with its cause and th
 **A sine drive starting at zero phase shifted the DC levels.** The first half cycle left amp/w of charge on the node capacitances, which R_F removes only slowly, and moved the mean of XI by up to 0.25 V. Large-signal drives now start at the peak of the current, which leaves no net charge, and take Rn from whole periods at the end of the run.
 
 **d_cosim puts the first listed node on the top bit.** The wrapper first unpacked its input vector in the opposite order, so the logic never saw its clock and its outputs stayed at reset. The wrapper now unpacks in port order.
+
+**The logic's input bridge doubled its clock.** The adc_bridge turned levels between 0.3 and 0.7 of VDD into X, and Icarus takes both 0 to X and X to 1 as rising edges, so every counter of the logic under d_cosim ran at twice the clock and the 320-cycle mode quench lasted 160 us. The bridge now has one threshold at VDD / 2.
