@@ -58,6 +58,24 @@ def test_margin_from_ratio():
     assert crystal.margin_ohm(crystal.envelope_ratio_expected(12.0)) == pytest.approx(12.0)
 
 
+# Plain decks inlined for a bench context
+def test_plain_deck_inlines_and_skips(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("Title line\n.include spice/winxo.spice\n.include benches/crystal.inc\nc1 a 0 1p\n.end\n")
+    body = spice.plain_deck(deck).splitlines()
+    assert "Title line" not in body and ".end" not in body
+    assert not any("winxo.spice" in line and line.startswith(".include") for line in body)
+    assert any(line.startswith(".subckt crystal_arm") for line in body)
+    assert body[-1] == "c1 a 0 1p"
+
+
+def test_plain_deck_missing_include_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("Title line\n.include benches/nothing_here.inc\n.end\n")
+    with pytest.raises(spice.SpiceError):
+        spice.plain_deck(deck)
+
+
 # Negative resistance on an ideal Pierce
 def test_pierce_rn(tmp_path):
     gm, c1, c2 = 100e-6, 4.4e-12, 6.6e-12

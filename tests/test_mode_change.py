@@ -76,24 +76,6 @@ def test_edges_in_order():
 
 
 # Deck includes
-def test_flatten_inlines_and_skips(tmp_path):
-    inner = tmp_path / "inner.inc"
-    inner.write_text("* inner\nr1 a 0 1k\n")
-    skipped = tmp_path / "skipped.inc"
-    skipped.write_text("r2 b 0 1k\n")
-    lines = [f".include {inner}", f".include {skipped}", "c1 a 0 1p", ".end"]
-    # Files outside the project stay as absolute includes
-    result = mode_change.flatten(lines, {skipped.resolve()})
-    assert result == [f".include {inner.resolve()}", "c1 a 0 1p"]
-    result = mode_change.flatten([".include benches/crystal.inc"], set())
-    assert any(line.startswith(".subckt crystal_arm") for line in result)
-
-
-def test_flatten_missing_include_fails():
-    with pytest.raises(spice.SpiceError):
-        mode_change.flatten([".include benches/nothing_here.inc"], set())
-
-
 # Whole record
 def synthetic_record(timeline, lpm_rate, hpm_rate):
     """HPM, mode quench, LPM and HPM again, with known envelopes and logic states."""

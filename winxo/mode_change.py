@@ -1,7 +1,6 @@
 """Mode changes of the whole circuit with the search logic"""
 
 import math
-import os
 import re
 import resource
 from dataclasses import dataclass
@@ -12,10 +11,9 @@ import numpy as np
 from . import circuit, crystal, measure, search, spice, wake
 
 IDD_HPM = spice.ROOT / "benches" / "idd_hpm.sp"
-INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 PRELOAD = re.compile(r"^\s*\.param\s+ipreload\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
-MODE_QUENCH_CYCLES = 320
+MODE_QUENCH_CYCLES = search.LOGIC["MODE_QUENCH_CYCLES"]
 PLATES = ["xdut.xbank.plate_i", "xdut.xbank.plate_o"]
 NODES = ["xi", "xo"] + PLATES
 HEADROOM = 0.3
@@ -47,46 +45,21 @@ class Timeline:
 
     @property
     def lpm_entry(self):
-        edge = math.ceil(self.hp_low / crystal.LOGIC_PERIOD) * crystal.LOGIC_PERIOD
-        return edge + MODE_QUENCH_CYCLES * crystal.LOGIC_PERIOD
+        edge = math.ceil(self.hp_low / search.CLOCK_PERIOD) * search.CLOCK_PERIOD
+        return edge + MODE_QUENCH_CYCLES * search.CLOCK_PERIOD
 
     @property
     def hp_high(self):
-        return self.lpm_entry + self.lpm_settle + self.lpm_window + crystal.LOGIC_PERIOD / 2
+        return self.lpm_entry + self.lpm_settle + self.lpm_window + search.CLOCK_PERIOD / 2
 
     @property
     def stop(self):
-        return self.hp_high + self.hpm_settle + self.hpm_window + crystal.LOGIC_PERIOD / 2
+        return self.hp_high + self.hpm_settle + self.hpm_window + search.CLOCK_PERIOD / 2
 
     def hp_source(self, vdd):
         edge = 0.1e-9
         return (f"pwl(0 {vdd} {self.hp_low:.9g} {vdd} {self.hp_low + edge:.9g} 0"
                 f" {self.hp_high:.9g} 0 {self.hp_high + edge:.9g} {vdd})")
-
-
-def flatten(lines, skip):
-    """Deck lines with the project's includes inlined and the others made absolute."""
-    result = []
-    for line in lines:
-        match = INCLUDE.match(line)
-        if line.strip().lower() == ".end":
-            continue
-        if not match:
-            result.append(line)
-            continue
-        path = Path(os.path.expandvars(match.group(1)))
-        if not path.is_absolute():
-            path = spice.ROOT / path
-        path = path.resolve()
-        if path in skip:
-            continue
-        if not path.is_file():
-            raise spice.SpiceError(f"include {match.group(1)} not found")
-        if spice.ROOT in path.parents:
-            result += flatten(path.read_text().splitlines(), skip)
-        else:
-            result.append(f".include {path}")
-    return result
 
 
 def hpm_swing(context):
@@ -98,28 +71,10 @@ def hpm_swing(context):
         raise spice.SpiceError(f"{IDD_HPM.name} sets no single ipreload")
     current = crystal.spice_number(preload[0])
 
-    # Drop the top and the kit cells, which every deck of the context already includes
-    skip = {(spice.ROOT / "spice" / "winxo.spice").resolve(), spice.STDCELL.resolve()}
-    body = flatten(lines[1:], skip)
-    values = context.run("idd_hpm", "\n".join(body), ["xi_amplitude_mv", "xi_start_amplitude_mv"])
+    values = context.run("idd_hpm", spice.plain_deck(IDD_HPM), ["xi_amplitude_mv", "xi_start_amplitude_mv"])
     amplitude = values["xi_amplitude_mv"] * 1e-3
     transimpedance = values["xi_start_amplitude_mv"] * 1e-3 / current
     return amplitude, transimpedance, values
-
-
-def operating_point(context, code, arm_current):
-    """Node voltages in HPM at the held code, with the preload current in the arm."""
-    body = search.static_bench(circuit.code_levels(code, "hpm"), wake.crystal_with_preload(arm_current))
-    body += [".control", "op", "print all", ".endc"]
-    context.run("mode_change_op", "\n".join(body))
-    voltages = {}
-    for line in (context.folder / "mode_change_op.log").read_text().splitlines():
-        match = wake.NODE.match(line)
-        if match and match.group(2).startswith(("xdut.", "xi", "xo")):
-            voltages[match.group(2)] = float(match.group(3))
-    if "xi" not in voltages or "xo" not in voltages or len(voltages) < 10:
-        raise spice.SpiceError("operating point in HPM was not printed")
-    return voltages
 
 
 def transient_lines(timeline, vdd, options):
@@ -250,13 +205,13 @@ def measure_run(table, timeline, vdd):
     hpm_return = returns[0]
     figures = {
         "mode_quench_start_us": mode_quench * 1e6,
-        "mode_quench_cycles": (quench_off[0] - mode_quench) / crystal.LOGIC_PERIOD,
+        "mode_quench_cycles": (quench_off[0] - mode_quench) / search.CLOCK_PERIOD,
         "lpm_entry_us": lpm_entry * 1e6,
         "hpm_return_us": hpm_return * 1e6,
     }
 
     # Read the code and HOLD in LPM
-    lpm = (time > lpm_entry + crystal.LOGIC_PERIOD) & (time < hpm_return - crystal.LOGIC_PERIOD)
+    lpm = (time > lpm_entry + search.CLOCK_PERIOD) & (time < hpm_return - search.CLOCK_PERIOD)
     codes = np.unique(table["code_word"][lpm].round().astype(int))
     figures["lpm_code"] = int(codes[0]) if codes.size == 1 else -1
     figures["lpm_hold"] = int(bool(flags["hold"][lpm].all()))
@@ -340,7 +295,7 @@ def run(context, code, hpm_xi, transimpedance, timeline=None, options="reltol=1e
     """The whole sequence on transistors; returns its figures, with the CPU time of the run."""
     timeline = timeline or Timeline()
     arm_current = hpm_xi / transimpedance
-    voltages = operating_point(context, code, arm_current)
+    voltages = wake.operating_point(context, code, arm_current, "hpm", "mode_change_op")
     image = wake.compile_logic(context)
 
     body = circuit.supplies() + circuit.top() + wake.crystal_with_preload(arm_current, timeline.release)

@@ -35,18 +35,18 @@ def compile_logic(context):
     return image
 
 
-def operating_point(context, code, arm_current):
-    """Node voltages of the held state, with the preload current in the arm."""
-    body = circuit.static_bench(circuit.code_levels(code, "lpm"), crystal_with_preload(arm_current))
+def operating_point(context, code, arm_current, mode="lpm", name="wake_op"):
+    """Node voltages of a static mode at the code, with the preload current in the arm."""
+    body = circuit.static_bench(circuit.code_levels(code, mode), crystal_with_preload(arm_current))
     body += [".control", "op", "print all", ".endc"]
-    context.run("wake_op", "\n".join(body))
+    context.run(name, "\n".join(body))
     voltages = {}
-    for line in (context.folder / "wake_op.log").read_text().splitlines():
+    for line in (context.folder / f"{name}.log").read_text().splitlines():
         match = NODE.match(line)
         if match and match.group(2).startswith(("xdut.", "xi", "xo")):
             voltages[match.group(2)] = float(match.group(3))
     if "xi" not in voltages or "xo" not in voltages or len(voltages) < 10:
-        raise spice.SpiceError("operating point of the held state was not printed")
+        raise spice.SpiceError(f"operating point in {mode} was not printed")
     return voltages
 
 
