@@ -2,13 +2,25 @@
 
 .subckt gm_hpm XI XO IBHP HPE VDD VSS
 
-* bias mirror
-xdiode IBHP IBHP VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1      ; one 4 um finger at 5 uA, moderate inversion
-xmirror TOP IBHP VDD VDD sg13_lv_pmos w=20u l=0.5u ng=5     ; five fingers, 25 uA with 0.3 V of headroom at tt
-
 * enable
 xenable_n HPE_B HPE VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4 ; 50 ohm, AC ground for the bypass gate
 xenable_p HPE_B HPE VDD VDD sg13_lv_pmos w=2u l=0.13u       ; only charges the bypass gate in LPM
+
+* bias pin switch
+* In LPM the pin is opened and clamped to VSS, so the bench sink carries nothing, and the mirror
+* gate is parked at VDD. The clamp gives the opened pin a DC level, because a floating pin stalls
+* the operating point.
+xcut_n BIAS HPE IBHP VSS sg13_lv_nmos w=4u l=0.13u          ; with the PMOS, 60 mV at 5 uA and slow_cold
+xcut_p BIAS HPE_B IBHP VDD sg13_lv_pmos w=4u l=0.13u        ; carries the pin where BIAS is high (fast_hot)
+xclamp IBHP HPE_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u       ; minimum size, carries only leakage
+xpark BIAS HPE VDD VDD sg13_lv_pmos w=0.3u l=0.13u          ; minimum size, diode and mirror off in LPM
+xpark_top TOP HPE VDD VDD sg13_lv_pmos w=0.3u l=0.13u       ; holds TOP at VDD in LPM, where the mirror is off
+
+* bias mirror
+xdiode BIAS BIAS VDD VDD sg13_lv_pmos w=16u l=2u ng=4       ; four 4u/2u fingers at 5 uA, weak inversion
+xmirror TOP BIAS VDD VDD sg13_lv_pmos w=80u l=2u ng=20      ; knee near 150 mV at slow_cold, long for output resistance
+
+* header and footer
 xheader SOURCE_P HPE_B TOP VDD sg13_lv_pmos w=24u l=0.13u ng=6 ; under 3 % degeneration of the PMOS gm
 xfooter BOTTOM HPE VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4  ; 50 ohm, under 3 % degeneration of the NMOS gm
 
@@ -19,18 +31,24 @@ xfooter BOTTOM HPE VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4  ; 50 ohm, under 3 % 
 xbypass TOP HPE_B TOP TOP sg13_lv_pmos w=80u l=20u ng=8     ; 19 pF, pole near 3 MHz against the PMOS gm
 
 * current-reuse inverter
-xinv_p XO XI SOURCE_P VDD sg13_lv_pmos w=30u l=0.13u ng=6   ; weak inversion at 25 uA, 530 uS
-xinv_n XO XI BOTTOM VSS sg13_lv_nmos w=20u l=0.13u ng=4     ; weak inversion at 25 uA, 540 uS
+* At minimum length both devices sit near their halo threshold, and the stack took about 1.0 V at
+* slow_cold, which left the mirror in triode. The PMOS shares the bypass well on TOP, which removes
+* its body effect in HPM and keeps the well at VDD in LPM. The NMOS is kept at 20 um, because its
+* width costs LPM Rn through the XI to XO capacitance of the off inverter.
+xinv_p XO XI SOURCE_P TOP sg13_lv_pmos w=30u l=0.2u ng=6    ; 20 mV less VSG than at 0.13 um
+xinv_n XO XI BOTTOM VSS sg13_lv_nmos w=20u l=0.5u ng=4      ; 115 mV less VGS than at 0.13 um (slow_cold)
 
 * DC feedback
-* R_F is a long PMOS with its gate on VSS beside a long NMOS with its gate on VDD. The PMOS gives about
-* 3 Mohm at the LPM level near 1 V and the NMOS a few Mohm at the HPM level near 0.4 V, where the PMOS
-* alone reached 500 Mohm and leakage on XI could pull the inverter off its trip point.
+* R_F is a long PMOS with its gate on VSS beside a long NMOS with its gate on HPE. The PMOS gives
+* about 3 Mohm at the LPM level near 1 V and the NMOS a few Mohm at the HPM level of 0.2 to 0.4 V,
+* where the PMOS alone reached 500 Mohm and leakage on XI could pull the inverter off its trip point.
+* With its gate low in LPM the NMOS has no channel and adds neither capacitance nor loss to XI and XO.
 xfeedback XI VSS XO VDD sg13_lv_pmos w=0.15u l=30u          ; 27 fF per node when inverted
-xfeedback_n XI VDD XO VSS sg13_lv_nmos w=0.15u l=30u        ; same size, conducts at the HPM level
+xfeedback_n XI HPE XO VSS sg13_lv_nmos w=0.15u l=30u        ; same size, conducts at the HPM level
 
 cw_top TOP VSS 5f            ; est. wire
 cw_source SOURCE_P VSS 3f    ; est. wire
 cw_bottom BOTTOM VSS 5f      ; est. wire
 cw_enable HPE_B VSS 3f       ; est. wire
+cw_bias BIAS VSS 3f          ; est. wire
 .ends gm_hpm
