@@ -40,6 +40,3 @@ xdet_clk_buf det_clk det_clk_a vddl 0 sg13g2_buf_2
 xdut xi xo ibhp iref vthp vthn hpe lpe quench code0 code1 code2 code3 code4
 + det_en det_clk det vdd 0 winxo
 xdet_load det_l det vddl 0 sg13g2_buf_1
-
-* The LPM stage sources float while LPE is low, which sent the operating point to its transient fallback
-.nodeset v(xdut.xlpm.source1)=0 v(xdut.xlpm.source2)=0 v(xdut.xlpm.source3)=0

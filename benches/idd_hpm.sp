@@ -14,6 +14,12 @@ xxtal xi xo crystal_arm preload={ipreload} release=1n
 .options method=trap reltol=1e-4
 .control
 set num_threads=1
+
+* core current at the operating point, before the crystal is let go
+op
+let idd_op_ua = (-i(vdd) - (v(ibhp) - v(ibhp_s)) / 10k - (v(iref) - v(iref_s)) / 10k) * 1e6
+print idd_op_ua
+
 echo "idd_hpm: 800 cycles in HPM from a preloaded crystal"
 tran 1n 50u 0 1n
 

@@ -20,10 +20,6 @@ skick kick_r xi kick_on 0 kick_switch
 vkick_on kick_on 0 pwl(0 0 1u 0 1.001u 1 1.011u 1 1.012u 0)
 .model kick_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
-* The detector's hold latch is bistable and idle in HPM, so give its operating point a state. The
-* other HPM decks converge without it, and idd_hpm at slow_cold does not converge directly with it.
-.nodeset v(xdut.xlatch.held)=0 v(xdut.xlatch.held_n)={vdd}
-
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
