@@ -7,7 +7,7 @@ CORNER ?= tt
 TEMP ?=
 CONFIG := signoff/winxo.toml
 
-.PHONY: all deps rn wake search test test-python test-rtl rtl signoff clean
+.PHONY: all deps rn wake search hpm-power-up test test-python test-rtl rtl signoff clean
 
 all: test
 
@@ -26,6 +26,9 @@ wake: deps
 
 search: deps
 	$(PYTHON) benches/search.py $(CORNER) $(TEMP)
+
+hpm-power-up:
+	signoff sim $(CONFIG) hpm_power_up --corner slow_cold
 
 rtl: build/xo_search.vvp
 
