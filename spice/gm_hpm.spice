@@ -17,7 +17,7 @@ xpark BIAS HPE VDD VDD sg13_lv_pmos w=0.3u l=0.13u          ; minimum size, diod
 xpark_top TOP HPE VDD VDD sg13_lv_pmos w=0.3u l=0.13u       ; holds TOP at VDD in LPM, where the mirror is off
 
 * bias mirror
-xdiode BIAS BIAS VDD VDD sg13_lv_pmos w=16u l=2u ng=4       ; four 4u/2u fingers at 5 uA, weak inversion
+xdiode BIAS BIAS VDD VDD sg13_lv_pmos w=16u l=2u ng=4       ; four 4u/2u fingers at 5 uA, moderate inversion
 xmirror TOP BIAS VDD VDD sg13_lv_pmos w=80u l=2u ng=20      ; knee near 150 mV at slow_cold, long for output resistance
 
 * header and footer
@@ -33,18 +33,18 @@ xbypass TOP HPE_B TOP TOP sg13_lv_pmos w=80u l=20u ng=8     ; 19 pF, pole near 3
 * current-reuse inverter
 * At minimum length both devices sit near their halo threshold, and the stack took about 1.0 V at
 * slow_cold, which left the mirror in triode. The PMOS shares the bypass well on TOP, which removes
-* its body effect in HPM and keeps the well at VDD in LPM. The NMOS is kept at 20 um, because its
-* width costs LPM Rn through the XI to XO capacitance of the off inverter.
-xinv_p XO XI SOURCE_P TOP sg13_lv_pmos w=30u l=0.2u ng=6    ; 20 mV less VSG than at 0.13 um
+* its body effect in HPM and keeps the well at VDD in LPM. Both devices are kept at 20 um, because
+* their width costs LPM Rn through the capacitance that the off inverter puts on XI and XO.
+xinv_p XO XI SOURCE_P TOP sg13_lv_pmos w=20u l=0.2u ng=4    ; the VSG of 30u/0.13u with less overlap on XO
 xinv_n XO XI BOTTOM VSS sg13_lv_nmos w=20u l=0.5u ng=4      ; 115 mV less VGS than at 0.13 um (slow_cold)
 
 * DC feedback
-* R_F is a long PMOS with its gate on VSS beside a long NMOS with its gate on HPE. The PMOS gives
+* R_F is a long PMOS with its gate on VSS beside a long NMOS with its gate on VDD. The PMOS gives
 * about 3 Mohm at the LPM level near 1 V and the NMOS a few Mohm at the HPM level of 0.2 to 0.4 V,
 * where the PMOS alone reached 500 Mohm and leakage on XI could pull the inverter off its trip point.
-* With its gate low in LPM the NMOS has no channel and adds neither capacitance nor loss to XI and XO.
+* The NMOS also holds XI at the low LPM level of slow_cold at high codes, near 0.45 V.
 xfeedback XI VSS XO VDD sg13_lv_pmos w=0.15u l=30u          ; 27 fF per node when inverted
-xfeedback_n XI HPE XO VSS sg13_lv_nmos w=0.15u l=30u        ; same size, conducts at the HPM level
+xfeedback_n XI VDD XO VSS sg13_lv_nmos w=0.15u l=30u        ; same size, conducts at the HPM level
 
 cw_top TOP VSS 5f            ; est. wire
 cw_source SOURCE_P VSS 3f    ; est. wire
