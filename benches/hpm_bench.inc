@@ -40,3 +40,8 @@ xdet_clk_buf det_clk det_clk_a vddl 0 sg13g2_buf_2
 xdut xi xo ibhp iref vthp vthn hpe lpe quench code0 code1 code2 code3 code4
 + det_en det_clk det vdd 0 winxo
 xdet_load det_l det vddl 0 sg13g2_buf_1
+
+* The LPM stage sources float while LPE is low. Without a starting value for them the operating point
+* of no_arm_hpm and idd_hpm at slow_cold fails gmin and source stepping, and ngspice's transient
+* fallback stops before R_F has settled, with XO 0.1 to 0.2 V above XI.
+.nodeset v(xdut.xlpm.source1)=0 v(xdut.xlpm.source2)=0 v(xdut.xlpm.source3)=0
