@@ -26,6 +26,14 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **A very large R_F let leakage split XI and XO.** With 1 Tohm from XO to XI, gate leakage (37 pA at tt, 0.3 nA at fast_hot) pulled XI and XO about 0.5 V apart. R_F is now a long PMOS with its gate on VSS, 2.4 Mohm at the LPM level and about 225 Mohm at the HPM level.
 
+**The bias mirror sat in triode at slow_cold.** At minimum length both inverter devices sit near their halo threshold, so at 25 uA the stack took about 1.0 V of the 1.08 V supply and left 77 mV across the mirror. The inverter's gate voltages then set the HPM current, about 18.5 uA, and HPM at slow_cold reached 23.7 or 18.7 uA depending on the starting guesses. The inverter NMOS is now 20u/0.5u, the PMOS 20u/0.2u with its well on TOP, and the mirror 80u/2u from a 16u/2u diode. At slow_cold the stack takes 0.90 V, the mirror has 182 mV across it against a knee near 150 mV, and the core draws 24.0 uA at rest. A power-up from XI held low and XO high, and from the reverse, settles to the same current within 1 nA (`make hpm-power-up`).
+
+**The IBHP diode drew 5 uA in LPM.** The diode carried the full bench current in every LPM operating point. A transmission gate on HPE now opens the pin, a clamp holds the opened pin at VSS, and the mirror gate and TOP are parked at VDD. The pin carries at most 1.5 nA in LPM (fast_hot).
+
+**The larger inverter lowered LPM Rn.** The off inverter adds capacitance to XI and XO in LPM, and a 30u/0.5u NMOS with a 30u/0.2u PMOS lowered LPM Rn at code 19 and slow_hot from 205.4 to 203.9 ohm. Both devices are now 20 um wide, and Rn is 205.6 ohm. Taking the R_F NMOS gate from HPE would have gained another 0.8 ohm, but at slow_cold and code 31 the LPM level sits near 0.45 V, where the R_F PMOS alone hardly conducts, and XO was still moving at the end of the 25 ms no_arm_lpm run, 0.12 V below its level with the NMOS on.
+
+**The HPM operating point at slow_cold fell back to a transient one.** Once the bench sinks got a compliance, rn_hpm at slow_cold read -122 ohm. The operating point failed gmin and source stepping, and ngspice's transient fallback stopped before R_F had settled, with XI at 0.43 V and XO at 1.05 V. With the present gm_hpm, rn_hpm converges directly at the four corners without any starting value, but no_arm_hpm and idd_hpm at slow_cold still fall back to the transient operating point unless the floating LPM stage sources start at VSS, so the HPM decks keep that one starting value. The detector latch needs none, because it is idle in HPM and its metastable solution, where the rn_hpm and no_arm_hpm runs at tt land, changes none of their figures.
+
 ## peak_det and strongarm_latch
 
 **The hold latch added about 12 mV of hysteresis.** A NAND set-reset latch driven straight from the StrongARM outputs loaded the two sides unequally, depending on the state it held. Identical inverters now buffer both StrongARM outputs into a NOR latch, and the hysteresis is below 0.75 mV.
