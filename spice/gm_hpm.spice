@@ -8,8 +8,8 @@ xenable_p HPE_B HPE VDD VDD sg13_lv_pmos w=2u l=0.13u       ; only charges the b
 
 * bias pin switch
 * In LPM the pin is opened and clamped to VSS, so the bench sink carries nothing, and the mirror
-* gate is parked at VDD. The clamp gives the opened pin a DC level, because a floating pin stalls
-* the operating point.
+* gate is parked at VDD. The clamp gives the opened pin a DC level rather than leaving it to
+* leakage.
 xcut_n BIAS HPE IBHP VSS sg13_lv_nmos w=4u l=0.13u          ; with the PMOS, 60 mV at 5 uA and slow_cold
 xcut_p BIAS HPE_B IBHP VDD sg13_lv_pmos w=4u l=0.13u        ; carries the pin where BIAS is high (fast_hot)
 xclamp IBHP HPE_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u       ; minimum size, carries only leakage
