@@ -12,7 +12,7 @@ SIGNOFF_FLAGS ?=
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),$(PYTHON))
 KLAYOUT_DEPS := $(if $(PYTHON_EXE),,build/.klayout)
 
-.PHONY: all deps plot-deps rn wake search mode-change drive-sweep code-step preload-sweep crossings test test-python \
+.PHONY: all deps plot-deps rn wake search mode-change drive-sweep code-step preload-sweep crossings hpm-power-up test test-python \
 	test-rtl rtl gds core signoff clean
 
 all: test
@@ -61,6 +61,9 @@ crossings: deps gds
 
 code-step: deps
 	$(PYTHON) scripts/code_step.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP))
+
+hpm-power-up:
+	signoff sim $(CONFIG) hpm_power_up --corner slow_cold
 
 rtl: build/xo_search.vvp
 
