@@ -14,14 +14,19 @@ xcut_n BIAS HPE IBHP VSS sg13_lv_nmos w=4u l=0.13u          ; with the PMOS, 60 
 xcut_p BIAS HPE_B IBHP VDD sg13_lv_pmos w=4u l=0.13u        ; carries the pin where BIAS is high (fast_hot)
 xclamp IBHP HPE_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u       ; minimum size, carries only leakage
 xpark BIAS HPE VDD VDD sg13_lv_pmos w=0.3u l=0.13u          ; minimum size, diode and mirror off in LPM
-xpark_top TOP HPE VDD VDD sg13_lv_pmos w=0.3u l=0.13u       ; holds TOP at VDD in LPM, where the mirror is off
+xpark_top TOP HPE VDD VDD sg13_lv_pmos w=2u l=0.13u         ; holds TOP at VDD in LPM, and takes the bypass gate's kick at LPM entry
 
 * bias mirror
 xdiode BIAS BIAS VDD VDD sg13_lv_pmos w=16u l=2u ng=4       ; four 4u/2u fingers at 5 uA, moderate inversion
 xmirror TOP BIAS VDD VDD sg13_lv_pmos w=80u l=2u ng=20      ; knee near 150 mV at slow_cold, long for output resistance
 
 * header and footer
-xheader SOURCE_P HPE_B TOP VDD sg13_lv_pmos w=24u l=0.13u ng=6 ; under 3 % degeneration of the PMOS gm
+* The header has an inverter of its own and opens within a nanosecond of HPE falling. HPE_B also
+* drives the bypass gate, rises over about 20 ns and lifts TOP above VDD on the way, and TOP must
+* not reach XO by then.
+xheader_invert_n HEADER_B HPE VSS VSS sg13_lv_nmos w=1u l=0.13u   ; drives the header gate only
+xheader_invert_p HEADER_B HPE VDD VDD sg13_lv_pmos w=2u l=0.13u   ; drives the header gate only
+xheader SOURCE_P HEADER_B TOP VDD sg13_lv_pmos w=24u l=0.13u ng=6 ; under 3 % degeneration of the PMOS gm
 xfooter BOTTOM HPE VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4  ; 50 ohm, under 3 % degeneration of the NMOS gm
 
 * source bypass
@@ -51,4 +56,5 @@ cw_source SOURCE_P VSS 3f    ; est. wire
 cw_bottom BOTTOM VSS 5f      ; est. wire
 cw_enable HPE_B VSS 3f       ; est. wire
 cw_bias BIAS VSS 3f          ; est. wire
+cw_header HEADER_B VSS 2f    ; est. wire
 .ends gm_hpm

@@ -40,7 +40,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **The HPM operating point at slow_cold fell back to a transient one.** Once the bench sinks got a compliance, rn_hpm at slow_cold read -122 ohm. The operating point failed gmin and source stepping, and ngspice's transient fallback stopped before R_F had settled, with XI at 0.43 V and XO at 1.05 V. With the present gm_hpm, rn_hpm converges directly at the four corners without any starting value, but no_arm_hpm and idd_hpm at slow_cold still fall back to the transient operating point unless the floating LPM stage sources start at VSS, so the HPM decks keep that one starting value. The detector latch needs none, because it is idle in HPM and its metastable solution, where the rn_hpm and no_arm_hpm runs at tt land, changes none of their figures.
 
-**XO overshoots when LPM takes over.** When HPE falls, the footer opens at once, but the header's gate is HPE_B, which also drives the 19 pF bypass gate and rises through a 2 um PMOS in about 20 ns. The rising bypass gate lifts TOP above VDD (1.43 V at tt and 1.25 V at slow_cold when the controls alone are switched), and the still-closed header and the inverter's PMOS pass it to XO. With the LPM swing on top, XO peaks 65 ns after LPM entry at 1.513 V at tt and 1.399 V at slow_cold, above VDD + 0.3 V (the mode-change bench). This is not fixed yet. Opening the header no later than the footer, from a gate drive apart from the bypass gate, keeps TOP off XO.
+**XO overshot when LPM took over.** When HPE fell, the footer opened at once, but the header's gate was HPE_B, which also drives the 19 pF bypass gate and rises through a 2 um PMOS in about 20 ns. The rising bypass gate lifted TOP above VDD, and the still-closed header and the inverter's PMOS passed it to XO, which peaked 65 ns after LPM entry at 1.513 V at tt and 1.399 V at slow_cold, above VDD + 0.3 V (the mode-change bench). The header now has an inverter of its own and opens within a nanosecond, and a 2 um park device takes TOP's kick to VDD. Switching the controls at LPM entry with the crystal swinging now gives XO at most 0.97 V at tt and 0.95 V at slow_cold, and TOP at most 1.45 V.
 
 ## peak_det and strongarm_latch
 
