@@ -41,7 +41,8 @@ xdut xi xo ibhp iref vthp vthn hpe lpe quench code0 code1 code2 code3 code4
 + det_en det_clk det vdd 0 winxo
 xdet_load det_l det vddl 0 sg13g2_buf_1
 
-* The LPM stage sources float while LPE is low. Without a starting value for them the operating point
-* of no_arm_hpm and idd_hpm at slow_cold fails gmin and source stepping, and ngspice's transient
-* fallback stops before R_F has settled, with XO 0.1 to 0.2 V above XI.
-.nodeset v(xdut.xlpm.source1)=0 v(xdut.xlpm.source2)=0 v(xdut.xlpm.source3)=0
+* The LPM stage sources, the tail drains and the idle latch have no DC path in HPM, and the
+* operating point failed at slow and cold (no_arm_hpm at 1.32 V, idd_hpm at 1.08 V). A shunt of
+* 1e13 ohm on every node, 0.1 pA at a volt and far below junction leakage, lets it converge
+* directly at every corner without a starting value.
+.options rshunt=1e13

@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from winxo import command, search, spice  # noqa: E402
+from winxo import command, measure, search, spice  # noqa: E402
 
 # Slow and cold at both supplies, fast and hot at the low supply, and MOS against passives
 CASES = {
@@ -47,25 +47,33 @@ def run_case(name, benches, cells):
     figures = {}
     for bench in benches:
         context = spice.Context(name, spice.ROOT / "build" / "crossings" / name / bench, spec=spec, cells=cells)
-        if bench == "search":
-            with contextlib.redirect_stdout(io.StringIO()) as log:
-                search.run_search(context)
-            text = log.getvalue()
-            result = spice.parse_figures(text)
-            result["rn_lpm_ohm"] = result[f"rn_code_{int(result['searched_code'])}_ohm"]
-            if "c200" in result:
-                result["codes_above_min"] = result["searched_code"] - result["c200"]
-            (context.folder / "search.log").write_text(text)
-        else:
-            deck, post = DECKS[bench]
-            result = context.run(bench, spice.plain_deck(spice.ROOT / deck))
-            if post:
-                output = subprocess.run([sys.executable, str(spice.ROOT / post), str(context.folder)],
-                                        capture_output=True, text=True, check=True).stdout
-                result.update(spice.parse_figures(output))
-        figures[bench] = result
-        print(f"  {name} {bench} done", flush=True)
+        try:
+            figures[bench] = run_bench(context, bench)
+        except (spice.SpiceError, measure.MeasureError, subprocess.CalledProcessError) as error:
+            figures[bench] = {"error": str(error)}
+        print(f"  {name} {bench} {'failed' if 'error' in figures[bench] else 'done'}", flush=True)
     return figures
+
+
+def run_bench(context, bench):
+    """Figures of one bench in its context."""
+    if bench == "search":
+        with contextlib.redirect_stdout(io.StringIO()) as log:
+            search.run_search(context)
+        text = log.getvalue()
+        (context.folder / "search.log").write_text(text)
+        result = spice.parse_figures(text)
+        result["rn_lpm_ohm"] = result[f"rn_code_{int(result['searched_code'])}_ohm"]
+        if "c200" in result:
+            result["codes_above_min"] = result["searched_code"] - result["c200"]
+        return result
+    deck, post = DECKS[bench]
+    result = context.run(bench, spice.plain_deck(spice.ROOT / deck))
+    if post:
+        output = subprocess.run([sys.executable, str(spice.ROOT / post), str(context.folder)],
+                                capture_output=True, text=True, check=True).stdout
+        result.update(spice.parse_figures(output))
+    return result
 
 
 def judge(value, relation, limit):
@@ -92,21 +100,32 @@ def main():
         results = {case: job.result() for case, job in jobs.items()}
 
     # Judge each row at each crossing
-    missed = 0
+    missed = failed = 0
     for case in options.cases:
         print(f"{case} ({', '.join(f'{key} {value}' for key, value in CASES[case].items())})")
         for bench, figure, relation, limit in ROWS:
-            value = results[case][bench].get(figure)
+            result = results[case][bench]
+            if "error" in result:
+                failed += 1
+                print(f"  {bench}.{figure} did not run: {result['error']}")
+                continue
+            value = result.get(figure)
             if value is None:
-                raise spice.SpiceError(f"{case}: {bench} printed no {figure}")
+                failed += 1
+                print(f"  {bench}.{figure} was not printed")
+                continue
             verdict = "met" if judge(value, relation, limit) else "MISSED"
             missed += verdict == "MISSED"
             print(f"  {bench}.{figure} = {value:.4g} ({relation} {limit:g}) {verdict}")
-        print(f"  search c200 = {results[case]['search'].get('c200', 'none')},"
-              f" searched code {results[case]['search']['searched_code']:.0f},"
-              f" rb {results[case]['search']['rb_ohm']:.1f} ohm,"
-              f" trip {results[case]['search']['trip_xi_mv']:.1f} mV")
+        found = results[case]["search"]
+        if "error" not in found:
+            print(f"  search c200 = {found.get('c200', 'none')}, searched code {found['searched_code']:.0f},"
+                  f" rb {found['rb_ohm']:.1f} ohm, trip {found['trip_xi_mv']:.1f} mV,"
+                  f" start {found['start_level_uv']:.2f} uV")
     print(f"crossings_missed = {missed}")
+    print(f"crossings_not_run = {failed}")
+    if failed:
+        sys.exit(f"crossings: {failed} figures could not be measured")
 
 
 if __name__ == "__main__":
