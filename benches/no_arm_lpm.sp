@@ -24,7 +24,7 @@ rdet_clk_s det_s det_clk 1k
 * leaf blocks wired as in winxo, with the gm_lpm input split off for the loop probe
 * Every loop in LPM passes through the gm_lpm input, so the probe there sees R_F, C0, the quench
 * switch and the stage 3 gate bias together.
-xhpm xi xo ibhp hpe vdd 0 gm_hpm
+xhpm xi xo ibhp hpe quench vdd 0 gm_hpm
 xbank xi xo hpe vdd 0 load_bank
 xdac iref vb vbp code0 code1 code2 code3 code4 lpe vdd 0 bias_dac
 xlpm gate xo vb lpe quench vdd 0 gm_lpm

@@ -1,33 +1,43 @@
 * High-performance Pierce gm
 
-.subckt gm_hpm XI XO IBHP HPE VDD VSS
+.subckt gm_hpm XI XO IBHP HPE QUENCH VDD VSS
 
 * enable
-xenable_n HPE_B HPE VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4 ; 50 ohm, AC ground for the bypass gate
-xenable_p HPE_B HPE VDD VDD sg13_lv_pmos w=2u l=0.13u       ; only charges the bypass gate in LPM
+* The gm runs while HPE is high and QUENCH low. During the mode quench the bank stays connected
+* (HPE high) with the gm off, so the quench switch alone damps the crystal before LPM takes over.
+xquench_invert_n QUENCH_B QUENCH VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; minimum size, drives the gate only
+xquench_invert_p QUENCH_B QUENCH VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; minimum size, drives the gate only
+xgate_p1 OFF HPE VDD VDD sg13_lv_pmos w=0.5u l=0.13u                 ; NAND of HPE and QUENCH_B
+xgate_p2 OFF QUENCH_B VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xgate_n1 OFF HPE GATE_MID VSS sg13_lv_nmos w=0.6u l=0.13u            ; series pair, twice the inverter width
+xgate_n2 GATE_MID QUENCH_B VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xon_invert_n ON OFF VSS VSS sg13_lv_nmos w=1u l=0.13u                ; drives the footer and the switches, about 100 fF
+xon_invert_p ON OFF VDD VDD sg13_lv_pmos w=2u l=0.13u
+xenable_n HPE_B ON VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4  ; 50 ohm, AC ground for the bypass gate
+xenable_p HPE_B ON VDD VDD sg13_lv_pmos w=2u l=0.13u        ; only charges the bypass gate in LPM
 
 * bias pin switch
-* In LPM the pin is opened and clamped to VSS, so the bench sink carries nothing, and the mirror
+* With the gm off the pin is opened and clamped to VSS, so the bench sink carries nothing, and the mirror
 * gate is parked at VDD. The clamp gives the opened pin a DC level rather than leaving it to
 * leakage.
-xcut_n BIAS HPE IBHP VSS sg13_lv_nmos w=4u l=0.13u          ; with the PMOS, 60 mV at 5 uA and slow_cold
+xcut_n BIAS ON IBHP VSS sg13_lv_nmos w=4u l=0.13u          ; with the PMOS, 60 mV at 5 uA and slow_cold
 xcut_p BIAS HPE_B IBHP VDD sg13_lv_pmos w=4u l=0.13u        ; carries the pin where BIAS is high (fast_hot)
 xclamp IBHP HPE_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u       ; minimum size, carries only leakage
-xpark BIAS HPE VDD VDD sg13_lv_pmos w=0.3u l=0.13u          ; minimum size, diode and mirror off in LPM
-xpark_top TOP HPE VDD VDD sg13_lv_pmos w=2u l=0.13u         ; holds TOP at VDD in LPM, and takes the bypass gate's kick at LPM entry
+xpark BIAS ON VDD VDD sg13_lv_pmos w=0.3u l=0.13u          ; minimum size, diode and mirror off in LPM
+xpark_top TOP ON VDD VDD sg13_lv_pmos w=2u l=0.13u         ; holds TOP at VDD while off, and takes the bypass gate's kick as the gm turns off
 
 * bias mirror
 xdiode BIAS BIAS VDD VDD sg13_lv_pmos w=16u l=2u ng=4       ; four 4u/2u fingers at 5 uA, moderate inversion
 xmirror TOP BIAS VDD VDD sg13_lv_pmos w=80u l=2u ng=20      ; knee near 150 mV at slow_cold, long for output resistance
 
 * header and footer
-* The header has an inverter of its own and opens within a nanosecond of HPE falling. HPE_B also
+* The header has an inverter of its own and opens within a nanosecond of ON falling. HPE_B also
 * drives the bypass gate, rises over about 20 ns and lifts TOP above VDD on the way, and TOP must
 * not reach XO by then.
-xheader_invert_n HEADER_B HPE VSS VSS sg13_lv_nmos w=1u l=0.13u   ; drives the header gate only
-xheader_invert_p HEADER_B HPE VDD VDD sg13_lv_pmos w=2u l=0.13u   ; drives the header gate only
+xheader_invert_n HEADER_B ON VSS VSS sg13_lv_nmos w=1u l=0.13u   ; drives the header gate only
+xheader_invert_p HEADER_B ON VDD VDD sg13_lv_pmos w=2u l=0.13u   ; drives the header gate only
 xheader SOURCE_P HEADER_B TOP VDD sg13_lv_pmos w=24u l=0.13u ng=6 ; under 3 % degeneration of the PMOS gm
-xfooter BOTTOM HPE VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4  ; 50 ohm, under 3 % degeneration of the NMOS gm
+xfooter BOTTOM ON VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4  ; 50 ohm, under 3 % degeneration of the NMOS gm
 
 * source bypass
 * The bypass gate follows HPE_B, so in LPM the capacitor is not inverted. TOP then carries no gate
@@ -57,4 +67,5 @@ cw_bottom BOTTOM VSS 5f      ; est. wire
 cw_enable HPE_B VSS 3f       ; est. wire
 cw_bias BIAS VSS 3f          ; est. wire
 cw_header HEADER_B VSS 2f    ; est. wire
+cw_on ON VSS 5f              ; est. wire
 .ends gm_hpm

@@ -4,7 +4,7 @@
 + DET_EN DET_CLK DET VDD VSS
 
 * high-performance gm and load
-xhpm XI XO IBHP HPE VDD VSS gm_hpm
+xhpm XI XO IBHP HPE QUENCH VDD VSS gm_hpm
 xbank XI XO HPE VDD VSS load_bank
 
 * low-power gm and its bias
