@@ -3,12 +3,18 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading it against the
 specification and working concrete cases through it by hand and in small Python
-models. No circuit was simulated in the review. Each finding below changed the plan,
-and no limit was eased. A second reading of the revised plan added cases S1 to S3.
+models. No circuit was simulated in that review. Each finding changed the plan, and no
+limit was eased. A second reading of the revised plan added cases S1 to S3. The first
+cut was then reviewed on its netlists and benches, with short runs outside CI, which
+gave findings R12 to R19.
 
-The last column says what shows the fix today. "Shown at tt" means that the named run
-was made at the typical corner on the schematic; "later" means that the run is listed
-in ``signoff/pending`` and has not been made.
+The last column says what shows the fix today and on which run. "CI" is the sign-off
+run of ``.ci/run`` on a clean clone (both configurations, gm_lpm extracted, the other
+blocks on the schematic). A run named by its make target was made once outside CI and
+its result is recorded here.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -24,23 +30,23 @@ in ``signoff/pending`` and has not been made.
        and temperature, so no one threshold put the first failing code next to c200.
      - serious
      - The detector judges start-up. Each step quenches, releases at the code and
-       strobes after 7168 cycles, so a code passes only when Rn clears a boundary set
+       strobes after the dwell, so a code passes only when Rn clears a boundary set
        by Lm, the dwell and the logarithm of the threshold over the start level.
-     - search bench (envelope search at true Q on transistor Rn, quench and detector
-       trip amplitude): shown at the four corners with eight samples each, on the
-       schematic, with the searched code 0 to 2 codes above c200 and Rn at the searched
-       code of 206 to 338 ohm. The model's first failing code: later.
+     - search bench (envelope search at true Q on transistor Rn, with the start level
+       measured on transistors): CI, four corners with eight samples each, searched
+       code @@margin_range@@ codes above c200, Rn at the searched code
+       @@rn_lpm_range@@ ohm. The model's first failing code: not built yet.
    * - R2
      - AC-coupled grounded-source stages rectify, so the oscillating core drew 5 to
        14 uA against 3.3 uA at rest.
      - serious
      - Every stage has a DAC-fed tail with a bypassed source, so its mean current is
        fixed at any swing, and current is budgeted while oscillating.
-     - wake bench ``idd_lpm_ua`` while oscillating: 3.73 uA at tt (2.48 uA at
-       slow_cold, 6.62 uA at slow_hot and 6.56 uA at fast_hot, where the searched code
-       is higher; the limit is stated at tt). gm_lpm driven at 123 mV on XI drew
-       4.05 uA against 3.98 uA at rest (block run at tt). A logged sweep of mean IDD
-       from 10 to 300 mV: later.
+     - ``make drive-sweep`` (schematic, XI driven and XO held): from 10 to 300 mV on
+       XI the mean current rises 1.7% at tt and code 10 (3.94 to 4.01 uA) and 1.9% at
+       slow_hot and code 20 (6.74 to 6.87 uA), while the fundamental Gm falls from
+       108 to 9.9 uS and from 109 to 16.5 uS. The wake bench's ``idd_lpm_ua`` while
+       oscillating: CI, @@idd_lpm_corners@@.
    * - R3
      - Three AC couplings and three inversions made a slow phase-shift loop with a
        low-frequency gain of 7 to 1500, which could motorboat with or without the arm.
@@ -48,9 +54,10 @@ in ``signoff/pending`` and has not been made.
      - Tails make each stage's gain fall away below a few MHz, and one AC coupling
        remains (the stage 3 gate).
      - ``no_arm_lpm`` and ``no_arm_hpm`` with a return-ratio sweep from 10 mHz to
-       1 GHz: shown at the four corners. The LPM probe sits at the gm_lpm input, which
-       every LPM loop passes. The HPM sweep breaks only the loop through C0, because
-       R_F lies inside gm_hpm, so the R_F loop is shown by the kick transient alone.
+       1 GHz: CI, four corners, ring ratio at most @@ring_worst@@. The LPM probe sits
+       at the gm_lpm input, which every LPM loop passes. The HPM sweep breaks only the
+       loop through C0, because R_F lies inside gm_hpm, so the R_F loop is shown by
+       the kick transient alone.
    * - R4
      - The logic could not see HP. A reset in HPM walked CODE to 0 or held 31, and an
        HP edge during a dwell corrupted the search.
@@ -58,7 +65,7 @@ in ``signoff/pending`` and has not been made.
      - HP enters the sequencer, which freezes CODE and keeps DET_EN low in HPM, and
        runs the search again on the next LPM entry.
      - Icarus short test (reset with HP = 1, HP toggled during a dwell, START in HPM):
-       passes in ``make test``. Full self-checking logic bench: later.
+       passes in ``make test``. Full self-checking logic bench: not built yet.
    * - R5
      - The 300-cycle envelope ratio only spans 0.993 (dead) to about 1.03 (healthy),
        so a wrong preload or integration method hides the answer.
@@ -67,53 +74,68 @@ in ``signoff/pending`` and has not been made.
        regime, with the rest of the circuit at its operating point. The run is
        trapezoidal at T/200, and the expected ratio and the margin in ohms are printed
        beside the measured ratio.
-     - RLC tests in ``make test`` (lossless, +/-5 ohm and Rm alone): pass. The tt wake
-       run with the preload moved by 15%: later.
+     - RLC tests in ``make test`` (lossless, +/-5 ohm and Rm alone): pass.
+       ``make preload-sweep`` at tt (schematic, code 10): the preload moved to 0.85
+       and 1.15 of 7.74 mV gives ratios of 1.03665 and 1.03574, 216 and 211 ohm of
+       margin against 223 ohm expected, so the sign holds.
    * - R6
      - Opening the bank with a 0.45 V HPM swing nearly doubles it, so the floating
        bottom plates forward-bias the bank switches.
      - serious
      - The sequencer damps the crystal with the bank still connected before it
        enables LPM. The bank also holds each floating plate at its node's DC level.
-     - Mode-change transient at slow_cold and fast_hot: later.
+       The first mode-change runs showed that gm_hpm stayed on during the mode quench,
+       which then damped by only 154 ohm net at slow_cold, and that the plate of XO
+       fell to -0.38 V when the bank opened. gm_hpm now also takes QUENCH and is off
+       during the mode quench.
+     - ``make mode-change`` at slow_cold and fast_hot (schematic, search logic through
+       d_cosim): @@mode_change_summary@@
    * - R7
      - 80 MHz poles at slow_cold, c200 within 8 to 20 under mismatch and 6 uA could not
        all hold.
      - serious
      - The search absorbs each sample's gm, so mismatch only has to keep c200 within
-       8 to 24. Devices were sized from that window, and the poles were restated.
+       the DAC range. Devices were sized from that window, and the poles were
+       restated. The window is now c200 + 3 at most 31 and c200 at least 4 at
+       slow_cold (R15).
      - gm_lpm AC run: the stage 2 pole is 81 MHz at tt and 61 MHz at slow_cold, with
-       gm_eff at -5 degrees there (block run). c200 over the samples of the search
-       bench spans 7 to 25, just outside the 8 to 24 window at both ends, and is listed
-       in ``signoff/pending``.
+       gm_eff at -5 degrees there (block run on the first cut). c200 over the samples:
+       CI, @@c200_range@@, held by the project rows ``dac_headroom`` and
+       ``dac_floor``.
    * - R8
      - A stuck or missing detector ended in HOLD at a dead code or at code 31.
      - moderate
      - DET = 0 at code 31 and DET = 1 at code 0 raise FAULT and hold code 31.
      - Icarus short test with DET forced to 1 and to 0: passes in ``make test``. The
-       model search with VTHP = VTHN: later.
+       model search with VTHP = VTHN: not built yet.
    * - R9
      - The two latch pairs sat at different common modes, which scaled the threshold
        by 0.27 to 3.8 over the corners.
      - moderate
      - A matched follower pair buffers VTHP and VTHN to the peak and replica common
        mode.
-     - Detector trip amplitude in the search bench under one bench threshold: 28 to
-       56 mV of XI over the four corners and eight samples each.
+     - Detector trip amplitude in the search bench under one bench threshold: CI,
+       @@trip_range@@ mV of XI over the four corners and eight samples each.
    * - R10
      - Stage gates took the code through pseudo-resistors with time constants up to
        20 ms, so a search lagged by one or two codes.
      - moderate
      - The tails take the code through a DC path from the DAC.
-     - gm_lpm transient stepping CODE every dwell at slow_cold: later.
+     - ``make code-step CORNER=slow_cold`` (schematic, motional arm removed): a search
+       from code 31 to code 2 with the 1024-cycle quench and 5632-cycle dwell. At each
+       strobe the three stage currents equal their DC values at that code within
+       0.005%, and VB within 0.01 mV.
    * - R11
      - The CPU plan left out the settling of each large-signal point and the no-arm
        runs.
      - moderate
      - Large-signal Rn is fitted from a few drives at one code, and the no-arm runs
        let the steps grow once nothing rings.
-     - CI total printed by ``.ci/run``: shown. One timed run of each bench at
-       slow_cold: later.
+     - One timed ``signoff sim`` of each bench at slow_cold, nominal sample, with three
+       other simulations on the machine: rn_hpm 6 s, no_arm_hpm 12 s, no_arm_lpm
+       16 s, idd_hpm 137 s, search 218 s, wake 362 s, and rn_core 2 s. The search is
+       over the plan's 2 minutes, because it now adds the release transient and the
+       noise run. CI total printed by ``.ci/run``: @@ci_total@@.
    * - S1
      - Each HPM to LPM change quenched for 1024 cycles and let the crystal restart for
        about 7 ms, so the sleep clock lost about 8000 ppm over a 1 s sleep.
@@ -121,18 +143,17 @@ in ``signoff/pending`` and has not been made.
      - A code that is already held is restored after a short damping of
        MODE_QUENCH_CYCLES (320 cycles) with the bank connected, and the crystal keeps
        running. Only an LPM entry without a valid code searches.
-     - Icarus short test (held code restored without a search): passes. A mode-change
-       check that the oscillation never falls below a usable amplitude: later.
+     - Icarus short test (held code restored without a search): passes.
+       ``make mode-change``: @@mode_change_amplitudes@@
    * - S2
      - At c200 the steady XI amplitude was about 61 mV with I3 = 0.53 uA, and a
        follower turns that into about 25 mV, so a 50 mV threshold was never passed.
      - serious
-     - Stage 3 runs at twice the stage 1 current (steady XI about 100 mV at c200 at
-       tt, 72 mV at slow_cold). The latch has two equal input pairs with an input
-       offset sigma of about 2.9 mV (eight samples), against a bench threshold of
-       11 mV, and trips at 35 mV of XI at tt.
-     - search bench at the four corners with eight samples each: trip 28 to 56 mV,
-       searched code 0 to 2 codes above c200. Searched codes on the model: later.
+     - Stage 3 runs at twice the stage 1 current. The latch has two equal input pairs
+       with an input offset sigma of about 2.9 mV (eight samples), against a bench
+       threshold of 11 mV.
+     - search bench: CI, trip @@trip_range@@ mV, searched code @@margin_range@@ codes
+       above c200. Searched codes on the model: not built yet.
    * - S3
      - After a reset in HPM the first LPM entry could use a code that was never
        searched.
@@ -140,3 +161,104 @@ in ``signoff/pending`` and has not been made.
      - A search-valid flag, cleared by reset and START and set by a finished search
        or LOAD. An LPM entry with the flag clear searches.
      - Icarus short test (reset with HP = 1, then LPM entry searches): passes.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and its state
+   * - R12
+     - The search started every step from an assumed 1 uV. On transistors the release
+       from the quench leaves 2.6 nA in the arm at tt (4.2 uV at XI), and the noise
+       adds about 1.6 nA over a growth, so the pass boundary fell to about 175 ohm,
+       below the row.
+     - serious
+     - The search bench measures the start level at each corner and sample: a
+       trapezoidal release transient at c200 (the motional current fitted from 4 to
+       12 us after release and taken back to the release at the small-signal growth
+       rate), and the noise start sqrt(S / a) / 2 Lm from the .noise density S at the
+       arm's port and the growth rate a, whichever is larger. The dwell is 5632
+       cycles, which puts the boundary near 210 ohm. The architecture is unchanged.
+     - search bench: CI prints ``start_level_uv``, ``rb_ohm``, ``window_low_ohm`` and
+       ``window_high_ohm`` beside ``searched_code`` at every corner and sample. Start
+       level @@start_range@@ uV, Rb @@rb_range@@ ohm, inside its window in every
+       sample (project row ``search_boundary``). The noise formula is tested against a
+       seeded simulation of a growing resonator in ``make test``.
+   * - R13
+     - The gm_hpm mirror was in triode at slow_cold (77 mV across it), so HPM drew
+       about 18.5 uA set by the inverter's gate voltages, and the HPM operating point
+       depended on nodesets.
+     - serious
+     - A 20u/0.5u NMOS and a 20u/0.2u PMOS (well on TOP) need 0.88 V at slow_cold,
+       leaving 182 mV across an 80u/2u mirror against a knee near 132 mV. The HPM
+       decks carry no nodeset; a 1e13 ohm shunt on every node lets their operating
+       points converge directly at every corner and crossing.
+     - ``make hpm-power-up`` (slow_cold, supply and references ramped, XI low and XO
+       high against the reverse): both starts settle at 24.039 uA, within 0.2 nA, and
+       idd_hpm's operating point reads 24.037 uA. ``idd_hpm`` at slow_cold
+       (``signoff sim``): 24.70 uA while oscillating. Project row
+       ``no_arm_hpm_cold_high_supply`` keeps the crossing where the operating point
+       once failed.
+   * - R14
+     - IBHP kept flowing in LPM, 5 uA that a chip would add to the LPM budget.
+     - moderate
+     - A transmission gate on the gm enable opens the IBHP pin and a clamp holds it
+       at VSS. The DAC reference is opened while LPE is low, with its pin clamped too.
+     - wake bench prints ``iref_pin_ua`` and ``ibhp_pin_ua`` apart: CI,
+       @@pins@@. In LPM operating points IBHP carries at most 1.5 nA (fast_hot).
+   * - R15
+     - The DAC range had little headroom at slow_hot (c200 23 to 25), so the drawn
+       core could push the guard past code 31.
+     - moderate
+     - The reference diode is seven units, so a DAC unit is 28.6 nA, about 29% more
+       than before.
+     - search bench prints c200 and ``rn_code_31_ohm`` at every corner and sample: CI,
+       @@c200_range@@, Rn at code 31 @@rn31_range@@ ohm. Project rows
+       ``dac_headroom`` (c200 at most 28) and ``dac_floor`` (c200 at least 4 at
+       slow_cold).
+   * - R16
+     - The LPM current exceeds 6 uA at the hot corners, where the searched code is
+       higher.
+     - moderate
+     - None beyond R15. The row is stated at tt, where it is met, and the hot corners
+       are listed in ``signoff/pending``. A bias that tracks rhigh and temperature
+       would be the fix.
+     - wake bench ``idd_lpm_ua`` at every corner: CI, @@idd_lpm_corners@@.
+   * - R17
+     - At slow_cold and code 31 the stage 1 and stage 3 tail drains sit below their
+       saturation voltage, so the top codes compress.
+     - low
+     - None. Rn at code 31 is still many times the row at slow_cold, and c200 there is
+       about 6, far from the compressed codes.
+     - search bench log prints the tail drains and VB at code 31: CI at slow_cold,
+       @@tails_slow_cold@@.
+   * - R18
+     - The bench crystal was typed in five places.
+     - low
+     - One include, ``benches/crystal.inc``, with parameters for Rm, C0 and the pads,
+       holds the pads, the shunt and the arm, and the Python constants are read from
+       it.
+     - Every deck and command bench includes it; the RLC tests in ``make test`` run on
+       it.
+   * - R19
+     - A checkout path with capitals broke the wake bench silently.
+     - moderate
+     - The deck names the logic image by its lowercase file name in the run folder,
+       and every bench stops on "Unable to open input file" and on "mismatched
+       XSPICE/co-simulator" counts.
+     - ``make test``: the logic is loaded through d_cosim from a folder with capitals
+       and holds its code, and the log filter is tested on both messages.
+   * - C1
+     - At the crossing of ss, -20 C and 1.32 V the HPM operating point of
+       ``no_arm_hpm`` failed and the run could not be simulated.
+     - moderate
+     - The 1e13 ohm shunt of R13.
+     - ``make crossings``: every row met at the five crossings (see the README).
+       Project row ``no_arm_hpm_cold_high_supply``.

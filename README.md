@@ -1,6 +1,6 @@
 # Winxo
 
-Winxo is a dual-mode 16 MHz crystal-oscillator core for IHP SG13G2. It is the reference clock and the sleep clock of a Bluetooth Low Energy radio. In high-performance mode (HPM) a one-stage Pierce gm drives the crystal with 6 pF of cap_cmim load on each node. In low-power mode (LPM) the load bank is disconnected and a three-stage common-source gm with rhigh loads keeps the crystal running on a few microamps, because negative resistance grows with the inverse square of the load capacitance. At start-up a search logic trims the LPM bias: it steps a five-bit bias DAC down from full code while an amplitude detector sees the crystal start within a fixed dwell, then adds two codes of guard. Every device is sg13_lv, from 1.08 to 1.32 V over -20 to 70 C.
+Winxo is a dual-mode 16 MHz crystal-oscillator core for IHP SG13G2. It is the reference clock and the sleep clock of a Bluetooth Low Energy radio. In high-performance mode (HPM) a one-stage Pierce gm drives the crystal with 6 pF of cap_cmim load on each node. In low-power mode (LPM) the load bank is disconnected and a three-stage common-source gm with rhigh loads keeps the crystal running on a few microamps, because negative resistance grows with the inverse square of the load capacitance. At start-up a search logic trims the LPM bias: it steps a five-bit bias DAC down from full code while an amplitude detector sees the crystal start within a fixed dwell, then adds two codes of guard. The three-stage core is drawn, and every LPM row is judged on its extracted netlist. Every device is sg13_lv, from 1.08 to 1.32 V over -20 to 70 C.
 
 ```
                  IBHP                                          VTHP VTHN
@@ -8,7 +8,7 @@ Winxo is a dual-mode 16 MHz crystal-oscillator core for IHP SG13G2. It is the re
              +---------+    +-----------+                 +----------+    +-----------------+
    XI -+-----| gm_hpm  |----| load_bank |                 | peak_det |----| strongarm_latch |-- DET
        |     +---------+    +-----------+                 +----------+    +-----------------+
-       |       HPE |           HPE |                        ^ XI   DET_EN        ^ DET_CLK
+       |  HPE QUENCH |         HPE |                        ^ XI   DET_EN        ^ DET_CLK
        |     +-------------------------+                    |                    |
        +-----| gm_lpm (3 stages, tails,|---- XO       +-------------------------------+
        |     | quench switch XI-XO)    |              | xo_search (RTL, 1 MHz clock)  |<- HP, START,
@@ -22,36 +22,63 @@ Winxo is a dual-mode 16 MHz crystal-oscillator core for IHP SG13G2. It is the re
 
 ## Results
 
-Every figure below is from the schematic, since no block is drawn yet. They come from one `signoff run signoff/winxo.toml` made by `.ci/run` on a clean clone (SIGNOFF OPEN, 670 s in all on 8 cores). The typical corner is tt at 1.2 V and 27 C. The last column gives the worst value over the four corners of the limits (tt, slow_cold, slow_hot and fast_hot), with eight mismatch samples each where the row asks for them.
+The figures come from the sign-off run that `.ci/run` made on a clean clone (@@ci_verdicts@@, @@ci_total@@ in all on 8 cores), except the schematic column, which is one `signoff sim signoff/winxo.toml search wake --corner tt --schematic --samples 0`. In the sign-off run gm_lpm is its extracted layout and the other blocks are schematics with estimated wire loads. The typical corner is tt at 1.2 V and 27 C. The worst value is over the four corners of the limits (tt, slow_cold, slow_hot and fast_hot), with eight mismatch samples each where the row asks for them.
 
-| Figure | Limit | tt | Worst of the corners | Bench |
-|---|---|---|---|---|
-| Whole circuit, envelope ratio over 300 cycles | at least 1.0 | 1.0316 | 1.0243 (slow_hot) | wake |
-| Whole circuit, code held by the logic | 1 | 1 | 1 | wake |
-| LPM supply current, detector off, references excluded | at most 6 uA | 3.73 uA | stated at tt only | wake |
-| LPM negative resistance at the searched code | at least 200 ohm | 236.1 ohm | 206.5 ohm (slow_hot sample 5) | search |
-| Searched code above c200 | at most 3 | 1 | 2 (slow_cold samples 1 and 3) | search |
-| HPM negative resistance | at least 250 ohm | 553.2 ohm | 485.8 ohm (slow_cold) | rn_hpm |
-| HPM supply current, references excluded | at most 50 uA | 25.1 uA | stated at tt only | idd_hpm |
-| LPM ring ratio without the motional arm | at most 0.5 | 0 | 0.0003 (slow_hot) | no_arm_lpm |
-| HPM ring ratio without the motional arm | at most 0.5 | 0 | 0 | no_arm_hpm |
+| Figure | Limit | Schematic, tt | Extracted, tt | Worst of the corners | Bench |
+|---|---|---|---|---|---|
+@@results_rows@@
 
-The wake bench also prints the growth that the block sweep predicts at the preload amplitude. At tt the measured ratio of 1.0316 is 187 ohm of margin (2 Lm d ln A / dt) against 194 ohm predicted. The LPM loop gain at its 0-degree crossings is at most 0.043 over the corners, and the HPM loop through C0 has no 0-degree crossing. The LPM current at the hot corners, where the searched code is higher, is 6.6 uA. The stretch row of 3 uA for the LPM current is missed (3.73 uA at tt). The mode-to-mode pulling, the phase noise, the model's agreement and the logic's bench and flow are not built yet and are listed in `signoff/pending`.
+The search bench prints the start level that it measures on transistors at each corner and sample (@@start_range@@ uV at XI), the pass boundary Rb that follows from it with the 5632-cycle dwell (@@rb_range@@ ohm), and the window (Rn(c200 - 2), Rn(c200 + 2)] in which Rb must lie. The LPM current at the hot corners, where the searched code is higher, is @@idd_hot@@, above the 6 uA that the specification states at tt, and is listed in `signoff/pending`. The stretch row of 3 uA for the LPM current is missed (@@idd_tt@@ at tt). The mode-to-mode pulling, the phase noise, the model's agreement and the logic's bench and flow are not built yet and are listed in `signoff/pending`.
+
+### Layout
+
+![gm_lpm layout](layout/gm_lpm.png)
+
+gm_lpm is drawn by `layout/gm_lpm.py` from the kit's PCells in 132.9 by 79.9 um (10,622 um2, of which the MIM capacitors take about 45%). The twenty tail fingers sit in one row in one orientation with a dummy at each end, and each stage's units are spread along it. The three rhigh loads stand side by side. The layout passes the kit's DRC and LVS in the sign-off run, and its extracted wiring adds 182 fF, 3.9 fF of it on XI and 5.4 fF on XO.
+
+### Mode changes
+
+`make mode-change CORNER=...` runs the whole core on the schematic with the search logic through d_cosim: HPM settled at the searched code, HP low, the 320-cycle mode quench with the bank connected, LPM at the held code, then HP high again. One run takes about 30 minutes.
+
+@@mode_table@@
+
+### Crossings
+
+`make crossings` runs each block's shortest bench (search, rn_core, rn_hpm, no_arm_lpm and no_arm_hpm, gm_lpm extracted) once at five crossings of the ranges. Every row was met at every crossing. The first run could not simulate no_arm_hpm at ss, -20 C and 1.32 V, whose HPM operating point failed; the HPM bench now converges there, and that case is a row of its own in the sign-off run.
+
+| Crossing | c200, searched code | Rn at the searched code | Rb | rn_core | rn_hpm | no_arm_lpm | no_arm_hpm |
+|---|---|---|---|---|---|---|---|
+| ss, -20 C, 1.32 V, passives wcs | 6, 7 | 357.6 ohm | 223.6 ohm | 2269 ohm | 531.6 ohm | 6.9e-07 | 0 |
+| ff, 70 C, 1.08 V, passives bcs | 17, 18 | 231.7 ohm | 209.1 ohm | 499 ohm | 495.2 ohm | 0 | 0 |
+| ss, -20 C, 1.08 V, passives bcs | 11, 12 | 274.1 ohm | 211.4 ohm | 922 ohm | 627.0 ohm | 7.1e-06 | 0 |
+| ff, -20 C, 1.32 V, passives wcs | 5, 6 | 334.4 ohm | 225.4 ohm | 2397 ohm | 526.5 ohm | 0 | 0 |
+| ff, 70 C, 1.32 V, passives wcs | 9, 10 | 290.9 ohm | 220.6 ohm | 1381 ohm | 406.3 ohm | 0 | 0 |
 
 ## Getting started
 
-You need the machine's ngspice 45 (with d_cosim and Icarus), Icarus Verilog, Python 3.11 and the IHP SG13G2 PDK under `$PDK_ROOT`. Each of the two commands below installs the Python packages that it needs.
+You need the machine's ngspice 45 (with d_cosim and Icarus), Icarus Verilog, KLayout's Python module, Python 3.11 and the IHP SG13G2 PDK under `$PDK_ROOT`. Each of the two commands below installs the Python packages that it needs.
 
 ```
 make wake        # the whole circuit at tt: search, then 300 crystal cycles with the logic in HOLD
 make test        # the logic's short test and the measurement tests
 ```
 
-`make wake CORNER=ff` runs another corner (tt, ss, ff or a corner name of the limits, with `TEMP=` to pick the hot or cold slow corner). `make rn MODE=lpm CODE=9 CORNER=ss TEMP=70` prints the negative resistance near 16 MHz, small-signal and at drives of 10, 30, 100 and 200 mV on XI. `make search CORNER=tt` runs the search bench alone. An unknown MODE, CODE or CORNER stops with a message.
+`make wake CORNER=ff` runs another corner (tt, ss, ff or a corner name of the limits, with `TEMP=` to pick the hot or cold slow corner). Run by hand, the command benches simulate the schematics of `spice/`. `make rn MODE=lpm CODE=9 CORNER=ss TEMP=70` prints the negative resistance near 16 MHz, small-signal and at drives of 10, 30, 100 and 200 mV on XI. `make search CORNER=tt` runs the search bench alone. An unknown MODE, CODE or CORNER stops with a message.
+
+`make core` draws gm_lpm to `build/gds/gm_lpm.gds` and signs it off alone (DRC, LVS and rn_core on the extracted netlist, about 15 s). The longer runs below are make targets, and their last results are recorded above and in the design review.
+
+| Target | What it runs |
+|---|---|
+| `make mode-change CORNER=...` | HPM to LPM and back on transistors, about 30 minutes |
+| `make crossings` | each block's shortest bench at five crossings of the ranges |
+| `make hpm-power-up` | HPM power-up at slow_cold from two starting states |
+| `make preload-sweep` | the wake bench with the preload at 0.85 and 1.15 of its value |
+| `make drive-sweep CORNER=... CODE=...` | mean current and fundamental Gm of gm_lpm from 10 to 300 mV on XI |
+| `make code-step CORNER=slow_cold` | stage currents at each strobe of a search against their DC values |
 
 ## Sign-off
 
-The project is judged by `signoff`, a tool that the project needs and does not contain. `make signoff` (or `signoff run signoff/winxo.toml`) runs every bench at the four corners of the limits, with eight fixed-seed mismatch samples for the search. Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the run ends SIGNOFF OPEN. `.ci/run` installs the Python packages, builds the logic, runs `make test` and then `signoff run` on each configuration in `signoff/`, and prints its total time.
+The project is judged by `signoff`, a tool that the project needs and does not contain. `.ci/run` installs the Python packages, builds the logic, runs `make test`, draws the layout and then runs `signoff run` on each configuration in `signoff/`: `winxo.toml` (kind models, every row of the core, gm_lpm extracted) and `gm_lpm.toml` (kind analog, DRC, LVS and rn_core on the drawn core). Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the run ends SIGNOFF OPEN. The project adds its own rows: `search_boundary` (Rb inside its window), `dac_headroom` and `dac_floor` (c200 within the DAC range) and `no_arm_hpm_cold_high_supply` (a crossing kept as a row). Two planted faults are checked, a wrong-polarity park in gm_hpm (caught by rn_hpm) and a layout short from gate3 to XO (caught by LVS).
 
 ## Ports
 
@@ -59,8 +86,8 @@ The project is judged by `signoff`, a tool that the project needs and does not c
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | XI, XO | analog | crystal input and output |
-| IBHP | analog in | HPM bias, 5 uA sunk by the bench |
-| IREF | analog in | DAC reference, 200 nA sunk by the bench |
+| IBHP | analog in | HPM bias, 5 uA sunk by the bench, opened and clamped to VSS while gm_hpm is off |
+| IREF | analog in | DAC reference, 200 nA sunk by the bench, opened and clamped to VSS while LPE is low |
 | VTHP, VTHN | analog in | detector threshold, VTHP at VDD and VTHN 11 mV below it |
 | HPE, LPE, QUENCH | input | HPM enable (gm_hpm and load_bank), LPM enable (gm_lpm), quench switch |
 | CODE[4:0] | input | LPM bias code |
@@ -71,9 +98,9 @@ The search logic (`rtl/xo_search.sv`) takes CLK, RST_N, HP, START, LOAD, LOAD_CO
 
 ## Search and modes
 
-After reset the logic follows HP. In LPM without a valid code it sets CODE to 31, and for each step it quenches the crystal for 1024 clock cycles with gm_lpm off, releases it at the code, waits 7168 cycles and strobes the detector. While DET is 1 it steps CODE down. At the first code where DET is 0 it holds that code plus two (at most 31). DET = 0 at code 31 or DET = 1 at code 0 raises FAULT and holds code 31. START clears the valid code and searches again, and LOAD takes LOAD_CODE straight to HOLD.
+After reset the logic follows HP. In LPM without a valid code it sets CODE to 31, and for each step it quenches the crystal for 1024 clock cycles with gm_lpm off, releases it at the code, waits 5632 cycles and strobes the detector. While DET is 1 it steps CODE down. At the first code where DET is 0 it holds that code plus two (at most 31). DET = 0 at code 31 or DET = 1 at code 0 raises FAULT and holds code 31. START clears the valid code and searches again, and LOAD takes LOAD_CODE straight to HOLD.
 
-Going from HPM to LPM with a valid code, the logic closes the quench switch for 320 cycles with the bank still connected, then opens the bank and enables gm_lpm at the held code, so the crystal keeps running. Going from LPM to HPM it switches at once. An HP request during a search abandons it, and the search runs again on the next LPM entry.
+Going from HPM to LPM with a valid code, the logic closes the quench switch for 320 cycles with the bank still connected and gm_hpm off (gm_hpm runs only while HPE is high and QUENCH low), then opens the bank and enables gm_lpm at the held code, so the crystal keeps running. Going from LPM to HPM it switches at once. An HP request during a search abandons it, and the search runs again on the next LPM entry.
 
 ## Layout of the repository
 
@@ -81,9 +108,10 @@ Going from HPM to LPM with a valid code, the logic closes the quench switch for 
 |---|---|
 | `spice/` | one subcircuit a block, and the top `winxo` that wires them |
 | `rtl/` | the search logic and its d_cosim wrapper |
-| `benches/` | ngspice decks and the two command benches (search, wake) |
+| `benches/` | ngspice decks, the crystal include and the command benches (search, wake, mode change) |
 | `winxo/` | measurement, search and bench code in Python |
-| `scripts/` | `make rn` |
-| `tests/` | the logic's short test and the measurement tests |
+| `scripts/` | `make rn` and the recorded sweeps |
+| `layout/` | the drawing script of gm_lpm and its picture |
+| `tests/` | the logic's short test, the measurement tests and the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review table and the design failures met |
