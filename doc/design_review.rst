@@ -89,7 +89,10 @@ Review of the plan
        fell to -0.38 V when the bank opened. gm_hpm now also takes QUENCH and is off
        during the mode quench.
      - ``make mode-change`` at slow_cold and fast_hot (schematic, search logic through
-       d_cosim): @@mode_change_summary@@
+       d_cosim), also at tt: XI, XO and both plates stay within -0.3 V and VDD + 0.3 V
+       at every corner (lowest -0.21 V on XI at slow_cold, plates at least -0.072 V,
+       XO at most 1.051 V at fast_hot), and the LPM envelope grows after the change
+       (20 to 138 ohm of margin).
    * - R7
      - 80 MHz poles at slow_cold, c200 within 8 to 20 under mismatch and 6 uA could not
        all hold.
@@ -144,7 +147,10 @@ Review of the plan
        MODE_QUENCH_CYCLES (320 cycles) with the bank connected, and the crystal keeps
        running. Only an LPM entry without a valid code searches.
      - Icarus short test (held code restored without a search): passes.
-       ``make mode-change``: @@mode_change_amplitudes@@
+       ``make mode-change`` at tt, slow_cold and fast_hot: the
+       held code stays in HOLD, XI falls to 16 to 27 mV at the end of the mode quench,
+       LPM starts at 36 to 62 mV and grows, and HPM comes back within a few
+       microseconds of HP.
    * - S2
      - At c200 the steady XI amplitude was about 61 mV with I3 = 0.53 uA, and a
        follower turns that into about 25 mV, so a 50 mV threshold was never passed.

@@ -79,7 +79,7 @@ def main():
 
     # One transient through every step, sampled just before each strobe
     levels, strobes, stop = search_sequence(codes, context.vdd)
-    body = circuit.static_bench(levels) + [".options method=gear reltol=1e-4", ".control"]
+    body = circuit.static_bench(levels, quenched=True) + [".options method=gear reltol=1e-4", ".control"]
     body += [f"tran 0.1u {stop:.9g} 0 0.5u"]
     for index, (code, time) in enumerate(zip(codes, strobes)):
         for name, expression in STAGES.items():

@@ -68,14 +68,29 @@ def crystal_network(arm=True, arm_current=None, release=None):
     return crystal.crystal_lines("xi", "xo", "0", arm=arm, arm_current=arm_current, release=release)
 
 
-def static_bench(levels, crystal_lines=None):
-    """The top with static control levels, and the crystal without its arm unless given."""
+def static_bench(levels, crystal_lines=None, quenched=None):
+    """The top with static control levels, and the crystal without its arm unless given.
+
+    quenched says that the run starts in the quench state, which a string level of QUENCH
+    can't tell.
+    """
     if crystal_lines is None:
         crystal_lines = crystal_network(arm=False)
+    if quenched is None:
+        quenched = levels.get("quench") == 1
     lines = supplies() + top() + static_controls(levels) + crystal_lines
     # Give the detector's bistable hold latch a state, and start the LPM stage sources at VSS
     # while LPE leaves them floating, since either failed operating points at slow_cold
     lines.append(".nodeset v(xdut.xlatch.held)=0 v(xdut.xlatch.held_n)={vdd}")
     if levels.get("lpe") != 1:
         lines.append(".nodeset v(xdut.xlpm.source1)=0 v(xdut.xlpm.source2)=0 v(xdut.xlpm.source3)=0")
+    # Start the crystal nodes at VSS in the quench state, where only the quench pull-down holds
+    # them, and shunt every node with 1e10 ohm (100 pA at a volt, under 0.05% of any branch
+    # current) for the tail drains and the DAC sum, which have no DC path while LPE is low.
+    # Without both, the quench state's operating point failed in one to three of the eight
+    # slow_cold samples; with 1e12 ohm one release deck still failed, and with 1e10 or 1e11 ohm
+    # every search and wake deck of the four corners and eight samples converged directly.
+    if quenched:
+        lines.append(".nodeset v(xi)=0 v(xo)=0 v(xdut.xlpm.quench_mid)=0")
+    lines.append(".options rshunt=1e10")
     return lines

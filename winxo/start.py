@@ -33,7 +33,7 @@ def release_level(context, code, growth_rate):
     period = 1.0 / crystal.FS
     step = period / STEPS_PER_PERIOD
     stop = RELEASE_AT + AFTER_RELEASE
-    body = circuit.static_bench(release_lines(code, context.vdd), circuit.crystal_network(arm=True))
+    body = circuit.static_bench(release_lines(code, context.vdd), circuit.crystal_network(arm=True), quenched=True)
     body += [
         ".options method=trap reltol=1e-4",
         ".control",

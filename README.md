@@ -38,13 +38,29 @@ gm_lpm is drawn by `layout/gm_lpm.py` from the kit's PCells in 132.9 by 79.9 um 
 
 ### Mode changes
 
-`make mode-change CORNER=...` runs the whole core on the schematic with the search logic through d_cosim: HPM settled at the searched code, HP low, the 320-cycle mode quench with the bank connected, LPM at the held code, then HP high again. One run takes about 30 minutes.
+`make mode-change CORNER=...` runs the whole core on the schematic with the search logic through d_cosim: HPM settled at the searched code, HP low, the 320-cycle mode quench with the bank connected, LPM at the held code, then HP high again. One run takes about 36 minutes of CPU time.
 
-@@mode_table@@
+| | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Held code | 10, HOLD 1 | 8, HOLD 1 | 17, HOLD 1 |
+| XI in HPM before the change | 269 mV | 253 mV | 279 mV |
+| Smallest XI, HPM to LPM | 21.1 mV | 27.0 mV | 16.4 mV |
+| XI when LPM starts | 47.5 mV | 61.7 mV | 36.2 mV |
+| LPM growth after the change (1280 cycles) | 1.0498, 69 ohm | 1.0139, 20 ohm | 1.1026, 138 ohm |
+| Smallest XI, LPM to HPM | 25.9 mV | 30.5 mV | 22.6 mV |
+| HPM growth after the return (639 cycles) | 1.1744, 454 ohm | 1.1729, 450 ohm | 1.1714, 447 ohm |
+| XI, lowest and highest | -0.198 to 0.983 V | -0.205 to 0.882 V | -0.169 to 0.993 V |
+| XO, lowest and highest | -0.188 to 1.000 V | -0.187 to 0.991 V | -0.162 to 1.051 V |
+| Plate of XI, lowest and highest | -0.059 to 0.982 V | -0.072 to 0.881 V | -0.046 to 0.989 V |
+| Plate of XO, lowest and highest | -0.006 to 0.998 V | -0.011 to 0.989 V | -0.008 to 1.048 V |
+| Allowed range | -0.3 to 1.50 V | -0.3 to 1.38 V | -0.3 to 1.62 V |
+| CPU time | 36 min | 36 min | 36 min |
+
+Every node stays within its range at the three corners, and the LPM envelope grows after the change at each of them. The quench damps the crystal with both gm off and the bank connected, so the swing is smallest at the end of the quench, about a tenth of the HPM swing. These runs were made on the present design before the sign-off run.
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench (search, rn_core, rn_hpm, no_arm_lpm and no_arm_hpm, gm_lpm extracted) once at five crossings of the ranges. Every row was met at every crossing. The first run could not simulate no_arm_hpm at ss, -20 C and 1.32 V, whose HPM operating point failed; the HPM bench now converges there, and that case is a row of its own in the sign-off run.
+`make crossings` runs each block's shortest bench (search, rn_core, rn_hpm, no_arm_lpm and no_arm_hpm, gm_lpm extracted) once at five crossings of the ranges. Every row was met at every crossing. The first run could not simulate no_arm_hpm at ss, -20 C and 1.32 V, whose HPM operating point failed. The HPM bench now converges there, and that case is a row of its own in the sign-off run. The table is from the second run, made before gm_hpm took QUENCH, which changes none of these benches because QUENCH is low in every HPM deck and HPE is low in every search state.
 
 | Crossing | c200, searched code | Rn at the searched code | Rb | rn_core | rn_hpm | no_arm_lpm | no_arm_hpm |
 |---|---|---|---|---|---|---|---|
@@ -69,7 +85,7 @@ make test        # the logic's short test and the measurement tests
 
 | Target | What it runs |
 |---|---|
-| `make mode-change CORNER=...` | HPM to LPM and back on transistors, about 30 minutes |
+| `make mode-change CORNER=...` | HPM to LPM and back on transistors, about 36 minutes |
 | `make crossings` | each block's shortest bench at five crossings of the ranges |
 | `make hpm-power-up` | HPM power-up at slow_cold from two starting states |
 | `make preload-sweep` | the wake bench with the preload at 0.85 and 1.15 of its value |

@@ -71,3 +71,5 @@ Each entry is a failure met while the first cut was built, with its cause and th
 **d_cosim puts the first listed node on the top bit.** The wrapper first unpacked its input vector in the opposite order, so the logic never saw its clock and its outputs stayed at reset. The wrapper now unpacks in port order.
 
 **The logic's input bridge doubled its clock.** The adc_bridge turned levels between 0.3 and 0.7 of VDD into X, and Icarus takes both 0 to X and X to 1 as rising edges, so every counter of the logic under d_cosim ran at twice the clock and the 320-cycle mode quench lasted 160 us. The bridge now has one threshold at VDD / 2.
+
+**The quench state's operating point failed at slow_cold.** In the quench state LPE is low, so the gm_lpm tail drains, the stage sources and the DAC sum have no DC path, and XI and XO are held only by the quench switch and its pull-down. The first sign-off run on the extracted core could not find that operating point in three of the eight slow_cold mismatch samples, and the search bench stopped there. The quench-state decks now start XI, XO and the quench switch's middle node at VSS, and every static deck shunts each node with 1e10 ohm (100 pA at a volt). With 1e12 ohm one release deck still failed; with 1e10 ohm every search and wake deck of the four corners and eight samples found its operating point without gmin or source stepping.
