@@ -34,8 +34,8 @@ Review of the plan
        by Lm, the dwell and the logarithm of the threshold over the start level.
      - search bench (envelope search at true Q on transistor Rn, with the start level
        measured on transistors): CI, four corners with eight samples each, searched
-       code @@margin_range@@ codes above c200, Rn at the searched code
-       @@rn_lpm_range@@ ohm. The model's first failing code: not built yet.
+       code 1 to 2 codes above c200, Rn at the searched code
+       224.5 to 356.7 ohm. The model's first failing code: not built yet.
    * - R2
      - AC-coupled grounded-source stages rectify, so the oscillating core drew 5 to
        14 uA against 3.3 uA at rest.
@@ -46,7 +46,7 @@ Review of the plan
        XI the mean current rises 1.7% at tt and code 10 (3.94 to 4.01 uA) and 1.9% at
        slow_hot and code 20 (6.74 to 6.87 uA), while the fundamental Gm falls from
        108 to 9.9 uS and from 109 to 16.5 uS. The wake bench's ``idd_lpm_ua`` while
-       oscillating: CI, @@idd_lpm_corners@@.
+       oscillating: CI, 3.97 uA at tt (code 10), 2.79 uA at slow_cold (code 8), 7.07 uA at slow_hot (code 21) and 7.11 uA at fast_hot (code 17).
    * - R3
      - Three AC couplings and three inversions made a slow phase-shift loop with a
        low-frequency gain of 7 to 1500, which could motorboat with or without the arm.
@@ -54,7 +54,7 @@ Review of the plan
      - Tails make each stage's gain fall away below a few MHz, and one AC coupling
        remains (the stage 3 gate).
      - ``no_arm_lpm`` and ``no_arm_hpm`` with a return-ratio sweep from 10 mHz to
-       1 GHz: CI, four corners, ring ratio at most @@ring_worst@@. The LPM probe sits
+       1 GHz: CI, four corners, ring ratio at most 7.3e-05. The LPM probe sits
        at the gm_lpm input, which every LPM loop passes. The HPM sweep breaks only the
        loop through C0, because R_F lies inside gm_hpm, so the R_F loop is shown by
        the kick transient alone.
@@ -103,7 +103,7 @@ Review of the plan
        slow_cold (R15).
      - gm_lpm AC run: the stage 2 pole is 81 MHz at tt and 61 MHz at slow_cold, with
        gm_eff at -5 degrees there (block run on the first cut). c200 over the samples:
-       CI, @@c200_range@@, held by the project rows ``dac_headroom`` and
+       CI, 6 to 7 at slow_cold, 8 to 10 at tt, 14 to 16 at fast_hot and 18 to 20 at slow_hot, held by the project rows ``dac_headroom`` and
        ``dac_floor``.
    * - R8
      - A stuck or missing detector ended in HOLD at a dead code or at code 31.
@@ -118,7 +118,7 @@ Review of the plan
      - A matched follower pair buffers VTHP and VTHN to the peak and replica common
        mode.
      - Detector trip amplitude in the search bench under one bench threshold: CI,
-       @@trip_range@@ mV of XI over the four corners and eight samples each.
+       28.2 to 44.7 mV of XI over the four corners and eight samples each.
    * - R10
      - Stage gates took the code through pseudo-resistors with time constants up to
        20 ms, so a search lagged by one or two codes.
@@ -138,7 +138,7 @@ Review of the plan
        other simulations on the machine: rn_hpm 6 s, no_arm_hpm 12 s, no_arm_lpm
        16 s, idd_hpm 137 s, search 218 s, wake 362 s, and rn_core 2 s. The search is
        over the plan's 2 minutes, because it now adds the release transient and the
-       noise run. CI total printed by ``.ci/run``: @@ci_total@@.
+       noise run. CI total printed by ``.ci/run``: 1452 s.
    * - S1
      - Each HPM to LPM change quenched for 1024 cycles and let the crystal restart for
        about 7 ms, so the sleep clock lost about 8000 ppm over a 1 s sleep.
@@ -158,7 +158,7 @@ Review of the plan
      - Stage 3 runs at twice the stage 1 current. The latch has two equal input pairs
        with an input offset sigma of about 2.9 mV (eight samples), against a bench
        threshold of 11 mV.
-     - search bench: CI, trip @@trip_range@@ mV, searched code @@margin_range@@ codes
+     - search bench: CI, trip 28.2 to 44.7 mV, searched code 1 to 2 codes
        above c200. Searched codes on the model: not built yet.
    * - S3
      - After a reset in HPM the first LPM entry could use a code that was never
@@ -194,7 +194,7 @@ Review of the first cut
        cycles, which puts the boundary near 210 ohm. The architecture is unchanged.
      - search bench: CI prints ``start_level_uv``, ``rb_ohm``, ``window_low_ohm`` and
        ``window_high_ohm`` beside ``searched_code`` at every corner and sample. Start
-       level @@start_range@@ uV, Rb @@rb_range@@ ohm, inside its window in every
+       level 2.43 to 5.30 uV, Rb 204.2 to 231.0 ohm, inside its window in every
        sample (project row ``search_boundary``). The noise formula is tested against a
        seeded simulation of a growing resonator in ``make test``.
    * - R13
@@ -217,8 +217,8 @@ Review of the first cut
      - moderate
      - A transmission gate on the gm enable opens the IBHP pin and a clamp holds it
        at VSS. The DAC reference is opened while LPE is low, with its pin clamped too.
-     - wake bench prints ``iref_pin_ua`` and ``ibhp_pin_ua`` apart: CI,
-       @@pins@@. In LPM operating points IBHP carries at most 1.5 nA (fast_hot).
+     - wake bench prints ``iref_pin_ua`` and ``ibhp_pin_ua`` apart: CI, IREF 0.200 uA
+       at every corner and IBHP at most 1.5 nA (fast_hot) while the core runs in LPM.
    * - R15
      - The DAC range had little headroom at slow_hot (c200 23 to 25), so the drawn
        core could push the guard past code 31.
@@ -226,7 +226,7 @@ Review of the first cut
      - The reference diode is seven units, so a DAC unit is 28.6 nA, about 29% more
        than before.
      - search bench prints c200 and ``rn_code_31_ohm`` at every corner and sample: CI,
-       @@c200_range@@, Rn at code 31 @@rn31_range@@ ohm. Project rows
+       6 to 7 at slow_cold, 8 to 10 at tt, 14 to 16 at fast_hot and 18 to 20 at slow_hot, Rn at code 31 393 (slow_hot) to 1712 (slow_cold) ohm. Project rows
        ``dac_headroom`` (c200 at most 28) and ``dac_floor`` (c200 at least 4 at
        slow_cold).
    * - R16
@@ -236,7 +236,7 @@ Review of the first cut
      - None beyond R15. The row is stated at tt, where it is met, and the hot corners
        are listed in ``signoff/pending``. A bias that tracks rhigh and temperature
        would be the fix.
-     - wake bench ``idd_lpm_ua`` at every corner: CI, @@idd_lpm_corners@@.
+     - wake bench ``idd_lpm_ua`` at every corner: CI, 3.97 uA at tt (code 10), 2.79 uA at slow_cold (code 8), 7.07 uA at slow_hot (code 21) and 7.11 uA at fast_hot (code 17).
    * - R17
      - At slow_cold and code 31 the stage 1 and stage 3 tail drains sit below their
        saturation voltage, so the top codes compress.
@@ -244,7 +244,7 @@ Review of the first cut
      - None. Rn at code 31 is still many times the row at slow_cold, and c200 there is
        about 6, far from the compressed codes.
      - search bench log prints the tail drains and VB at code 31: CI at slow_cold,
-       @@tails_slow_cold@@.
+       tail1 22 to 36 mV, tail2 338 to 358 mV, tail3 47 to 58 mV and VB 351 to 357 mV over the nominal run and eight samples.
    * - R18
      - The bench crystal was typed in five places.
      - low

@@ -22,13 +22,28 @@ Winxo is a dual-mode 16 MHz crystal-oscillator core for IHP SG13G2. It is the re
 
 ## Results
 
-The figures come from the sign-off run that `.ci/run` made on a clean clone (@@ci_verdicts@@, @@ci_total@@ in all on 8 cores), except the schematic column, which is one `signoff sim signoff/winxo.toml search wake --corner tt --schematic --samples 0`. In the sign-off run gm_lpm is its extracted layout and the other blocks are schematics with estimated wire loads. The typical corner is tt at 1.2 V and 27 C. The worst value is over the four corners of the limits (tt, slow_cold, slow_hot and fast_hot), with eight mismatch samples each where the row asks for them.
+The figures come from the sign-off run that `.ci/run` made on a clean clone (SIGNOFF PASS for gm_lpm and SIGNOFF OPEN for winxo, 1452 s in all on 8 cores), except the schematic column, which is one `signoff sim signoff/winxo.toml search wake --corner tt --schematic --samples 0`. In the sign-off run gm_lpm is its extracted layout and the other blocks are schematics with estimated wire loads. The typical corner is tt at 1.2 V and 27 C. The worst value is over the four corners of the limits (tt, slow_cold, slow_hot and fast_hot), with eight mismatch samples each where the row asks for them.
 
 | Figure | Limit | Schematic, tt | Extracted, tt | Worst of the corners | Bench |
 |---|---|---|---|---|---|
-@@results_rows@@
+| Low-power Rn at the searched code, every corner and sample | at least 200 ohm | 265.7 ohm | 260.6 ohm | 224.5 ohm (fast_hot, sample 2) | search |
+| Searched code above the lowest code meeting 200 ohm | at most 3 | 1 | 1 | 2 | search |
+| Whole circuit, envelope ratio over 300 cycles | at least 1 | 1.0362 | 1.0362 | 1.0250 (fast_hot) | wake |
+| Whole circuit, code held | 1 | 1 | 1 | 1 | wake |
+| High-performance Rn | at least 250 ohm | 508.5 ohm | not drawn | 496.8 ohm (fast_hot) | rn_hpm |
+| Low-power supply current at tt | at most 6 uA | 3.97 uA | 3.97 uA | stated at tt | wake |
+| High-performance supply current at tt | at most 50 uA | 25.1 uA | not drawn | stated at tt | idd_hpm |
+| Ring ratio without the arm, LPM at code 31 | at most 0.5 | | 0 | 7.3e-05 (slow_hot) | no_arm_lpm |
+| Ring ratio without the arm, HPM | at most 0.5 | 0 | not drawn | 0 | no_arm_hpm |
+| Mode-to-mode pulling, model | at most 250 ppm | not built | not built | not built | model |
+| Model against transistors, Rn at the searched code | at most 15% | not built | not built | not built | search |
+| Logic bench failures, reset unknowns, slack, routing | 0, 0, at least 0 ns, 0 | not run | not run | not run | logic, flow |
+| Phase noise at 1 kHz, HPM (stretch) | at most -125 dBc/Hz | not built | not built | not built | model |
+| Low-power supply current at tt (stretch) | at most 3 uA | 3.97 uA | 3.97 uA | missed | wake |
+| Rb inside its window (project row) | 1 | 1 | 1 | 1 | search |
+| c200 (project rows) | 4 to 28 | 9 | 9 | 6 (slow_cold) to 20 (slow_hot) | search |
 
-The search bench prints the start level that it measures on transistors at each corner and sample (@@start_range@@ uV at XI), the pass boundary Rb that follows from it with the 5632-cycle dwell (@@rb_range@@ ohm), and the window (Rn(c200 - 2), Rn(c200 + 2)] in which Rb must lie. The LPM current at the hot corners, where the searched code is higher, is @@idd_hot@@, above the 6 uA that the specification states at tt, and is listed in `signoff/pending`. The stretch row of 3 uA for the LPM current is missed (@@idd_tt@@ at tt). The mode-to-mode pulling, the phase noise, the model's agreement and the logic's bench and flow are not built yet and are listed in `signoff/pending`.
+The search bench prints the start level that it measures on transistors at each corner and sample (2.43 to 5.30 uV at XI), the pass boundary Rb that follows from it with the 5632-cycle dwell (204.2 to 231.0 ohm), and the window (Rn(c200 - 2), Rn(c200 + 2)] in which Rb must lie. The LPM current at the hot corners, where the searched code is higher, is 7.07 uA at slow_hot (code 21) and 7.11 uA at fast_hot (code 17), above the 6 uA that the specification states at tt, and is listed in `signoff/pending`. The stretch row of 3 uA for the LPM current is missed (3.97 uA at tt). The mode-to-mode pulling, the phase noise, the model's agreement and the logic's bench and flow are not built yet and are listed in `signoff/pending`.
 
 ### Layout
 
