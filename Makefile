@@ -13,7 +13,7 @@ KLAYOUT_PYTHON := $(or $(PYTHON_EXE),$(PYTHON))
 KLAYOUT_DEPS := $(if $(PYTHON_EXE),,build/.klayout)
 
 .PHONY: all deps plot-deps rn wake search mode-change drive-sweep code-step preload-sweep crossings hpm-power-up test test-python \
-	test-rtl rtl logic gds core signoff clean
+	test-rtl rtl logic flow gds core signoff clean
 
 all: test
 
@@ -74,6 +74,10 @@ build/xo_search.vvp: rtl/xo_search.sv rtl/xo_search_cosim.sv
 # Self-checking testbench and reset test of the search logic, about 5 s
 logic:
 	$(PYTHON) benches/logic.py
+
+# Stock OpenROAD flow on the search logic, a few minutes
+flow:
+	$(PYTHON) scripts/flow.py
 
 test: test-rtl test-python
 
