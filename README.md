@@ -28,7 +28,7 @@ The figures come from the sign-off run that `.ci/run` made on a clean clone (@@c
 |---|---|---|---|---|---|
 @@results_rows@@
 
-The search bench prints the start level that it measures on transistors at each corner and sample (@@start_range@@ uV at XI), the pass boundary Rb that follows from it with the 5632-cycle dwell (@@rb_range@@ ohm), and the window (Rn(c200 - 2), Rn(c200 + 2)] in which Rb must lie. The LPM current at the hot corners, where the searched code is higher, is @@idd_hot@@, above the 6 uA that the specification states at tt, and is listed in `signoff/pending`. The stretch row of 3 uA for the LPM current is missed (@@idd_tt@@ at tt). The mode-to-mode pulling, the phase noise, the model's agreement and the logic's bench and flow are not built yet and are listed in `signoff/pending`.
+The search bench prints the start level that it measures on transistors at each corner and sample (@@start_range@@ uV at XI), the pass boundary Rb that follows from it with the 5632-cycle dwell (@@rb_range@@ ohm), and the window (Rn(c200 - 2), Rn(c200 + 2)] in which Rb must lie. The LPM current at the hot corners, where the searched code is higher, is @@idd_hot@@, above the 6 uA that the specification states at tt, and is listed in `signoff/pending`. The stretch row of 3 uA for the LPM current is missed (@@idd_tt@@ at tt). The mode-to-mode pulling, the phase noise and the model's agreement are not built yet and are listed in `signoff/pending`.
 
 ### Layout
 
@@ -91,10 +91,12 @@ make test        # the logic's short test and the measurement tests
 | `make preload-sweep` | the wake bench with the preload at 0.85 and 1.15 of its value |
 | `make drive-sweep CORNER=... CODE=...` | mean current and fundamental Gm of gm_lpm from 10 to 300 mV on XI |
 | `make code-step CORNER=slow_cold` | stage currents at each strobe of a search against their DC values |
+| `make logic` | the search logic's self-checking testbench and reset test |
+| `make flow` | the stock OpenROAD flow on the search logic |
 
 ## Sign-off
 
-The project is judged by `signoff`, a tool that the project needs and does not contain. `.ci/run` installs the Python packages, builds the logic, runs `make test`, draws the layout and then runs `signoff run` on each configuration in `signoff/`: `winxo.toml` (kind models, every row of the core, gm_lpm extracted) and `gm_lpm.toml` (kind analog, DRC, LVS and rn_core on the drawn core). Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the run ends SIGNOFF OPEN. The project adds its own rows: `search_boundary` (Rb inside its window), `dac_headroom` and `dac_floor` (c200 within the DAC range) and `no_arm_hpm_cold_high_supply` (a crossing kept as a row). Two planted faults are checked, a wrong-polarity park in gm_hpm (caught by rn_hpm) and a layout short from gate3 to XO (caught by LVS).
+The project is judged by `signoff`, a tool that the project needs and does not contain. `.ci/run` installs the Python packages, builds the logic, runs `make test`, draws the layout and then runs `signoff run` on each configuration in `signoff/`: `winxo.toml` (kind models, every row of the core, gm_lpm extracted) and `gm_lpm.toml` (kind analog, DRC, LVS and rn_core on the drawn core). Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the run ends SIGNOFF OPEN. The project adds its own rows: `search_boundary` (Rb inside its window), `dac_headroom` and `dac_floor` (c200 within the DAC range) and `no_arm_hpm_cold_high_supply` (a crossing kept as a row). Three planted faults are checked: a wrong-polarity park in gm_hpm (caught by rn_hpm), a layout short from gate3 to XO (caught by LVS) and a guard step in the search logic that wraps past code 31 (caught by the logic bench).
 
 ## Ports
 
@@ -118,16 +120,40 @@ After reset the logic follows HP. In LPM without a valid code it sets CODE to 31
 
 Going from HPM to LPM with a valid code, the logic closes the quench switch for 320 cycles with the bank still connected and gm_hpm off (gm_hpm runs only while HPE is high and QUENCH low), then opens the bank and enables gm_lpm at the held code, so the crystal keeps running. Going from LPM to HPM it switches at once. An HP request during a search abandons it, and the search runs again on the next LPM entry.
 
+## Testing the search logic
+
+`make logic` runs two Icarus testbenches in about 5 s. The self-checking testbench drives the logic from a behavioural crystal and detector. While LPE is high and QUENCH low, the XI envelope grows at the rate that the table gives for the present code, and while QUENCH is high it decays at the quench rate. At each release it restarts from the larger of the table's start level and what the quench left, and the detector latches DET on each DET_CLK edge as the envelope against the trip level. The counts are shortened 64 times (16, 88 and 5 cycles) and each quench or dwell cycle stands for 64 us of envelope, so the envelope at each strobe equals that of the full-length search. A reference sequencer in the testbench decides each strobe from its own envelope at full length and predicts every output on every cycle, and a case fails on the first output that differs (CODE, FAULT, HOLD, HPE, LPE, QUENCH, DET_EN and DET_CLK).
+
+| Cases | What they cover |
+|---|---|
+| each table in `tests/cases/logic/` | a search from reset, HP back from HOLD, and HP during a dwell, each against the table's expect_code and expect_fault |
+| boundary tables | first failure at codes 31, 30, 29, 28, 1 and 0, and a crystal that starts at every code |
+| detector faults | DET stuck high and stuck low, then LOAD, START and HP after the FAULT |
+| mode changes | reset in HPM, HP during a dwell and during a step quench, HP to LPM with a valid code, START in HOLD, in a dwell, in HPM and in the mode quench, LOAD in a search, in HOLD and in HPM, and reset during a dwell |
+| random tables | 48 tables from seed 20261222, each with a first failure from -1 to 31 and one of the mode-change events at a random step |
+
+The model writes one table a corner as `tests/cases/logic/model_<corner>.txt`, and every table there is run. A table gives `trip` (V), `quench_rate` (1/s), one line `code N growth G start S` for each code (growth of the XI envelope in 1/s, start level in V), and optionally `expect_code` and `expect_fault`. The testbench stops on a table that it can't read. It prints `failures` with every missed case listed by name. The reset test starts 64 copies of the logic and of its d_cosim wrapper with every level of HP, START, LOAD and DET and four values of LOAD_CODE, and counts every output bit that is X or Z in reset and for four cycles after it (`unknown_outputs`).
+
+`make flow` takes the logic through the stock OpenROAD flow on the kit (synthesis with slang, placement, clock tree and routing) in about 2 minutes, with the settings in `flow/`. The clock is the 1 MHz bench clock, inputs and outputs take a fifth of the period, and every delay is derated by 5%. Both library corners (slow at 1.08 V and 125 C, fast at 1.32 V and -40 C) are repaired, and hold is repaired after the clock tree is built. The script reads the worst setup and hold slack of each corner from OpenROAD's reports of the final database and the detailed router's violation count.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Setup slack | 797.15 ns | 798.70 ns |
+| Hold slack | 0.61 ns | 0.09 ns |
+| Routing violations | 0 | |
+| Standard cells, area without fillers | 338, 4859 um2 | |
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, and the top `winxo` that wires them |
 | `rtl/` | the search logic and its d_cosim wrapper |
+| `flow/` | the OpenROAD flow's configuration, constraints and step scripts for the search logic |
 | `benches/` | ngspice decks, the crystal include and the command benches (search, wake, mode change) |
 | `winxo/` | measurement, search and bench code in Python |
 | `scripts/` | `make rn` and the recorded sweeps |
 | `layout/` | the drawing script of gm_lpm and its picture |
-| `tests/` | the logic's short test, the measurement tests and the planted faults |
+| `tests/` | the logic's testbenches and envelope tables, the measurement tests and the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review table and the design failures met |
