@@ -16,7 +16,7 @@ module crystal_detector #(
     output logic       det
 );
 
-  // XI levels that the gm holds in each mode, and the free decay 2 Lm / Rm of the crystal
+  // XI levels that the gm holds in each mode, and the free decay rate Rm / 2 Lm of the crystal
   localparam real LpmLevel = 0.24;
   localparam real HpmLevel = 0.27;
   localparam real FreeRate = -42.5 / (2.0 * 50.74e-3);

@@ -393,7 +393,7 @@ module xo_search_bench;
     end
   end
 
-  // Wait some cycles; inputs change just after the falling edge
+  // Wait some cycles, ending just after a falling edge where the inputs change
   task automatic cycles(input int count);
     repeat (count) @(negedge clk);
     #1;
@@ -412,7 +412,7 @@ module xo_search_bench;
     load = 1'b0;
   endtask
 
-  // Reset the logic with HP at a level; the crystal keeps its state
+  // Reset the logic with HP at a level, and leave the crystal as it is
   task automatic reset(input logic with_hp);
     hp = with_hp;
     rst_n = 1'b0;

@@ -134,7 +134,7 @@ Going from HPM to LPM with a valid code, the logic closes the quench switch for 
 
 The model writes one table a corner as `tests/cases/logic/model_<corner>.txt`, and every table there is run. A table gives `trip` (V), `quench_rate` (1/s), one line `code N growth G start S` for each code (growth of the XI envelope in 1/s, start level in V), and optionally `expect_code` and `expect_fault`. The testbench stops on a table that it can't read. It prints `failures` with every missed case listed by name. The reset test starts 64 copies of the logic and of its d_cosim wrapper with every level of HP, START, LOAD and DET and four values of LOAD_CODE, and counts every output bit that is X or Z in reset and for four cycles after it (`unknown_outputs`).
 
-`make flow` takes the logic through the stock OpenROAD flow on the kit (synthesis with slang, placement, clock tree and routing) in about 2 minutes, with the settings in `flow/`. The clock is the 1 MHz bench clock, inputs and outputs take a fifth of the period, and every delay is derated by 5%. Both library corners (slow at 1.08 V and 125 C, fast at 1.32 V and -40 C) are repaired, and hold is repaired after the clock tree is built. The script reads the worst setup and hold slack of each corner from OpenROAD's reports of the final database and the detailed router's violation count.
+`make flow` takes the logic through the stock OpenROAD flow on the kit (synthesis with slang, placement, clock tree and routing) in about 2 minutes, with the settings in `flow/`. The clock is the 1 MHz bench clock with 0.25 ns of uncertainty, inputs and outputs take a fifth of the period, and every delay is derated by 5%. Inputs are taken to change no earlier than 1 ns after the edge, because registers on the same clock drive them. Both library corners (slow at 1.08 V and 125 C, fast at 1.32 V and -40 C) are repaired, and hold is repaired after the clock tree is built. The script reads the worst setup and hold slack of each corner from OpenROAD's reports of the final database and the detailed router's violation count.
 
 | Figure | Slow | Fast |
 |---|---|---|
