@@ -68,6 +68,7 @@ module xo_search_bench;
   endfunction
 
   // Split a line into words
+  logic [8*1024-1:0] buffer;
   string words[$];
 
   task automatic split(input string line);
@@ -113,6 +114,7 @@ module xo_search_bench;
     logic  have_rate = 1'b0;
     int    index;
     real   value, second;
+    string keyword;
 
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "can't open table %s", path);
@@ -121,42 +123,47 @@ module xo_search_bench;
     expect_fault = -1;
     table_name   = path;
 
-    while ($fgets(line, file) > 0) begin
+    while ($fgets(buffer, file) > 0) begin
+      line = string'(buffer);
       line_number++;
       split(line);
       garbled = 1'b0;
-      if (words.size() == 0 || words[0].substr(0, 0) == "#") continue;
 
-      if (words[0] == "trip" && words.size() == 2) begin
-        trip = number(words[1]);
-        garbled |= !(trip > 0.0);
-        have_trip = 1'b1;
-      end else if (words[0] == "quench_rate" && words.size() == 2) begin
-        quench_rate = number(words[1]);
-        garbled |= !(quench_rate < 0.0);
-        have_rate = 1'b1;
-      end else if (words[0] == "code" && words.size() == 6 && words[2] == "growth" &&
-                   words[4] == "start") begin
-        index = whole(words[1]);
-        value = number(words[3]);
-        second = number(words[5]);
-        if (garbled || index < 0 || index > 31 || seen[index] || !(second > 0.0)) begin
-          garbled = 1'b1;
+      // Skip blank lines and comments
+      keyword = "#";
+      if (words.size() > 0) keyword = words[0];
+      if (keyword.substr(0, 0) != "#") begin
+        if (words[0] == "trip" && words.size() == 2) begin
+          trip = number(words[1]);
+          garbled |= !(trip > 0.0);
+          have_trip = 1'b1;
+        end else if (words[0] == "quench_rate" && words.size() == 2) begin
+          quench_rate = number(words[1]);
+          garbled |= !(quench_rate < 0.0);
+          have_rate = 1'b1;
+        end else if (words[0] == "code" && words.size() == 6 && words[2] == "growth" &&
+                     words[4] == "start") begin
+          index = whole(words[1]);
+          value = number(words[3]);
+          second = number(words[5]);
+          if (garbled || index < 0 || index > 31 || seen[index] || !(second > 0.0)) begin
+            garbled = 1'b1;
+          end else begin
+            growth[index] = value;
+            start_level[index] = second;
+            seen[index] = 1'b1;
+          end
+        end else if (words[0] == "expect_code" && words.size() == 2) begin
+          expect_code = whole(words[1]);
+          garbled |= expect_code < 0 || expect_code > 31;
+        end else if (words[0] == "expect_fault" && words.size() == 2) begin
+          expect_fault = whole(words[1]);
+          garbled |= expect_fault != 0 && expect_fault != 1;
         end else begin
-          growth[index] = value;
-          start_level[index] = second;
-          seen[index] = 1'b1;
+          garbled = 1'b1;
         end
-      end else if (words[0] == "expect_code" && words.size() == 2) begin
-        expect_code = whole(words[1]);
-        garbled |= expect_code < 0 || expect_code > 31;
-      end else if (words[0] == "expect_fault" && words.size() == 2) begin
-        expect_fault = whole(words[1]);
-        garbled |= expect_fault != 0 && expect_fault != 1;
-      end else begin
-        garbled = 1'b1;
+        if (garbled) $fatal(1, "%s line %0d can't be read: %s", path, line_number, line);
       end
-      if (garbled) $fatal(1, "%s line %0d can't be read: %s", path, line_number, line);
     end
     $fclose(file);
 
@@ -735,7 +742,8 @@ module xo_search_bench;
     if ($value$plusargs("tables=%s", list_path)) begin
       list = $fopen(list_path, "r");
       if (list == 0) $fatal(1, "can't open table list %s", list_path);
-      while ($fgets(line, list) > 0) begin
+      while ($fgets(buffer, list) > 0) begin
+        line = string'(buffer);
         split(line);
         if (words.size() > 0) table_paths.push_back(words[0]);
       end
