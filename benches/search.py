@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from winxo import command, search, spice  # noqa: E402
+from winxo import command, model, search, spice  # noqa: E402
 
 
 def main():
@@ -14,12 +14,15 @@ def main():
     print(f"search bench at {context.corner}, seed {context.seed}", flush=True)
     result = search.run_search(context)
 
-    # Figures on transistors at the searched code
-    print(f"rn_lpm_ohm = {result['rn'][result['code']]:.2f}")
+    # Figures on transistors at the model's searched code
+    code = result["code"]
+    transistors = result["rn"][code]
+    print(f"rn_lpm_ohm = {transistors:.2f}")
+    print(f"model_error_pct = {model.error_pct(result['model'].rn(code), transistors):.3f}")
     if result["lowest"] is None:
         print("note: no code meets 200 ohm, so codes_above_min has no reference and is not printed")
     else:
-        print(f"codes_above_min = {result['code'] - result['lowest']}")
+        print(f"codes_above_min = {code - result['lowest']}")
 
 
 if __name__ == "__main__":

@@ -166,74 +166,7 @@ def test_rn_outside_sweep():
         measure.negative_resistance([15e6, 15.5e6], [1.0, 2.0], 16e6)
 
 
-# Envelope search against a known Rn table
-def linear_rn(per_code):
-    return {code: per_code * code for code in range(32)}
-
-
-def boundary(trip, start_level):
-    """Rm + 2 Lm ln(trip / start) / T_dwell, the pass boundary without compression."""
-    return crystal.RM + 2 * crystal.LM * math.log(trip / start_level) / search.DWELL_TIME
-
-
-def first_failing(per_code, rb):
-    return max(code for code in range(32) if per_code * code < rb)
-
-
-def flat_start(code):
-    return 1e-6
-
-
-def test_search_holds_first_failing_code_plus_two():
-    failing = first_failing(20.0, boundary(0.05, 1e-6))
-    result = search.envelope_search(linear_rn(20.0), 0.05, -3000.0, flat_start)
-    print(f"boundary {boundary(0.05, 1e-6):.1f} ohm, held code {result['code']}")
-    assert not result["fault"]
-    assert result["code"] == failing + 2
-    assert [code for code, _, detected in result["record"] if not detected] == [failing]
-
-
-def test_search_boundary_moves_with_threshold():
-    # A threshold ten times lower moves the boundary down by 2 Lm ln(10) / T_dwell
-    high = search.envelope_search(linear_rn(20.0), 0.05, -3000.0, flat_start)
-    low = search.envelope_search(linear_rn(20.0), 0.005, -3000.0, flat_start)
-    assert low["code"] == first_failing(20.0, boundary(0.005, 1e-6)) + 2
-    assert low["code"] < high["code"]
-
-
-def test_search_start_level_by_code():
-    # A start ten times higher below code 12 moves the first failing code down
-    raised = search.envelope_search(linear_rn(20.0), 0.05, -3000.0, lambda code: 1e-5 if code < 12 else 1e-6)
-    assert raised["code"] == first_failing(20.0, boundary(0.05, 1e-5)) + 2
-
-
-def test_search_faults():
-    dead = search.envelope_search(linear_rn(1.0), 0.05, -3000.0, flat_start)
-    assert dead["fault"] and dead["code"] == 31 and len(dead["record"]) == 1
-    stuck = search.envelope_search(linear_rn(20.0), 0.0, -3000.0, flat_start)
-    assert stuck["fault"] and stuck["code"] == 31 and len(stuck["record"]) == 32
-
-
-def test_quench_resets_to_floor():
-    # Without the quench switch the residual of each step carries over and the search runs to code 0
-    result = search.envelope_search(linear_rn(20.0), 0.05, -3000.0, flat_start)
-    assert result["record"][0][1] > 0.05
-    weak = search.envelope_search(linear_rn(20.0), 0.05, 0.0, flat_start)
-    assert weak["fault"] and len(weak["record"]) == 32
-
-
-def test_pass_boundary_without_compression():
-    found = search.pass_boundary(0.04, lambda rn: 4e-6, lambda amplitude: 1.0)
-    print(f"pass boundary {found:.2f} ohm, formula {boundary(0.04, 4e-6):.2f} ohm")
-    assert found == pytest.approx(boundary(0.04, 4e-6), abs=0.2)
-
-
-def test_pass_boundary_rises_with_compression():
-    compression = search.compression_from({0.01: 1.0, 0.04: 0.5})
-    flat = search.pass_boundary(0.04, lambda rn: 4e-6, lambda amplitude: 1.0)
-    assert search.pass_boundary(0.04, lambda rn: 4e-6, compression) > flat + 1.0
-
-
+# Logic timing
 def test_logic_parameters_from_the_rtl(tmp_path):
     assert search.LOGIC["DWELL_CYCLES"] * search.CLOCK_PERIOD == search.DWELL_TIME
     broken = tmp_path / "broken.sv"
@@ -251,35 +184,6 @@ def test_release_amplitude_taken_back_to_the_release():
     print(f"start {found:.6g} A at {frequency:.6g} Hz")
     assert found == pytest.approx(start_amplitude, rel=1e-3)
     assert frequency == pytest.approx(15.9993e6, rel=1e-6)
-
-
-def test_noise_start_against_a_simulated_resonator():
-    # A scaled series resonator (50 Hz, L = 1 H) with negative net resistance, driven by seeded
-    # white noise of one-sided density S, grows to amplitudes whose mean square at the start is
-    # S / (4 L^2 a), the square of the rms start level
-    rng = np.random.default_rng(7)
-    inductance, frequency, rate, density_squared = 1.0, 50.0, 2.0, 1e-6
-    omega = 2 * math.pi * frequency
-    capacitance = 1 / (omega**2 * inductance)
-    step = 1 / (frequency * 200)
-    charge = np.zeros(400)
-    current = np.zeros(400)
-    for _ in range(int(2.0 / step)):
-        noise = rng.normal(0, math.sqrt(density_squared / 2 / step), current.size)
-        current += step * (noise + 2 * inductance * rate * current - charge / capacitance) / inductance
-        charge += step * current
-    amplitude = np.hypot(current, charge * omega) * math.exp(-rate * 2.0)
-    expected = start.noise_start(density_squared, rate, inductance)
-    print(f"simulated rms start {math.sqrt(np.mean(amplitude**2)):.4g} A, formula {expected:.4g} A")
-    assert math.sqrt(np.mean(amplitude**2)) == pytest.approx(expected, rel=0.1)
-    assert start.noise_start(density_squared, -rate, inductance) == 0.0
-
-
-def test_compression_is_flat_below_the_drives():
-    scale = search.compression_from({0.01: 250.0, 0.1: 200.0, 0.2: 125.0})
-    assert scale(0.001) == pytest.approx(1.0)
-    assert scale(0.1) == pytest.approx(0.8)
-    assert scale(0.5) == pytest.approx(0.5)
 
 
 # Loop gain at 0-degree crossings

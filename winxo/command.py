@@ -3,6 +3,7 @@
 import sys
 
 from .measure import MeasureError
+from .model import ModelError
 from .spice import SpiceError
 
 
@@ -10,5 +11,5 @@ def run(main, name):
     """Run main, and stop with a message and a failing exit on a simulation or measurement error."""
     try:
         main()
-    except (SpiceError, MeasureError) as error:
+    except (SpiceError, MeasureError, ModelError) as error:
         sys.exit(f"{name}: {error}")

@@ -43,3 +43,32 @@ def pierce_rn(gm, c1, c2, c0, frequency=crystal.FS):
     """Small-gm negative resistance of a Pierce with node capacitances c1, c2."""
     omega = 2 * math.pi * frequency
     return gm * c1 * c2 / (omega**2 * (c1 * c2 + c0 * (c1 + c2))**2)
+
+
+# Opened loop for the admittance and stage runs
+DRIVE_XI = "vdrive_xi"
+DRIVE_XO = "vdrive_xo"
+
+
+def opened_loop_lines(injections=()):
+    """AC sources that drive XI or XO, or hold them at AC ground, and inject into inner nodes.
+
+    XI and XO reach their sources through 1 F, which leaves the operating point as it is. An
+    injection is (name, node), with the node named as in the flattened netlist (xdut.xlpm.drain1).
+    """
+    lines = [
+        f"{DRIVE_XI} xi_drive 0 dc 0 ac 0",
+        "cdrive_xi xi_drive xi 1",
+        f"{DRIVE_XO} xo_drive 0 dc 0 ac 0",
+        "cdrive_xo xo_drive xo 1",
+    ]
+    lines += [f"iinject_{name} 0 {node} dc 0 ac 0" for name, node in injections]
+    return lines
+
+
+def excitation_lines(active, sources, output, vectors, frequency=crystal.FS):
+    """One AC point at `frequency` with only the `active` source of `sources` at magnitude 1, to a table."""
+    if active not in sources:
+        raise ValueError(f"{active} is not one of {', '.join(sources)}")
+    lines = [f"alter {source} ac = {1 if source == active else 0}" for source in sources]
+    return lines + [f"ac lin 1 {frequency:.9g} {frequency:.9g}", f"wrdata {output} {' '.join(vectors)}"]

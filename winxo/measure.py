@@ -147,3 +147,31 @@ def gain_at_zero_degrees(phase, magnitude):
         return 0.0, 0
     largest = np.maximum(magnitude[:-1], magnitude[1:])[crossing]
     return float(largest.max()), int(crossing.sum())
+
+
+def read_phasors(path, names):
+    """Read one complex row that ngspice's wrdata wrote (frequency, then each vector's real and
+    imaginary parts under its name twice) into a dict of complex values."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from error
+    if len(rows) != 1:
+        raise MeasureError(f"{path}: {len(rows)} rows, not one")
+    if len(header) < 3 or len(header) % 2 == 0 or header[1::2] != header[2::2]:
+        raise MeasureError(f"{path}: header {' '.join(header)} is not a scale and complex pairs")
+    if len(rows[0]) != len(header):
+        raise MeasureError(f"{path}: {len(rows[0])} values under {len(header)} names")
+    try:
+        values = [float(value) for value in rows[0]]
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed value ({error})") from error
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path}: value not finite")
+    found = {header[index]: complex(values[index], values[index + 1]) for index in range(1, len(header), 2)}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: no vector {', '.join(missing)} (has {', '.join(found)})")
+    return found

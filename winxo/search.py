@@ -1,4 +1,4 @@
-"""Block sweeps and the start-up search at true Q"""
+"""Block simulations of the search and the model's search at true Q"""
 
 import math
 import re
@@ -6,14 +6,20 @@ from pathlib import Path
 
 import numpy
 
-from . import circuit, crystal, decks, measure, start
+from . import circuit, crystal, decks, measure, model, start
 
 RN_LIMIT = 200.0
 DRIVES = (0.01, 0.03, 0.1, 0.2)
-GUARD_CODES = 2
+GUARD_CODES = model.GUARD_CODES
 TAIL_DRAINS = ("tail1", "tail2", "tail3")
 CLOCK_PERIOD = 1e-6
 RTL = Path(__file__).resolve().parent.parent / "rtl" / "xo_search.sv"
+
+# Codes at which the node admittances and drain loads are measured, interpolated in between
+ADMITTANCE_CODES = (0, 8, 16, 24, 31)
+INNER_NODES = {name: f"xdut.xlpm.{name}" for name in ("drain1", "drain2", "gate3")}
+STAGE_VECTORS = ["v(xi)", "v(xo)"] + [f"v({node})" for node in INNER_NODES.values()]
+STAGE_VECTORS += [f"i({decks.DRIVE_XI})", f"i({decks.DRIVE_XO})"]
 
 
 def logic_parameters(path=RTL):
@@ -30,7 +36,7 @@ QUENCH_TIME = LOGIC["QUENCH_CYCLES"] * CLOCK_PERIOD
 DWELL_TIME = LOGIC["DWELL_CYCLES"] * CLOCK_PERIOD
 
 
-def _code_alters(code, vdd):
+def code_alters(code, vdd):
     return [f"alter vcode{bit}_s dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(5)]
 
 
@@ -51,7 +57,7 @@ def rn_sweep(context, mode="lpm", codes=range(32)):
     body = circuit.static_bench(circuit.code_levels(codes[0], mode))
     body += [decks.TEST_SOURCE, ".control", "set wr_singlescale", "set wr_vecnames"]
     for code in codes:
-        body += _code_alters(code, context.vdd) + decks.impedance_lines(f"rn_{mode}_{code}.txt")
+        body += code_alters(code, context.vdd) + decks.impedance_lines(f"rn_{mode}_{code}.txt")
     body += ["op"] + [f"let {name}_mv = v(xdut.xlpm.{name}) * 1000" for name in TAIL_DRAINS]
     body += ["let vb_mv = v(xdut.vb) * 1000", f"print {' '.join(name + '_mv' for name in TAIL_DRAINS)} vb_mv", ".endc"]
     levels = context.run(f"rn_sweep_{mode}", "\n".join(body), [name + "_mv" for name in TAIL_DRAINS] + ["vb_mv"])
@@ -65,6 +71,99 @@ def rn_sweep(context, mode="lpm", codes=range(32)):
     return rn, transimpedance
 
 
+def stage_lines(vdd, codes, admittance_codes):
+    """Control lines of the stage sweep: at every code XI is driven with XO held, and at the
+    admittance codes XO is driven and each drain node is injected in turn with XI and XO held."""
+    sources = [decks.DRIVE_XI, decks.DRIVE_XO, "iinject_drain1", "iinject_drain2"]
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for code in codes:
+        lines += code_alters(code, vdd)
+        lines += decks.excitation_lines(decks.DRIVE_XI, sources, f"stage_xi_{code}.txt", STAGE_VECTORS)
+        if code in admittance_codes:
+            for name, source in (("xo", decks.DRIVE_XO), ("drain1", "iinject_drain1"), ("drain2", "iinject_drain2")):
+                lines += decks.excitation_lines(source, sources, f"stage_{name}_{code}.txt", STAGE_VECTORS)
+    return lines + [".endc"]
+
+
+def stage_sweep(context, codes=range(32), admittance_codes=ADMITTANCE_CODES):
+    """Model parameters of gm_lpm at each code, from AC runs at fs in LPM with the loop opened."""
+    codes = list(codes)
+    body = circuit.static_bench(circuit.code_levels(codes[0], "lpm"), crystal_lines=[])
+    body += decks.opened_loop_lines([(name, INNER_NODES[name]) for name in ("drain1", "drain2")])
+    body += stage_lines(context.vdd, codes, admittance_codes)
+    context.run("stage_sweep", "\n".join(body))
+    return stage_parameters(context.folder, codes, admittance_codes)
+
+
+def _node(name):
+    return f"v({INNER_NODES[name]})"
+
+
+def _interpolated(values, code):
+    known = sorted(values)
+    return complex(numpy.interp(code, known, [values[item].real for item in known]),
+                   numpy.interp(code, known, [values[item].imag for item in known]))
+
+
+def stage_parameters(folder, codes, admittance_codes, frequency=crystal.FS):
+    """model.Code at each code from the tables of the stage sweep.
+
+    The XI run gives each stage's gain as a ratio of node voltages and the forward admittance
+    y21. The XO run gives y12 and y22, and each drain injection its node's admittance, at the
+    admittance codes, interpolated in between. Stage 3's transconductance is what is left of
+    y21 - y12 after the first two stages and the coupling into gate3.
+    """
+    reverse, output, drain1, drain2 = {}, {}, {}, {}
+    for code in admittance_codes:
+        driven = measure.read_phasors(Path(folder) / f"stage_xo_{code}.txt", STAGE_VECTORS)
+        reverse[code] = -driven[f"i({decks.DRIVE_XI})"] / driven["v(xo)"]
+        output[code] = -driven[f"i({decks.DRIVE_XO})"] / driven["v(xo)"]
+        drain1[code] = 1 / measure.read_phasors(Path(folder) / f"stage_drain1_{code}.txt", STAGE_VECTORS)[_node("drain1")]
+        drain2[code] = 1 / measure.read_phasors(Path(folder) / f"stage_drain2_{code}.txt", STAGE_VECTORS)[_node("drain2")]
+    parameters = {}
+    for code in codes:
+        driven = measure.read_phasors(Path(folder) / f"stage_xi_{code}.txt", STAGE_VECTORS)
+        xi = driven["v(xi)"]
+        first, second, gate3 = (driven[_node(name)] for name in ("drain1", "drain2", "gate3"))
+        if 0 in (xi, first, second, gate3):
+            raise measure.MeasureError(f"stage sweep at code {code}: a node of the signal path does not move")
+        y11 = -driven[f"i({decks.DRIVE_XI})"] / xi
+        y21 = -driven[f"i({decks.DRIVE_XO})"] / xi
+        y12 = _interpolated(reverse, code)
+        stage1 = model.Stage.from_measured(first / xi, _interpolated(drain1, code), frequency)
+        stage2 = model.Stage.from_measured(second / first, _interpolated(drain2, code), frequency)
+        coupling = gate3 / second
+        stage3 = model.Transconductor.from_measured((y21 - y12) / (gate3 / xi), frequency)
+        nodes = model.Nodes.from_admittances(y11, y12, _interpolated(output, code), frequency)
+        parameters[code] = model.Code(stage1, stage2, coupling, stage3, nodes)
+    return parameters
+
+
+def drive_point(context, code, current, mode="lpm", cycles=32, fit_cycles=12, points=200, name=None):
+    """XI amplitude and Rn with a sinusoidal motional current of this amplitude at fs."""
+    step = 1 / crystal.FS / points
+    body = circuit.static_bench(circuit.code_levels(code, mode))
+    body += [
+        drive_line(current),
+        ".options method=trap reltol=1e-4",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {step:.6g} {cycles / crystal.FS:.9g} {(cycles - fit_cycles) / crystal.FS:.9g} {step:.6g}",
+        "let vd = v(xi) - v(xo)",
+        "wrdata drive.txt vd v(xi)",
+        ".endc",
+    ]
+    context.run(name or f"drive_{mode}_{code}_{current * 1e9:.0f}na", "\n".join(body))
+    table = measure.read_table(context.folder / "drive.txt", ["time", "vd", "v(xi)"])
+    voltage = measure.phasor(table["time"], table["vd"], crystal.FS)
+    drive = current * numpy.sin(2 * math.pi * crystal.FS * table["time"])
+    flowing = measure.phasor(table["time"], drive, crystal.FS)
+    xi_amplitude = abs(measure.phasor(table["time"], table["v(xi)"], crystal.FS))
+    # Source current runs from XO through itest into XI
+    return xi_amplitude, -(voltage / flowing).real
+
+
 def rn_large_signal(context, code, transimpedance, amplitudes=DRIVES, mode="lpm", cycles=32, fit_cycles=12):
     """Rn against XI amplitude, from a sinusoidal motional current at fs.
 
@@ -72,29 +171,9 @@ def rn_large_signal(context, code, transimpedance, amplitudes=DRIVES, mode="lpm"
     """
     result = {}
     for amplitude in amplitudes:
-        current = amplitude / transimpedance
-        body = circuit.static_bench(circuit.code_levels(code, mode))
-        body += [
-            drive_line(current),
-            ".options method=trap reltol=1e-4",
-            ".control",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            f"tran {1 / crystal.FS / 200:.6g} {cycles / crystal.FS:.9g} {(cycles - fit_cycles) / crystal.FS:.9g}"
-            f" {1 / crystal.FS / 200:.6g}",
-            "let vd = v(xi) - v(xo)",
-            "wrdata drive.txt vd v(xi)",
-            ".endc",
-        ]
         name = f"rn_large_{mode}_{code}_{round(amplitude * 1000)}mv"
-        context.run(name, "\n".join(body))
-        table = measure.read_table(context.folder / "drive.txt", ["time", "vd", "v(xi)"])
-        voltage = measure.phasor(table["time"], table["vd"], crystal.FS)
-        drive = current * numpy.sin(2 * math.pi * crystal.FS * table["time"])
-        flowing = measure.phasor(table["time"], drive, crystal.FS)
-        xi_amplitude = abs(measure.phasor(table["time"], table["v(xi)"], crystal.FS))
-        # Source current runs from XO through itest into XI
-        result[xi_amplitude] = -(voltage / flowing).real
+        xi_amplitude, rn = drive_point(context, code, amplitude / transimpedance, mode, cycles, fit_cycles, name=name)
+        result[xi_amplitude] = rn
     return result
 
 
@@ -139,106 +218,50 @@ def trip_amplitude(context, code=31, low=5e-3, high=0.2, steps=4):
     return math.sqrt(low * high)
 
 
-def compression_from(large_signal):
-    """Rn(A) / Rn(smallest drive) as a function of XI amplitude, flat outside the drives."""
-    points = sorted(large_signal.items())
-    if not points or points[0][1] <= 0:
-        raise measure.MeasureError("no positive large-signal Rn to scale from")
-    amplitudes = [math.log(amplitude) for amplitude, _ in points]
-    ratios = [rn / points[0][1] for _, rn in points]
-
-    def compression(amplitude):
-        return float(numpy.interp(math.log(max(amplitude, 1e-12)), amplitudes, ratios))
-
-    return compression
-
-
-def growth(rn_small, compression, amplitude):
-    """Envelope growth rate (1/s) at an XI amplitude: (Rn(A) - Rm) / 2 Lm."""
-    return (rn_small * compression(amplitude) - crystal.RM) / (2 * crystal.LM)
-
-
-def grow(amplitude, rn_small, compression, duration=DWELL_TIME, step=20e-6):
-    """XI amplitude after a dwell at a code, from the amplitude at its release."""
-    floor = amplitude * 1e-3
-    elapsed = 0.0
-    while elapsed < duration:
-        interval = min(step, duration - elapsed)
-        amplitude = max(floor, amplitude * math.exp(growth(rn_small, compression, amplitude) * interval))
-        elapsed += interval
-    return amplitude
-
-
-def envelope_search(rn_by_code, trip, quench_ohm, start_level, compression=lambda amplitude: 1.0):
-    """Run the search logic against the crystal envelope at true Q.
-
-    Each step quenches, releases at the code, grows from start_level(code) or from what the
-    quench left, whichever is larger, for the dwell and strobes. Returns the held code, the XI
-    amplitude at HOLD and the step record.
-    """
-    quench_loss = math.exp((quench_ohm - crystal.RM) / (2 * crystal.LM) * QUENCH_TIME)
-    amplitude = 0.0
-    code = 31
-    record = []
-    while True:
-        released = max(start_level(code), amplitude * quench_loss)
-        amplitude = grow(released, rn_by_code[code], compression)
-        detected = amplitude >= trip
-        record.append((code, amplitude, detected))
-        if detected and code > 0:
-            code -= 1
-            continue
-        if detected or code == 31:
-            return {"code": 31, "amplitude": amplitude, "fault": True, "record": record}
-        return {"code": min(code + GUARD_CODES, 31), "amplitude": amplitude, "fault": False, "record": record}
-
-
-def pass_boundary(trip, start_level_at, compression, high=5000.0, steps=40):
-    """Small-signal Rn that just reaches the trip amplitude at the end of the dwell.
-
-    start_level_at(rn) gives the XI start level for a code of that Rn, since the noise
-    part of the start depends on the growth rate.
-    """
-    low = crystal.RM
-    if grow(start_level_at(high), high, compression) < trip:
-        raise measure.MeasureError(f"no code of Rn up to {high:.0f} ohm reaches the trip amplitude in the dwell")
-    for _ in range(steps):
-        middle = 0.5 * (low + high)
-        if grow(start_level_at(middle), middle, compression) >= trip:
-            high = middle
-        else:
-            low = middle
-    return high
-
-
-def start_levels(context, code, rn, transimpedance):
-    """Start level of the crystal at a release, from transistors at the reference code.
+def start_levels(context, code, rn):
+    """Start of the crystal at a release, from transistors at the reference code.
 
     The release transient gives the motional current that the bias step leaves in the arm,
-    and .noise the current that the noise leaves over a growth. The larger one is the start,
-    taken at each code through its own growth rate and transimpedance.
+    and .noise the port noise that sets the current left over a growth.
     """
-    rate = lambda rn_small: (rn_small - crystal.RM) / (2 * crystal.LM)
-    released, frequency = start.release_level(context, code, rate(rn[code]))
+    rate = model.growth_rate(rn)
+    released, frequency = start.release_level(context, code, rate)
     density = start.port_noise(context, code)
     print(f"release_frequency_mhz = {frequency / 1e6:.6f}")
     print(f"release_na = {released * 1e9:.4f}")
     print(f"port_noise_nv = {density * 1e9:.3f}")
-    print(f"noise_start_na = {start.noise_level(density, rate(rn[code]), context.temp) * 1e9:.4f}")
+    print(f"noise_start_na = {model.noise_level(density, rate, context.temp) * 1e9:.4f}")
+    return model.Start(released, density, context.temp)
 
-    def motional(rn_small):
-        return max(released, start.noise_level(density, rate(rn_small), context.temp))
 
-    return motional
+def print_stages(core, code):
+    """The model's parameters at one code."""
+    parameters = core.codes[code]
+    for number, stage in ((1, parameters.stage1), (2, parameters.stage2)):
+        print(f"model_gm{number}_r{number} = {stage.gain_magnitude():.4f}")
+        print(f"model_pole{number}_mhz = {stage.pole() / 1e6:.2f}")
+        print(f"model_bypass{number}_pf = {stage.device.source_c * 1e12:.3f}")
+    print(f"model_coupling = {abs(parameters.coupling):.4f}")
+    print(f"model_gm3_us = {parameters.stage3.gm * 1e6:.3f}")
+    print(f"model_gm_eff_us = {abs(parameters.gm()) * 1e6:.3f}")
+    print(f"model_gm_eff_deg = {math.degrees(numpy.angle(parameters.gm())):.2f}")
+    print(f"model_c1_pf = {(parameters.nodes.c1 + crystal.CPAD) * 1e12:.4f}")
+    print(f"model_c2_pf = {(parameters.nodes.c2 + crystal.CPAD) * 1e12:.4f}")
+    print(f"model_g2_us = {parameters.nodes.g2 * 1e6:.3f}")
 
 
 def run_search(context):
-    """Block sweep, quench, detector, compression and start level at this corner, then the search."""
+    """Block runs at this corner, the model built from them, and the model's search at true Q."""
     rn, transimpedance = rn_sweep(context, "lpm")
     for code in sorted(rn):
         print(f"rn_code_{code}_ohm = {rn[code]:.2f}")
     lowest = measure.lowest_code_meeting(rn, RN_LIMIT)
     print(f"c200 = {lowest if lowest is not None else 'none'}")
+
+    # Model of gm_lpm from the stage sweep
+    core = model.Core(stage_sweep(context))
+    for code in sorted(core.codes):
+        print(f"model_rn_code_{code}_ohm = {core.rn(code):.2f}")
 
     quench = quench_rn(context)
     print(f"quench_rn_ohm = {quench:.1f}")
@@ -248,15 +271,26 @@ def run_search(context):
     large = rn_large_signal(context, reference, transimpedance[reference])
     for amplitude, value in sorted(large.items()):
         print(f"rn_large_{amplitude * 1e3:.0f}mv_ohm = {value:.1f}")
-    compression = compression_from(large)
+    core = core.with_compression(reference, large)
+    for amplitude in sorted(large):
+        print(f"model_rn_large_{amplitude * 1e3:.0f}mv_ohm = {core.rn(reference, amplitude):.1f}")
 
     # Start level at the reference code
-    motional = start_levels(context, reference, rn, transimpedance)
-    start_xi = motional(rn[reference]) * transimpedance[reference]
-    print(f"start_level_uv = {start_xi * 1e6:.3f}")
+    release = start_levels(context, reference, rn[reference])
+
+    def start_level(code):
+        return release.motional(core.rn(code)) * core.xi_per_motional_current(code)
+
+    print(f"start_level_uv = {start_level(reference) * 1e6:.3f}")
 
     # Pass boundary and its window
-    boundary = pass_boundary(trip, lambda rn_small: motional(rn_small) * transimpedance[reference], compression)
+    small = core.rn(reference)
+    boundary = model.pass_boundary(
+        trip,
+        lambda rn_small: release.motional(rn_small) * core.xi_per_motional_current(reference),
+        lambda amplitude: core.rn(reference, amplitude) / small,
+        DWELL_TIME,
+    )
     print(f"rb_ohm = {boundary:.1f}")
     if lowest is not None:
         below = rn[lowest - GUARD_CODES] if lowest >= GUARD_CODES else -math.inf
@@ -265,11 +299,30 @@ def run_search(context):
         print(f"window_high_ohm = {above:.1f}")
         print(f"rb_in_window = {int(below < boundary <= above)}")
 
-    result = envelope_search(rn, trip, quench, lambda code: motional(rn[code]) * transimpedance[code], compression)
-    for code, amplitude, detected in result["record"]:
-        print(f"  step code {code:2d}: XI {amplitude * 1e3:9.4f} mV, DET {int(detected)}")
+    # Search on the model's envelope
+    result = model.envelope_search(
+        lambda code, amplitude: model.growth_rate(core.rn(code, amplitude)),
+        start_level,
+        trip,
+        model.growth_rate(quench),
+        QUENCH_TIME,
+        DWELL_TIME,
+    )
+    for step in result["record"]:
+        print(f"  step code {step.code:2d}: XI {step.amplitude * 1e3:9.4f} mV, DET {int(step.detected)}")
     print(f"searched_code = {result['code']}")
+    print(f"model_searched_code = {result['code']}")
+    if result["first_failing"] is None:
+        print("note: the detector tripped at every code, so the search has no first failing code")
+    else:
+        print(f"model_first_failing_code = {result['first_failing']}")
     print(f"search_fault = {int(result['fault'])}")
     print(f"hold_xi_mv = {result['amplitude'] * 1e3:.4f}")
-    result.update(rn=rn, lowest=lowest, transimpedance=transimpedance, compression=compression)
+    print_stages(core, result["code"])
+
+    result.update(
+        rn=rn, lowest=lowest, transimpedance=transimpedance, model=core, trip=trip, quench_ohm=quench,
+        start_level=start_level, reference=reference,
+        compression=lambda amplitude: core.rn(result["code"], amplitude) / core.rn(result["code"]),
+    )
     return result

@@ -4,7 +4,6 @@ import math
 
 from . import circuit, crystal, measure
 
-BOLTZMANN = 1.380649e-23
 RELEASE_AT = 1e-6
 AFTER_RELEASE = 12e-6
 FIT_FROM = 4e-6
@@ -59,9 +58,9 @@ def amplitude_at_release(time, current, growth_rate, release_at):
     return amplitude * math.exp(-growth_rate * centre), found
 
 
-def port_noise(context, code):
+def port_noise(context, code, mode="search"):
     """Open-circuit noise density (V/rtHz) across the motional arm's port at fs."""
-    body = circuit.static_bench(circuit.code_levels(code, "search"))
+    body = circuit.static_bench(circuit.code_levels(code, mode))
     body += [
         "itest xo xi dc 0 ac 1",
         ".control",
@@ -71,22 +70,6 @@ def port_noise(context, code):
         "print port_noise_density",
         ".endc",
     ]
-    values = context.run(f"noise_{code}", "\n".join(body), ["port_noise_density"])
+    values = context.run(f"noise_{mode}_{code}", "\n".join(body), ["port_noise_density"])
     return values["port_noise_density"]
 
-
-def noise_level(density, growth_rate, temp):
-    """Motional current that the noise leaves at the start of a growth at this rate.
-
-    A series noise voltage of one-sided density S drives the arm's complex envelope, which
-    grows at the rate a. The noise added during the growth sums to an rms start amplitude of
-    sqrt(S / a) / 2 Lm, with the arm's own Rm noise added to the port's.
-    """
-    return noise_start(density**2 + 4 * BOLTZMANN * (temp + 273.15) * crystal.RM, growth_rate)
-
-
-def noise_start(density_squared, growth_rate, inductance=crystal.LM):
-    """Rms start amplitude of a series resonator's current growing at growth_rate from noise."""
-    if growth_rate <= 0:
-        return 0.0
-    return math.sqrt(density_squared / growth_rate) / (2 * inductance)
