@@ -13,7 +13,7 @@ KLAYOUT_PYTHON := $(or $(PYTHON_EXE),$(PYTHON))
 KLAYOUT_DEPS := $(if $(PYTHON_EXE),,build/.klayout)
 
 .PHONY: all deps plot-deps rn wake search mode-change drive-sweep code-step preload-sweep crossings hpm-power-up test test-python \
-	test-rtl rtl logic flow gds core signoff clean
+	test-rtl rtl logic flow model gds core signoff clean
 
 all: test
 
@@ -78,6 +78,11 @@ logic:
 # Stock OpenROAD flow on the search logic, a few minutes
 flow:
 	$(PYTHON) scripts/flow.py
+
+# Model at every corner with gm_lpm extracted, and its envelope tables for the logic bench, about 10 minutes
+model: deps gds
+	signoff extract signoff/gm_lpm.toml gm_lpm
+	$(PYTHON) scripts/model.py
 
 test: test-rtl test-python
 
