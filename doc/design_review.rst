@@ -35,7 +35,10 @@ Review of the plan
      - search bench (envelope search at true Q on transistor Rn, with the start level
        measured on transistors): CI, four corners with eight samples each, searched
        code 1 to 2 codes above c200, Rn at the searched code
-       224.5 to 356.7 ohm. The model's first failing code: not built yet.
+       224.5 to 356.7 ohm. The model's search (stage gains, loads, poles and node
+       admittances from the search bench's own AC runs): first failing code at c200 at
+       the four nominal corners, held code c200 + 1 to c200 + 2 over the eight
+       slow_cold samples (``signoff sim``, gm_lpm extracted).
    * - R2
      - AC-coupled grounded-source stages rectify, so the oscillating core drew 5 to
        14 uA against 3.3 uA at rest.
@@ -110,7 +113,9 @@ Review of the plan
      - moderate
      - DET = 0 at code 31 and DET = 1 at code 0 raise FAULT and hold code 31.
      - Icarus short test with DET forced to 1 and to 0: passes in ``make test``. The
-       model search with VTHP = VTHN: not built yet.
+       model's search holds code 31 with FAULT for a trip below the start level and
+       for a crystal that never starts (``tests/test_model.py``). The transistor
+       detector with VTHP = VTHN was not run.
    * - R9
      - The two latch pairs sat at different common modes, which scaled the threshold
        by 0.27 to 3.8 over the corners.
@@ -159,7 +164,9 @@ Review of the plan
        with an input offset sigma of about 2.9 mV (eight samples), against a bench
        threshold of 11 mV.
      - search bench: CI, trip 28.2 to 44.7 mV, searched code 1 to 2 codes
-       above c200. Searched codes on the model: not built yet.
+       above c200. The model's search: c200 + 2 at the four nominal corners, c200 + 1
+       to c200 + 2 over the eight slow_cold samples, with the trip measured on
+       transistors.
    * - S3
      - After a reset in HPM the first LPM entry could use a code that was never
        searched.

@@ -35,15 +35,15 @@ The figures come from the sign-off run that `.ci/run` made on a clean clone (SIG
 | High-performance supply current at tt | at most 50 uA | 25.1 uA | not drawn | stated at tt | idd_hpm |
 | Ring ratio without the arm, LPM at code 31 | at most 0.5 | | 0 | 7.3e-05 (slow_hot) | no_arm_lpm |
 | Ring ratio without the arm, HPM | at most 0.5 | 0 | not drawn | 0 | no_arm_hpm |
-| Mode-to-mode pulling, model | at most 250 ppm | not built | not built | not built | model |
-| Model against transistors, Rn at the searched code | at most 15% | not built | not built | not built | search |
+| Mode-to-mode pulling, model | at most 250 ppm | 156.8 ppm | 156.5 ppm | 164.1 ppm (slow_cold) | model |
+| Model against transistors, Rn at the searched code | at most 15% | not run | 0.004% | 0.093% (slow_cold, sample 1) | search |
 | Logic bench failures, reset unknowns, slack, routing | 0, 0, at least 0 ns, 0 | not run | not run | not run | logic, flow |
-| Phase noise at 1 kHz, HPM (stretch) | at most -125 dBc/Hz | not built | not built | not built | model |
+| Phase noise at 1 kHz, HPM, estimate from .noise (stretch) | at most -125 dBc/Hz | -140.7 dBc/Hz | -140.7 dBc/Hz | -138.8 dBc/Hz (fast_hot) | model |
 | Low-power supply current at tt (stretch) | at most 3 uA | 3.97 uA | 3.97 uA | missed | wake |
 | Rb inside its window (project row) | 1 | 1 | 1 | 1 | search |
 | c200 (project rows) | 4 to 28 | 9 | 9 | 6 (slow_cold) to 20 (slow_hot) | search |
 
-The search bench prints the start level that it measures on transistors at each corner and sample (2.43 to 5.30 uV at XI), the pass boundary Rb that follows from it with the 5632-cycle dwell (204.2 to 231.0 ohm), and the window (Rn(c200 - 2), Rn(c200 + 2)] in which Rb must lie. The LPM current at the hot corners, where the searched code is higher, is 7.07 uA at slow_hot (code 21) and 7.11 uA at fast_hot (code 17), above the 6 uA that the specification states at tt, and is listed in `signoff/pending`. The stretch row of 3 uA for the LPM current is missed (3.97 uA at tt). The mode-to-mode pulling, the phase noise and the model's agreement are not built yet and are listed in `signoff/pending`.
+The search bench prints the start level that it measures on transistors at each corner and sample (2.43 to 5.30 uV at XI), the pass boundary Rb that follows from it with the 5632-cycle dwell (204.2 to 231.0 ohm), and the window (Rn(c200 - 2), Rn(c200 + 2)] in which Rb must lie. The LPM current at the hot corners, where the searched code is higher, is 7.07 uA at slow_hot (code 21) and 7.11 uA at fast_hot (code 17), above the 6 uA that the specification states at tt, and is listed in `signoff/pending`. The stretch row of 3 uA for the LPM current is missed (3.97 uA at tt). The rows of the model (pulling, agreement and phase noise) were not in that run. They come from `signoff sim` of the model bench at the four corners, and of the search bench at the four nominal corners and the eight slow_cold samples, made afterwards (see Model). The search and wake rows above predate the model's search. The model holds c200 + 2 at every nominal corner, one code higher than that run's search at tt, so at tt the searched code is 11 with 307.1 ohm, and one `signoff sim` of the wake bench at tt gave an envelope ratio of 1.0234, code held, and 4.33 uA. The other corners' wake runs were not repeated.
 
 ### Layout
 
@@ -108,10 +108,11 @@ make test        # the logic's short test and the measurement tests
 | `make code-step CORNER=slow_cold` | stage currents at each strobe of a search against their DC values |
 | `make logic` | the search logic's self-checking testbench and reset test |
 | `make flow` | the stock OpenROAD flow on the search logic |
+| `make model` | the model at the four corners with gm_lpm extracted, and its envelope tables for the logic bench, about 7 minutes on 3 cores |
 
 ## Sign-off
 
-The project is judged by `signoff`, a tool that the project needs and does not contain. `.ci/run` installs the Python packages, builds the logic, runs `make test`, draws the layout and then runs `signoff run` on each configuration in `signoff/`: `winxo.toml` (kind models, every row of the core, gm_lpm extracted) and `gm_lpm.toml` (kind analog, DRC, LVS and rn_core on the drawn core). Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the run ends SIGNOFF OPEN. The project adds its own rows: `search_boundary` (Rb inside its window), `dac_headroom` and `dac_floor` (c200 within the DAC range) and `no_arm_hpm_cold_high_supply` (a crossing kept as a row). Three planted faults are checked: a wrong-polarity park in gm_hpm (caught by rn_hpm), a layout short from gate3 to XO (caught by LVS) and a guard step in the search logic that wraps past code 31 (caught by the logic bench).
+The project is judged by `signoff`, a tool that the project needs and does not contain. `.ci/run` installs the Python packages, builds the logic, runs `make test`, draws the layout and then runs `signoff run` on each configuration in `signoff/`: `winxo.toml` (kind models, every row of the core, gm_lpm extracted) and `gm_lpm.toml` (kind analog, DRC, LVS and rn_core on the drawn core). Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the run ends SIGNOFF OPEN. The project adds its own rows: `search_boundary` (Rb inside its window), `dac_headroom` and `dac_floor` (c200 within the DAC range) and `no_arm_hpm_cold_high_supply` (a crossing kept as a row). Four planted faults are checked: a wrong-polarity park in gm_hpm (caught by rn_hpm), a load bank sized from a tenth of the cap_cmim density (caught by the pulling row of the model bench), a layout short from gate3 to XO (caught by LVS) and a guard step in the search logic that wraps past code 31 (caught by the logic bench).
 
 ## Ports
 
@@ -134,6 +135,64 @@ The search logic (`rtl/xo_search.sv`) takes CLK, RST_N, HP, START, LOAD, LOAD_CO
 After reset the logic follows HP. In LPM without a valid code it sets CODE to 31, and for each step it quenches the crystal for 1024 clock cycles with gm_lpm off, releases it at the code, waits 5632 cycles and strobes the detector. While DET is 1 it steps CODE down. At the first code where DET is 0 it holds that code plus two (at most 31). DET = 0 at code 31 or DET = 1 at code 0 raises FAULT and holds code 31. START clears the valid code and searches again, and LOAD takes LOAD_CODE straight to HOLD.
 
 Going from HPM to LPM with a valid code, the logic closes the quench switch for 320 cycles with the bank still connected and gm_hpm off (gm_hpm runs only while HPE is high and QUENCH low), then opens the bank and enables gm_lpm at the held code, so the crystal keeps running. Going from LPM to HPM it switches at once. An HP request during a search abandons it, and the search runs again on the next LPM entry.
+
+## Model
+
+The model describes gm_lpm as three common-source stages and gives the negative resistance that the crystal's motional arm sees, Rn = -Re(Z), against code and XI amplitude. Each stage is a transconductance gm into a load R with the capacitance C of its drain node. Below the corner gm / (2 pi Cs) the tail bypass capacitance Cs degenerates the source, so the stage gain at 16 MHz is
+
+```
+a = -gm R / ((1 + j w R C) (1 + gm / (j w Cs)))
+```
+
+and gm_eff = a1 a2 k gm3, with k the coupling into gate3 and gm3 the output stage's transconductance, degenerated in the same way. With Y1 = G1 + j w C1 on XI, Y2 = G2 + j w C2 on XO (each with its 4 pF pad) and Y3 = G12 + j w (C12 + C0) across them, the impedance across the arm is
+
+```
+Z = (Y1 + Y2 + gm_eff) / (Y1 Y2 + Y3 (Y1 + Y2 + gm_eff))
+```
+
+A large swing compresses gm_eff. The tails fix each stage's mean current, so stage 3, whose input swing is the largest, limits first, and in weak inversion it limits at the same gate swing at every code. The compression is therefore taken as a scale of gm_eff against the swing at gate3, fitted to large-signal Rn at c200. Below the smallest drive the scale falls with the square of the swing, and above the largest it falls as the inverse of the swing, which holds the output current and gives each code a steady swing.
+
+### Parameters
+
+The search bench measures every parameter at its own corner and sample, with gm_lpm extracted.
+
+| Run | What it gives |
+|---|---|
+| Stage sweep, one AC deck at 16 MHz in LPM with XI and XO reached through 1 F | at every code, XI driven with XO held: the stage gains from the node voltages of drain1, drain2 and gate3, y11 and y21. At codes 0, 8, 16, 24 and 31, XO driven with XI held (y12, y22) and a current into drain1 and into drain2 (each drain node's R and C), interpolated between those codes |
+| Drives at c200 (10, 30, 100 and 200 mV on XI) | the compression |
+| Release transient and .noise at c200 | the start level, the larger of the motional current that the release leaves and that which the port noise leaves over the growth |
+| Detector runs at code 31 | the trip amplitude on XI |
+| Quench sweep | the damping of the quench switch |
+
+The search runs as an envelope at the crystal's true Q, as the logic does. From code 31 each step quenches what the last dwell left, releases at the code from the start level or from what the quench left, whichever is larger, grows at (Rn(code, A) - Rm) / 2 Lm for the 5632-cycle dwell and strobes against the trip. The model holds the first failing code plus two, and the search bench reports that code (`searched_code`), the first failing code, the model's Rn at each code and its error against the transistors at the searched code. The wake and mode-change benches start from the model's code.
+
+The model bench takes the load capacitance of each mode from two AC admittance runs of the whole top at 16 MHz with the crystal removed, CL = C1 C2 / (C1 + C2) + C12, and the pulling from f = fs (1 + Cm / (2 (C0 + CL))). LPM is taken at codes 0 and 31, and the larger pulling is printed. The HPM phase noise is an estimate from .noise, because ngspice has no periodic noise analysis. The open-circuit noise across the arm's port in HPM and the 4kT Rm of the arm give the noise density S in series with the arm, and driven runs give the motional current I at which HPM's large-signal Rn falls to Rm. Leeson's formula then gives L(f) = S / (I R)^2 (1 + (fs / (2 Q f))^2), with R = Rm plus the loss that the HPM node conductances put in series with the arm and Q = w Lm / R. Flicker noise is left out, since .noise gives no upconversion. The kit's rhigh and rppd resistors make their thermal noise in .noise (within 0.3% of 4kTR in a test at tt), so the estimate includes them.
+
+`make model` runs both benches at the four nominal corners outside the sign-off and writes `tests/cases/logic/model_<corner>.txt` for the logic bench. A table gives the model's small-signal growth and start level at each code. The logic bench's envelope has no compression, so each table expects the code that the model's search gives on the table itself, and its comment lines give the model's own code as well. At tt the two differ (11 with compression, 10 on the table), because the compression lowers the growth of code 9 just enough that it misses the trip.
+
+### Model figures
+
+From `make model` and `signoff sim` of the search and model benches at the nominal corners, gm_lpm extracted and the other blocks on the schematic.
+
+| Figure | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| c200 on transistors | 9 | 6 | 19 | 15 |
+| First failing code, model | 9 | 6 | 19 | 15 |
+| Searched code, model | 11 | 8 | 21 | 17 |
+| Rn at the searched code, transistors | 307.07 ohm | 348.12 ohm | 243.04 ohm | 250.38 ohm |
+| Rn at the searched code, model | 307.08 ohm | 348.14 ohm | 243.06 ohm | 250.41 ohm |
+| Model error | 0.004% | 0.004% | 0.009% | 0.012% |
+| Rb | 217.7 ohm | 239.0 ohm | 214.0 ohm | 211.0 ohm |
+| CL in HPM | 5.067 pF | 5.365 pF | 4.766 pF | 4.769 pF |
+| CL in LPM (code 0) | 2.074 pF | 2.073 pF | 2.074 pF | 2.076 pF |
+| Pulling | 156.5 ppm | 164.1 ppm | 148.1 ppm | 147.9 ppm |
+| HPM swing on XI | 380 mV | 403 mV | 407 mV | 329 mV |
+| Loaded Q | 61,400 | 61,900 | 59,100 | 59,000 |
+| Phase noise at 1 kHz, HPM, estimate | -140.7 dBc/Hz | -142.1 dBc/Hz | -140.6 dBc/Hz | -138.8 dBc/Hz |
+
+Over the eight slow_cold samples (`signoff sim signoff/winxo.toml search --corner slow_cold -j 3`) the model holds code 7 to 9, one or two codes above c200 (6 to 7), with Rn of 306.6 to 397.1 ohm on transistors and a model error of at most 0.093%. The other corners' samples were not run with the model. The model's small-signal Rn agrees so closely because its parameters come from the same netlist at 16 MHz. Its error lies in the interpolation of the node admittances between the measured codes, which reaches about 1% near code 5 at tt.
+
+The stage sweep adds about 12 s to a search run (197 s at tt, 203 to 237 s at slow_cold with three runs at once), and the model bench takes 12 to 13 s a corner.
 
 ## Testing the search logic
 
@@ -166,8 +225,8 @@ The model writes one table a corner as `tests/cases/logic/model_<corner>.txt`, a
 | `rtl/` | the search logic and its d_cosim wrapper |
 | `flow/` | the OpenROAD flow's configuration, constraints and step scripts for the search logic |
 | `benches/` | ngspice decks, the crystal include and the command benches (search, wake, mode change) |
-| `winxo/` | measurement, search and bench code in Python |
-| `scripts/` | `make rn` and the recorded sweeps |
+| `winxo/` | the model, and measurement, search and bench code in Python |
+| `scripts/` | `make rn`, `make model` and the recorded sweeps |
 | `layout/` | the drawing script of gm_lpm and its picture |
 | `tests/` | the logic's testbenches and envelope tables, the measurement tests and the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
