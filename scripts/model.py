@@ -80,13 +80,13 @@ def main():
     parser.add_argument("--corners", nargs="*", default=list(spice.corners()))
     parser.add_argument("-j", "--jobs", type=int, default=3)
     options = parser.parse_args()
-    if not EXTRACTED.is_file():
-        sys.exit(f"model: no extracted gm_lpm at {EXTRACTED}, run signoff extract signoff/gm_lpm.toml gm_lpm")
     unknown = [corner for corner in options.corners if corner not in spice.corners()]
     if unknown:
         sys.exit(f"model: unknown corner {', '.join(unknown)} (one of {', '.join(spice.corners())})")
     if not 1 <= options.jobs <= 3:
         sys.exit("model: use 1 to 3 jobs")
+    if not EXTRACTED.is_file():
+        sys.exit(f"model: no extracted gm_lpm at {EXTRACTED}, run signoff extract signoff/gm_lpm.toml gm_lpm")
 
     print(f"model at {', '.join(options.corners)}, gm_lpm extracted, {options.jobs} jobs", flush=True)
     failed = []

@@ -29,7 +29,7 @@ def test_rn_refuses(arguments, message):
     assert message in result.stderr
 
 
-@pytest.mark.parametrize("bench", ["benches/wake.py", "benches/search.py"])
+@pytest.mark.parametrize("bench", ["benches/wake.py", "benches/search.py", "benches/model.py"])
 def test_bench_refuses_unknown_corner(bench):
     result = run(bench, "nokit")
     assert result.returncode != 0
@@ -45,3 +45,10 @@ def test_resolve_corner_by_process():
     assert spice.resolve_corner("ss") == "slow_cold"
     assert spice.resolve_corner("ff") == "fast_hot"
     assert spice.resolve_corner("tt") == "tt"
+
+
+@pytest.mark.parametrize("arguments, message", [(["--corners", "nokit"], "unknown corner nokit"), (["-j", "8"], "1 to 3 jobs")])
+def test_make_model_refuses(arguments, message):
+    result = run("scripts/model.py", *arguments)
+    assert result.returncode != 0
+    assert message in result.stderr

@@ -2,15 +2,12 @@
 
 import math
 import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from winxo import crystal, decks, measure, model, modes, search, spice
 
-ROOT = Path(__file__).resolve().parent.parent
 OMEGA = 2 * math.pi * crystal.FS
 QUENCH, DWELL = search.QUENCH_TIME, search.DWELL_TIME
 
