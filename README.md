@@ -158,7 +158,7 @@ The search bench measures every parameter at its own corner and sample, with gm_
 
 | Run | What it gives |
 |---|---|
-| Stage sweep, one AC deck at 16 MHz in LPM with XI and XO reached through 1 F | at every code, XI driven with XO held: the stage gains from the node voltages of drain1, drain2 and gate3, y11 and y21. At codes 0, 8, 16, 24 and 31, XO driven with XI held (y12, y22) and a current into drain1 and into drain2 (each drain node's R and C), interpolated between those codes |
+| Stage sweep, one AC deck at 16 MHz in LPM with XI and XO reached through 1 F | At every code XI is driven with XO held, which gives the stage gains from the node voltages of drain1, drain2 and gate3, and y11 and y21. At codes 0, 8, 16, 24 and 31 XO is driven with XI held (y12, y22), and a current is injected into drain1 and into drain2 (each drain node's R and C). These are interpolated between those codes. |
 | Drives at c200 (10, 30, 100 and 200 mV on XI) | the compression |
 | Release transient and .noise at c200 | the start level, the larger of the motional current that the release leaves and that which the port noise leaves over the growth |
 | Detector runs at code 31 | the trip amplitude on XI |
