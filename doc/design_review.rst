@@ -143,7 +143,9 @@ Review of the plan
        other simulations on the machine: rn_hpm 6 s, no_arm_hpm 12 s, no_arm_lpm
        16 s, idd_hpm 137 s, search 218 s, wake 362 s, and rn_core 2 s. The search is
        over the plan's 2 minutes, because it now adds the release transient and the
-       noise run. CI total printed by ``.ci/run``: 1452 s.
+       noise run. CI total printed by ``.ci/run``: 1452 s. The model's stage sweep
+       adds 9 to 13 s to each search run and the model bench takes 12 to 13 s a
+       corner (``signoff sim``, three runs at once), which CI has not timed yet.
    * - S1
      - Each HPM to LPM change quenched for 1024 cycles and let the crystal restart for
        about 7 ms, so the sleep clock lost about 8000 ppm over a 1 s sleep.
