@@ -13,7 +13,7 @@ KLAYOUT_PYTHON := $(or $(PYTHON_EXE),$(PYTHON))
 KLAYOUT_DEPS := $(if $(PYTHON_EXE),,build/.klayout)
 
 .PHONY: all deps plot-deps rn wake search mode-change drive-sweep code-step preload-sweep crossings hpm-power-up test test-python \
-	test-rtl rtl gds core signoff clean
+	test-rtl rtl gds core signoff datasheet mode-change-plot clean
 
 all: test
 
@@ -78,7 +78,7 @@ test-rtl: build/xo_search.vvp
 	vvp -n build/xo_search_tb.vvp | tee build/xo_search_tb.log
 	grep -q "^[0-9]* passed, 0 failed" build/xo_search_tb.log
 
-test-python: deps
+test-python: deps plot-deps
 	$(PYTHON) -m pytest -v tests
 
 gds: $(KLAYOUT_DEPS)
@@ -89,6 +89,28 @@ core: gds
 
 signoff:
 	signoff run $(CONFIG)
+
+# The datasheet reads the last sign-off run of the working copy, or the run folder that RUN names.
+# Without a run it draws the layout and makes one first (about 25 minutes), and records the commit when
+# the working copy is clean.
+RUN ?=
+SIGNOFF_RUN := build/signoff/winxo
+
+datasheet: deps plot-deps
+ifeq ($(RUN),)
+	@test -f $(SIGNOFF_RUN)/spec/values.csv || { \
+	  echo "no sign-off run in $(SIGNOFF_RUN): running signoff run $(CONFIG) first, about 25 minutes"; \
+	  $(MAKE) gds && signoff run $(CONFIG); \
+	  test -f $(SIGNOFF_RUN)/spec/values.csv && \
+	  { git diff --quiet HEAD -- && git rev-parse --short HEAD > $(SIGNOFF_RUN)/commit || true; }; }
+endif
+	$(PYTHON) scripts/datasheet.py $(if $(RUN),--run $(RUN))
+
+# Redraw the committed mode-change plot of the datasheet from a make mode-change run at tt
+MODE_CHANGE_RUN ?= build/mode_change/tt_nominal
+
+mode-change-plot: deps plot-deps
+	$(PYTHON) scripts/datasheet.py --mode-change $(MODE_CHANGE_RUN)
 
 clean:
 	rm -rf build
