@@ -91,6 +91,7 @@ make test        # the logic's short test and the measurement tests
 | `make preload-sweep` | the wake bench with the preload at 0.85 and 1.15 of its value |
 | `make drive-sweep CORNER=... CODE=...` | mean current and fundamental Gm of gm_lpm from 10 to 300 mV on XI |
 | `make code-step CORNER=slow_cold` | stage currents at each strobe of a search against their DC values |
+| `make datasheet` | `doc/datasheet.md` and its plots from the last sign-off run, which it makes first when there is none |
 
 ## Sign-off
 
@@ -130,4 +131,4 @@ Going from HPM to LPM with a valid code, the logic closes the quench switch for 
 | `layout/` | the drawing script of gm_lpm and its picture |
 | `tests/` | the logic's short test, the measurement tests and the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design failures met |
+| `doc/` | the design review table, the design failures met, and the datasheet with its plots |
