@@ -65,7 +65,9 @@ Review of the plan
      - HP enters the sequencer, which freezes CODE and keeps DET_EN low in HPM, and
        runs the search again on the next LPM entry.
      - Icarus short test (reset with HP = 1, HP toggled during a dwell, START in HPM):
-       passes in ``make test``. Full self-checking logic bench: not built yet.
+       passes in ``make test``. Logic bench (``logic_bench``, CI): reset in HPM, HP
+       during a dwell and during a step quench, START in HPM, each against the
+       reference sequencer, no failure.
    * - R5
      - The 300-cycle envelope ratio only spans 0.993 (dead) to about 1.03 (healthy),
        so a wrong preload or integration method hides the answer.
@@ -109,8 +111,9 @@ Review of the plan
      - A stuck or missing detector ended in HOLD at a dead code or at code 31.
      - moderate
      - DET = 0 at code 31 and DET = 1 at code 0 raise FAULT and hold code 31.
-     - Icarus short test with DET forced to 1 and to 0: passes in ``make test``. The
-       model search with VTHP = VTHN: not built yet.
+     - Icarus short test with DET forced to 1 and to 0: passes in ``make test``. Logic
+       bench (CI): DET stuck high and stuck low end in FAULT at code 31, and LOAD, START
+       and HP after the FAULT behave as the reference says, no failure.
    * - R9
      - The two latch pairs sat at different common modes, which scaled the threshold
        by 0.27 to 3.8 over the corners.
@@ -146,7 +149,8 @@ Review of the plan
      - A code that is already held is restored after a short damping of
        MODE_QUENCH_CYCLES (320 cycles) with the bank connected, and the crystal keeps
        running. Only an LPM entry without a valid code searches.
-     - Icarus short test (held code restored without a search): passes.
+     - Icarus short test (held code restored without a search): passes. Logic bench
+       (CI): HP to LPM with a valid code restores it after the mode quench, no failure.
        ``make mode-change`` at tt, slow_cold and fast_hot: the
        held code stays in HOLD, XI falls to 16 to 27 mV at the end of the mode quench,
        LPM starts at 36 to 62 mV and grows, and HPM comes back within a few
@@ -166,7 +170,8 @@ Review of the plan
      - serious
      - A search-valid flag, cleared by reset and START and set by a finished search
        or LOAD. An LPM entry with the flag clear searches.
-     - Icarus short test (reset with HP = 1, then LPM entry searches): passes.
+     - Icarus short test (reset with HP = 1, then LPM entry searches): passes. Logic
+       bench (CI): reset in HPM and LOAD in HPM, no failure.
 
 Review of the first cut
 -----------------------
