@@ -109,6 +109,7 @@ make test        # the logic's short test and the measurement tests
 | `make logic` | the search logic's self-checking testbench and reset test |
 | `make flow` | the stock OpenROAD flow on the search logic |
 | `make model` | the model at the four corners with gm_lpm extracted, and its envelope tables for the logic bench, about 7 minutes on 3 cores |
+| `make datasheet` | `doc/datasheet.md` and its plots from the last sign-off run, which it makes first when there is none |
 
 ## Sign-off
 
@@ -230,4 +231,4 @@ The model writes one table a corner as `tests/cases/logic/model_<corner>.txt`, a
 | `layout/` | the drawing script of gm_lpm and its picture |
 | `tests/` | the logic's testbenches and envelope tables, the measurement tests and the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design failures met |
+| `doc/` | the design review table, the design failures met, and the datasheet with its plots |
