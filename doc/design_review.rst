@@ -37,8 +37,9 @@ Review of the plan
        code 1 to 2 codes above c200, Rn at the searched code
        224.5 to 356.7 ohm. The model's search (stage gains, loads, poles and node
        admittances from the search bench's own AC runs): first failing code at c200 at
-       the four nominal corners, held code c200 + 1 to c200 + 2 over the eight
-       slow_cold samples (``signoff sim``, gm_lpm extracted).
+       the four nominal corners, held code c200 + 1 to c200 + 2 over the eight samples
+       of each corner, Rn at the held code 224.5 to 397.1 ohm (``signoff sim``, gm_lpm
+       extracted).
    * - R2
      - AC-coupled grounded-source stages rectify, so the oscillating core drew 5 to
        14 uA against 3.3 uA at rest.
@@ -171,7 +172,7 @@ Review of the plan
        threshold of 11 mV.
      - search bench: CI, trip 28.2 to 44.7 mV, searched code 1 to 2 codes
        above c200. The model's search: c200 + 2 at the four nominal corners, c200 + 1
-       to c200 + 2 over the eight slow_cold samples, with the trip measured on
+       to c200 + 2 over the eight samples of each corner, with the trip measured on
        transistors.
    * - S3
      - After a reset in HPM the first LPM entry could use a code that was never

@@ -43,7 +43,7 @@ The figures come from the sign-off run that `.ci/run` made on a clean clone (SIG
 | Rb inside its window (project row) | 1 | 1 | 1 | 1 | search |
 | c200 (project rows) | 4 to 28 | 9 | 9 | 6 (slow_cold) to 20 (slow_hot) | search |
 
-The search bench prints the start level that it measures on transistors at each corner and sample (2.43 to 5.30 uV at XI), the pass boundary Rb that follows from it with the 5632-cycle dwell (204.2 to 231.0 ohm), and the window (Rn(c200 - 2), Rn(c200 + 2)] in which Rb must lie. The LPM current at the hot corners, where the searched code is higher, is 7.07 uA at slow_hot (code 21) and 7.11 uA at fast_hot (code 17), above the 6 uA that the specification states at tt, and is listed in `signoff/pending`. The stretch row of 3 uA for the LPM current is missed (3.97 uA at tt). The rows of the model (pulling, agreement and phase noise) were not in that run. They come from `signoff sim` of the model bench at the four corners, and of the search bench at the four nominal corners and the eight slow_cold samples, made afterwards (see Model). The search and wake rows above predate the model's search. The model holds c200 + 2 at every nominal corner, one code higher than that run's search at tt, so at tt the searched code is 11 with 307.1 ohm, and one `signoff sim` of the wake bench at tt gave an envelope ratio of 1.0234, code held, and 4.33 uA. The other corners' wake runs were not repeated.
+The search bench prints the start level that it measures on transistors at each corner and sample (2.43 to 5.30 uV at XI), the pass boundary Rb that follows from it with the 5632-cycle dwell (204.2 to 231.0 ohm), and the window (Rn(c200 - 2), Rn(c200 + 2)] in which Rb must lie. The LPM current at the hot corners, where the searched code is higher, is 7.07 uA at slow_hot (code 21) and 7.11 uA at fast_hot (code 17), above the 6 uA that the specification states at tt, and is listed in `signoff/pending`. The stretch row of 3 uA for the LPM current is missed (3.97 uA at tt). The rows of the model (pulling, agreement and phase noise) were not in that run. They come from `signoff sim` of the model bench at the four corners, and of the search bench at the four corners with their eight samples, made afterwards (see Model). The search and wake rows above predate the model's search. The model holds c200 + 2 at every nominal corner, one code higher than that run's search at tt, so at tt the searched code is 11 with 307.1 ohm, and one `signoff sim` of the wake bench at tt gave an envelope ratio of 1.0234, code held, and 4.33 uA. The other corners' wake runs were not repeated.
 
 ### Layout
 
@@ -191,7 +191,7 @@ From `make model` and `signoff sim` of the search and model benches at the nomin
 | Loaded Q | 61,400 | 61,900 | 59,100 | 59,000 |
 | Phase noise at 1 kHz, HPM, estimate | -140.7 dBc/Hz | -142.1 dBc/Hz | -140.6 dBc/Hz | -138.8 dBc/Hz |
 
-Over the eight slow_cold samples (`signoff sim signoff/winxo.toml search --corner slow_cold -j 3`) the model holds code 7 to 9, one or two codes above c200 (6 to 7), with Rn of 306.6 to 397.1 ohm on transistors and a model error of at most 0.093%. The other corners' samples were not run with the model. The model's small-signal Rn agrees so closely because its parameters come from the same netlist at 16 MHz. Its error lies in the interpolation of the node admittances between the measured codes, which reaches about 1% near code 5 at tt.
+Over the eight mismatch samples of each corner (`signoff sim signoff/winxo.toml search -j 3`, 32 runs) the model holds one or two codes above c200 in every sample, Rn at the searched code is 224.5 ohm (fast_hot, sample 2) to 397.1 ohm (slow_cold, sample 7) on transistors, Rb lies in its window in every sample, and the model error is at most 0.093% (slow_cold, sample 1). The model's small-signal Rn agrees so closely because its parameters come from the same netlist at 16 MHz. Its error lies in the interpolation of the node admittances between the measured codes, which reaches about 1% near code 5 at tt.
 
 The stage sweep adds about 12 s to a search run (197 s at tt, 203 to 237 s at slow_cold with three runs at once), and the model bench takes 12 to 13 s a corner.
 
