@@ -193,3 +193,20 @@ def test_mode_change_without_motional_current_fails(tmp_path):
     mode_change_run(folder, ["time", "v(xi)", "v(xo)", "state_word"])
     with pytest.raises(datasheet.DatasheetError, match="no column i\\(l.xxtal.lm\\)"):
         datasheet.replot_mode_change(folder, tmp_path / "picture.png", tmp_path / "source.txt")
+
+
+def test_settled_drive_takes_the_highest_corner_in_either_order():
+    def run(corner, current):
+        return datasheet.Run("model", corner, corner, None, "", ROOT,
+                             {"hpm_motional_ua": current, "hpm_xi_mv": 400.0})
+
+    # 500 uA peak through 42.5 ohm is 5.31 uW
+    for order in ([run("tt", 500.0), run("fast_hot", 250.0)], [run("fast_hot", 250.0), run("tt", 500.0)]):
+        found = datasheet.settled_drive(order)
+        assert found["tt"]["power_uw"] == pytest.approx(5.3125, rel=1e-3)
+        assert max(found, key=lambda corner: found[corner]["power_uw"]) == "tt"
+
+    # a sample run or a run without the swing is not a corner's figure
+    sample = datasheet.Run("model", "tt_sample_1", "tt", 1, "", ROOT, {"hpm_motional_ua": 900.0, "hpm_xi_mv": 1.0})
+    partial = datasheet.Run("model", "slow_cold", "slow_cold", None, "", ROOT, {"hpm_motional_ua": 900.0})
+    assert datasheet.settled_drive([sample, partial]) == {}

@@ -381,6 +381,18 @@ def drive_level(runs, readme_amplitude=None):
     return None
 
 
+def settled_drive(runs):
+    """HPM drive level at each corner from the model bench's settled swing, where Rn falls to Rm."""
+    found = {}
+    for run in runs_of(runs, "model"):
+        current = run.figures.get("hpm_motional_ua")
+        swing = run.figures.get("hpm_xi_mv")
+        if run.sample is None and current is not None and swing is not None:
+            found[run.corner] = {"amplitude_mv": swing, "current_ua": current,
+                                 "power_uw": (current * 1e-6) ** 2 * crystal.RM / 2 * 1e6}
+    return found
+
+
 def readme_hpm_amplitude(path=ROOT / "README.md"):
     """XI in HPM before the change at tt, from the README's mode-change table."""
     header = None
@@ -1054,7 +1066,16 @@ class Datasheet:
         # Drive level in HPM
         readme = readme_hpm_amplitude()
         drive = drive_level(self.runs, readme)
-        if drive and drive["origin"] == "run":
+        settled = settled_drive(self.runs)
+        if settled:
+            worst = max(settled, key=lambda corner: settled[corner]["power_uw"])
+            typical = settled.get("tt", settled[worst])
+            parts.append(f"In HPM the crystal settles where the large-signal Rn of gm_hpm falls to Rm. At tt XI then "
+                         f"swings by {typical['amplitude_mv']:.0f} mV with {typical['current_ua']:.0f} uA (peak) of "
+                         f"motional current, which drives the crystal at {typical['power_uw']:.2f} uW (Rm I^2 / 2), "
+                         f"and the highest drive over the corners is {settled[worst]['power_uw']:.2f} uW at {worst} "
+                         "(model bench, schematic). Your crystal must be rated for this drive level.\n")
+        elif drive and drive["origin"] == "run":
             parts.append(f"In HPM at tt the crystal swings XI by {drive['amplitude_mv']:.0f} mV (idd_hpm bench, "
                          f"schematic), which takes {drive['current_ua']:.0f} uA (peak) of motional current and drives the "
                          f"crystal at {drive['power_uw']:.2f} uW (Rm I^2 / 2). Your crystal must be rated for this "
