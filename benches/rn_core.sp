@@ -7,8 +7,8 @@ rlpe_s lpe_s lpe 1k
 vquench_s quench_s 0 dc 0
 rquench_s quench_s quench 1k
 
-* tail bias at code 31, a diode like the DAC's output diode fed with 31 units of 200 nA / 7
-ibias vdd vb dc 885.7n
+* tail bias at code 31, a diode like the DAC's output diode fed with 31 units of 200 nA / 14
+ibias vdd vb dc 442.9n
 xdiode vb vb 0 0 sg13_lv_nmos w=2u l=2u ng=2
 
 * DC path from XO to XI, the HPM core's R_F (gm_hpm)

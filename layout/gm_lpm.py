@@ -26,11 +26,11 @@ NMOS_ROW = [
     ("quench_p", "pmos", "1.5u", "0.13u", "quench_mid", "quench_bar", "XO"),
     ("quench_n", "nmos", "1.5u", "0.13u", "XO", "QUENCH", "quench_mid"),
     ("quench_pull", "nmos", "0.15u", "10u", "VSS", "QUENCH", "XO"),
-    ("input3", "nmos", "2u", "0.5u", "XO", "gate3", "source3"),
+    ("input3", "nmos", "2u", "0.13u", "XO", "gate3", "source3"),
     ("enable3", "nmos", "2u", "0.13u", "source3", "LPE", "tail3"),
-    ("input2", "nmos", "0.5u", "0.5u", "drain2", "drain1", "source2"),
+    ("input2", "nmos", "2u", "0.5u", "drain2", "drain1", "source2"),
     ("enable2", "nmos", "1u", "0.13u", "source2", "LPE", "tail2"),
-    ("input1", "nmos", "0.5u", "0.5u", "drain1", "XI", "source1"),
+    ("input1", "nmos", "2u", "0.5u", "drain1", "XI", "source1"),
     ("enable1", "nmos", "1u", "0.13u", "source1", "LPE", "tail1"),
 ]
 LOAD_SWITCH = ("1u", "0.13u")

@@ -12,7 +12,7 @@ xlpe_invert_p lpe_bar LPE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; minimum size, dr
 * with every mirror off. A clamp gives the opened pin a DC level rather than leaving it to leakage.
 xcut IREF lpe_bar reference VDD sg13_lv_pmos w=1u l=0.13u        ; a few mV at 200 nA
 xclamp IREF lpe_bar VSS VSS sg13_lv_nmos w=0.3u l=0.13u          ; minimum size, carries only leakage
-xreference reference VBP VDD VDD sg13_lv_pmos w=3.5u l=4u ng=7  ; seven 0.5u/4u units at 200 nA, 28.6 nA a unit
+xreference reference VBP VDD VDD sg13_lv_pmos w=7u l=4u ng=14   ; fourteen 0.5u/4u units at 200 nA, 14.3 nA a unit
 xfilter reference VBP VSS rhigh w=0.5u l=68u                    ; 200 kohm, carries no DC current
 xpark VBP LPE VDD VDD sg13_lv_pmos w=0.3u l=0.13u               ; mirrors off while LPE is low
 cwire_vbp VBP VSS 2f                                            ; est. wire

@@ -6,7 +6,7 @@ Xinvert_p disable DET_EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 Xinvert_n disable DET_EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * bias copy from VBP
-Xcopy mirror VBP VDD VDD sg13_lv_pmos w=1.5u l=4u ng=3  ; three of the reference diode's seven units, 86 nA
+Xcopy mirror VBP VDD VDD sg13_lv_pmos w=3u l=4u ng=6  ; six of the reference diode's fourteen units, 86 nA
 Xswitch mirror DET_EN sink_gate VSS sg13_lv_nmos w=0.5u l=0.13u
 Xdiode sink_gate sink_gate VSS VSS sg13_lv_nmos w=1.5u l=24u   ; same unit as the sinks
 Xclamp sink_gate disable VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; holds the sinks off
