@@ -32,14 +32,12 @@ Review of the plan
      - The detector judges start-up. Each step quenches, releases at the code and
        strobes after the dwell, so a code passes only when Rn clears a boundary set
        by Lm, the dwell and the logarithm of the threshold over the start level.
-     - search bench (envelope search at true Q on transistor Rn, with the start level
-       measured on transistors): CI, four corners with eight samples each, searched
-       code 1 to 2 codes above c200, Rn at the searched code
-       224.5 to 356.7 ohm. The model's search (stage gains, loads, poles and node
-       admittances from the search bench's own AC runs): first failing code at c200 at
-       the four nominal corners, held code c200 + 1 to c200 + 2 over the eight samples
-       of each corner, Rn at the held code 224.5 to 397.1 ohm (``signoff sim``, gm_lpm
-       extracted).
+     - search bench, the model's envelope search at true Q (stage gains, loads, poles
+       and node admittances from the bench's own AC runs, start level and trip measured
+       on transistors): CI, four corners with eight samples each, gm_lpm extracted.
+       First failing code at c200 at the four nominal corners, searched code c200 + 2
+       there and c200 + 1 to c200 + 2 over the samples, Rn at the searched code 224.5
+       to 397.1 ohm.
    * - R2
      - AC-coupled grounded-source stages rectify, so the oscillating core drew 5 to
        14 uA against 3.3 uA at rest.
@@ -50,7 +48,8 @@ Review of the plan
        XI the mean current rises 1.7% at tt and code 10 (3.94 to 4.01 uA) and 1.9% at
        slow_hot and code 20 (6.74 to 6.87 uA), while the fundamental Gm falls from
        108 to 9.9 uS and from 109 to 16.5 uS. The wake bench's ``idd_lpm_ua`` while
-       oscillating: CI, 3.97 uA at tt (code 10), 2.79 uA at slow_cold (code 8), 7.07 uA at slow_hot (code 21) and 7.11 uA at fast_hot (code 17).
+       oscillating: CI, 4.33 uA at tt (code 11), 2.79 uA at slow_cold (code 8), 7.07 uA at
+       slow_hot (code 21) and 7.10 uA at fast_hot (code 17).
    * - R3
      - Three AC couplings and three inversions made a slow phase-shift loop with a
        low-frequency gain of 7 to 1500, which could motorboat with or without the arm.
@@ -108,7 +107,12 @@ Review of the plan
        restated. The window is now c200 + 3 at most 31 and c200 at least 4 at
        slow_cold (R15).
      - gm_lpm AC run: the stage 2 pole is 81 MHz at tt and 61 MHz at slow_cold, with
-       gm_eff at -5 degrees there (block run on the first cut). c200 over the samples:
+       gm_eff at -5 degrees there (block run on the first cut). The model fits the poles
+       to the extracted core's AC runs at 16 MHz (search bench, CI): the stage 2 pole is
+       60 MHz at tt, 45 MHz at slow_cold and 79 to 81 MHz at the hot corners, below the
+       80 MHz of the plan at tt and slow_cold, and gm_eff lies at -8 degrees at
+       slow_cold and +4 to +19 degrees elsewhere. The search absorbs the lost gain, so
+       no row moves; the pole budget is not met as planned. c200 over the samples:
        CI, 6 to 7 at slow_cold, 8 to 10 at tt, 14 to 16 at fast_hot and 18 to 20 at slow_hot, held by the project rows ``dac_headroom`` and
        ``dac_floor``.
    * - R8
@@ -147,9 +151,10 @@ Review of the plan
        other simulations on the machine: rn_hpm 6 s, no_arm_hpm 12 s, no_arm_lpm
        16 s, idd_hpm 137 s, search 218 s, wake 362 s, and rn_core 2 s. The search is
        over the plan's 2 minutes, because it now adds the release transient and the
-       noise run. CI total printed by ``.ci/run``: 1452 s. The model's stage sweep
-       adds 9 to 13 s to each search run and the model bench takes 12 to 13 s a
-       corner (``signoff sim``, three runs at once), which CI has not timed yet.
+       noise run. The model's stage sweep adds 9 to 13 s to each search run and the
+       model bench takes 12 to 13 s a corner (``signoff sim``, three runs at once). CI
+       total printed by ``.ci/run`` on a clean clone of commit a51f1f3, model included:
+       1106 s.
    * - S1
      - Each HPM to LPM change quenched for 1024 cycles and let the crystal restart for
        about 7 ms, so the sleep clock lost about 8000 ppm over a 1 s sleep.
@@ -170,10 +175,9 @@ Review of the plan
      - Stage 3 runs at twice the stage 1 current. The latch has two equal input pairs
        with an input offset sigma of about 2.9 mV (eight samples), against a bench
        threshold of 11 mV.
-     - search bench: CI, trip 28.2 to 44.7 mV, searched code 1 to 2 codes
-       above c200. The model's search: c200 + 2 at the four nominal corners, c200 + 1
-       to c200 + 2 over the eight samples of each corner, with the trip measured on
-       transistors.
+     - search bench, the model's search with the trip measured on transistors: CI,
+       trip 28.2 to 44.7 mV, searched code c200 + 2 at the four nominal corners and
+       c200 + 1 to c200 + 2 over the eight samples of each corner.
    * - S3
      - After a reset in HPM the first LPM entry could use a code that was never
        searched.
@@ -209,7 +213,7 @@ Review of the first cut
        cycles, which puts the boundary near 210 ohm. The architecture is unchanged.
      - search bench: CI prints ``start_level_uv``, ``rb_ohm``, ``window_low_ohm`` and
        ``window_high_ohm`` beside ``searched_code`` at every corner and sample. Start
-       level 2.43 to 5.30 uV, Rb 204.2 to 231.0 ohm, inside its window in every
+       level 2.43 to 5.30 uV, Rb 205.1 to 240.2 ohm, inside its window in every
        sample (project row ``search_boundary``). The noise formula is tested against a
        seeded simulation of a growing resonator in ``make test``.
    * - R13
@@ -251,7 +255,9 @@ Review of the first cut
      - None beyond R15. The row is stated at tt, where it is met, and the hot corners
        are listed in ``signoff/pending``. A bias that tracks rhigh and temperature
        would be the fix.
-     - wake bench ``idd_lpm_ua`` at every corner: CI, 3.97 uA at tt (code 10), 2.79 uA at slow_cold (code 8), 7.07 uA at slow_hot (code 21) and 7.11 uA at fast_hot (code 17).
+     - wake bench ``idd_lpm_ua`` at every corner: CI, 4.33 uA at tt (code 11), 2.79 uA
+       at slow_cold (code 8), 7.07 uA at slow_hot (code 21) and 7.10 uA at fast_hot
+       (code 17).
    * - R17
      - At slow_cold and code 31 the stage 1 and stage 3 tail drains sit below their
        saturation voltage, so the top codes compress.

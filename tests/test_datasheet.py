@@ -210,3 +210,22 @@ def test_settled_drive_takes_the_highest_corner_in_either_order():
     sample = datasheet.Run("model", "tt_sample_1", "tt", 1, "", ROOT, {"hpm_motional_ua": 900.0, "hpm_xi_mv": 1.0})
     partial = datasheet.Run("model", "slow_cold", "slow_cold", None, "", ROOT, {"hpm_motional_ua": 900.0})
     assert datasheet.settled_drive([sample, partial]) == {}
+
+
+def test_extracted_blocks_leave_out_benches_without_a_netlist(tmp_path):
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    (netlists / "gm_lpm.spice").write_text(".subckt gm_lpm XI XO\nr1 XI XO 1k\n.ends gm_lpm\n")
+    (netlists / "gm_hpm.schematic.spice").write_text(".subckt gm_hpm XI XO\n.ends gm_hpm\n")
+    for bench in ("search", "wake"):
+        folder = tmp_path / "spec" / bench / "tt"
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text((netlists / "gm_lpm.spice").read_text() + ".subckt gm_hpm XI XO\n.ends\n")
+    logic = tmp_path / "spec" / "logic" / "tt"
+    logic.mkdir(parents=True)
+    (logic / "cells.spice").write_text("* The cells of bench logic\n")
+    assert datasheet.extracted_blocks(tmp_path) == ["gm_lpm"]
+
+    # a bench that simulated the block's schematic keeps it from counting as extracted
+    (tmp_path / "spec" / "wake" / "tt" / "cells.spice").write_text(".subckt gm_lpm XI XO\n.ends gm_lpm\n")
+    assert datasheet.extracted_blocks(tmp_path) == []

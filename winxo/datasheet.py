@@ -265,12 +265,14 @@ def extracted_blocks(run_folder):
     """Blocks that every bench of the run simulated from an extracted layout.
 
     A block counts when its netlist in the run's netlists folder is not a schematic and appears in the
-    cells of every bench run that kept them.
+    cells of every bench run that kept them. The logic and flow benches simulate no netlist, and their
+    cells files hold no subcircuit, so they are left out.
     """
     folder = Path(run_folder) / "netlists"
     if not folder.is_dir():
         return []
     cells = [read_text(path) for path in sorted(Path(run_folder).glob("spec/*/*/cells.spice"))]
+    cells = [text for text in cells if re.search(r"^\s*\.subckt\b", text, re.IGNORECASE | re.MULTILINE)]
     blocks = []
     for path in sorted(folder.glob("*.spice")):
         if ".schematic." in path.name:
@@ -982,7 +984,7 @@ class Datasheet:
                    range_text(figure_range(runs, "window_high_ohm"), 1), range_text(figure_range(runs, "hold_xi_mv"), 2)]
             if has_model:
                 model_code = next((figure_range(runs, name) for name in MODEL_SEARCHED if figure_range(runs, name)), None)
-                row += [range_text(model_code), range_text(figure_range(runs, "model_error_pct"), 1)]
+                row += [range_text(model_code), range_text(figure_range(runs, "model_error_pct"), 3)]
             rows.append(row)
         parts.append(table(header, rows) + "\n")
         if not has_model:

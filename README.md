@@ -22,28 +22,31 @@ Winxo is a dual-mode 16 MHz crystal-oscillator core for IHP SG13G2. It is the re
 
 ## Results
 
-The figures come from the sign-off run that `.ci/run` made on a clean clone (SIGNOFF PASS for gm_lpm and SIGNOFF OPEN for winxo, 1452 s in all on 8 cores), except the schematic column, which is one `signoff sim signoff/winxo.toml search wake --corner tt --schematic --samples 0`. In the sign-off run gm_lpm is its extracted layout and the other blocks are schematics with estimated wire loads. The typical corner is tt at 1.2 V and 27 C. The worst value is over the four corners of the limits (tt, slow_cold, slow_hot and fast_hot), with eight mismatch samples each where the row asks for them.
+The figures come from the sign-off run that `.ci/run` made on a clean clone of commit a51f1f3 (SIGNOFF PASS for gm_lpm and SIGNOFF PASS for winxo, 1106 s in all on 8 cores), except the schematic column, which is one `signoff sim signoff/winxo.toml search wake model rn_hpm idd_hpm no_arm_hpm no_arm_lpm --corner tt --schematic --samples 0` of the same commit. In the sign-off run gm_lpm is its extracted layout and the other blocks are schematics with estimated wire loads. The typical corner is tt at 1.2 V and 27 C. The worst value is over the four corners of the limits (tt, slow_cold, slow_hot and fast_hot), with eight mismatch samples each where the row asks for them.
 
 | Figure | Limit | Schematic, tt | Extracted, tt | Worst of the corners | Bench |
 |---|---|---|---|---|---|
-| Low-power Rn at the searched code, every corner and sample | at least 200 ohm | 265.7 ohm | 260.6 ohm | 224.5 ohm (fast_hot, sample 2) | search |
-| Searched code above the lowest code meeting 200 ohm | at most 3 | 1 | 1 | 2 | search |
-| Whole circuit, envelope ratio over 300 cycles | at least 1 | 1.0362 | 1.0362 | 1.0250 (fast_hot) | wake |
+| Low-power Rn at the searched code, every corner and sample | at least 200 ohm | 267.5 ohm (code 10) | 307.1 ohm (code 11) | 224.5 ohm (fast_hot, sample 2) | search |
+| Searched code above the lowest code meeting 200 ohm, model | at most 3 | 1 | 2 | 2 | search |
+| Whole circuit, envelope ratio over 300 cycles | at least 1 | 1.0366 | 1.0234 | 1.0234 (tt) | wake |
 | Whole circuit, code held | 1 | 1 | 1 | 1 | wake |
-| High-performance Rn | at least 250 ohm | 508.5 ohm | not drawn | 496.8 ohm (fast_hot) | rn_hpm |
-| Low-power supply current at tt | at most 6 uA | 3.97 uA | 3.97 uA | stated at tt | wake |
+| High-performance Rn | at least 250 ohm | 509.3 ohm | not drawn | 496.8 ohm (fast_hot) | rn_hpm |
+| Low-power supply current at tt | at most 6 uA | 3.97 uA | 4.33 uA | stated at tt | wake |
 | High-performance supply current at tt | at most 50 uA | 25.1 uA | not drawn | stated at tt | idd_hpm |
-| Ring ratio without the arm, LPM at code 31 | at most 0.5 | | 0 | 7.3e-05 (slow_hot) | no_arm_lpm |
+| Ring ratio without the arm, LPM at code 31 | at most 0.5 | 0 | 0 | 7.3e-05 (slow_hot) | no_arm_lpm |
 | Ring ratio without the arm, HPM | at most 0.5 | 0 | not drawn | 0 | no_arm_hpm |
 | Mode-to-mode pulling, model | at most 250 ppm | 156.8 ppm | 156.5 ppm | 164.1 ppm (slow_cold) | model |
-| Model against transistors, Rn at the searched code | at most 15% | not run | 0.004% | 0.093% (slow_cold, sample 1) | search |
-| Logic bench failures, reset unknowns, slack, routing | 0, 0, at least 0 ns, 0 | not run | not run | not run | logic, flow |
+| Model against transistors, Rn at the searched code | at most 15% | 0.000% | 0.004% | 0.012% (fast_hot) | search |
+| Logic bench failures | 0 | | | 0 | logic |
+| Outputs unknown after reset | 0 | | | 0 | logic |
+| Setup and hold slack of the routed logic, slow and fast corners | at least 0 ns | | | 797.15 ns, 0.09 ns | flow |
+| Routing violations | 0 | | | 0 | flow |
 | Phase noise at 1 kHz, HPM, estimate from .noise (stretch) | at most -125 dBc/Hz | -140.7 dBc/Hz | -140.7 dBc/Hz | -138.8 dBc/Hz (fast_hot) | model |
-| Low-power supply current at tt (stretch) | at most 3 uA | 3.97 uA | 3.97 uA | missed | wake |
+| Low-power supply current at tt (stretch) | at most 3 uA | 3.97 uA | 4.33 uA | missed | wake |
 | Rb inside its window (project row) | 1 | 1 | 1 | 1 | search |
 | c200 (project rows) | 4 to 28 | 9 | 9 | 6 (slow_cold) to 20 (slow_hot) | search |
 
-The search bench prints the start level that it measures on transistors at each corner and sample (2.43 to 5.30 uV at XI), the pass boundary Rb that follows from it with the 5632-cycle dwell (204.2 to 231.0 ohm), and the window (Rn(c200 - 2), Rn(c200 + 2)] in which Rb must lie. The LPM current at the hot corners, where the searched code is higher, is 7.07 uA at slow_hot (code 21) and 7.11 uA at fast_hot (code 17), above the 6 uA that the specification states at tt, and is listed in `signoff/pending`. The stretch row of 3 uA for the LPM current is missed (3.97 uA at tt). The rows of the model (pulling, agreement and phase noise) were not in that run. They come from `signoff sim` of the model bench at the four corners, and of the search bench at the four corners with their eight samples, made afterwards (see Model). The search and wake rows above predate the model's search. The model holds c200 + 2 at every nominal corner, one code higher than that run's search at tt, so at tt the searched code is 11 with 307.1 ohm, and one `signoff sim` of the wake bench at tt gave an envelope ratio of 1.0234, code held, and 4.33 uA. The other corners' wake runs were not repeated.
+The logic and the flow simulate no process corner, so their figures stand in the last column. The search bench runs the model's search on each corner's and sample's own parameters and prints the start level that it measures on transistors (2.43 to 5.30 uV at XI), the pass boundary Rb that follows from it with the 5632-cycle dwell (205.1 to 240.2 ohm), and the window (Rn(c200 - 2), Rn(c200 + 2)] in which Rb must lie. The searched code is two codes above c200 at every nominal corner, and one or two over the samples. Rn at the searched code spans 224.5 ohm (fast_hot, sample 2) to 397.1 ohm (slow_cold, sample 7). On the schematic the first failing code at tt is 8, one below c200, so the schematic holds code 10 where the extracted core holds 11, which costs 0.36 uA. The LPM current at the hot corners, where the searched code is higher, is 7.07 uA at slow_hot (code 21) and 7.10 uA at fast_hot (code 17), above the 6 uA that the specification states at tt, and is listed in `signoff/pending`. The stretch row of 3 uA for the LPM current is missed (4.33 uA at tt). The HPM current is measured from a preload of 0.32 mA in the arm (about 270 mV on XI). One `signoff sim signoff/winxo.toml idd_hpm --corner tt --at ipreload=0.47m` of the same commit started it at the settled swing (386 mV on XI) and gave 25.07 uA, so the preload does not understate it.
 
 ### Layout
 
@@ -173,7 +176,7 @@ The model bench takes the load capacitance of each mode from two AC admittance r
 
 ### Model figures
 
-From `make model` and `signoff sim` of the search and model benches at the nominal corners, gm_lpm extracted and the other blocks on the schematic.
+From the search and model benches of the sign-off run above (commit a51f1f3), gm_lpm extracted and the other blocks on the schematic. `make model` gives the same figures.
 
 | Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
@@ -191,9 +194,9 @@ From `make model` and `signoff sim` of the search and model benches at the nomin
 | Loaded Q | 61,400 | 61,900 | 59,100 | 59,000 |
 | Phase noise at 1 kHz, HPM, estimate | -140.7 dBc/Hz | -142.1 dBc/Hz | -140.6 dBc/Hz | -138.8 dBc/Hz |
 
-Over the eight mismatch samples of each corner (`signoff sim signoff/winxo.toml search -j 3`, 32 runs) the model holds one or two codes above c200 in every sample, Rn at the searched code is 224.5 ohm (fast_hot, sample 2) to 397.1 ohm (slow_cold, sample 7) on transistors, Rb lies in its window in every sample, and the model error is at most 0.093% (slow_cold, sample 1). The model's small-signal Rn agrees so closely because its parameters come from the same netlist at 16 MHz. Its error lies in the interpolation of the node admittances between the measured codes, which reaches about 1% near code 5 at tt.
+Over the eight mismatch samples of each corner (32 runs of the same sign-off run) the model holds one or two codes above c200 in every sample, Rn at the searched code is 224.5 ohm (fast_hot, sample 2) to 397.1 ohm (slow_cold, sample 7) on transistors, Rb lies in its window in every sample, and the model error is at most 0.093% (slow_cold, sample 1). The model's small-signal Rn agrees so closely because its parameters come from the same netlist at 16 MHz. Its error lies in the interpolation of the node admittances between the measured codes, which reaches about 1% near code 5 at tt.
 
-The stage sweep adds about 12 s to a search run (197 s at tt, 203 to 237 s at slow_cold with three runs at once), and the model bench takes 12 to 13 s a corner.
+The stage sweep adds about 12 s to a search run (197 s at tt, 203 to 237 s at slow_cold with three runs at once, one `signoff sim` each), and the model bench takes 12 to 13 s a corner.
 
 ## Testing the search logic
 
