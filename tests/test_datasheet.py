@@ -80,7 +80,7 @@ def test_search_table_from_the_logs(document):
     _, text = document
     tt = cells(text, "tt", after="### Search at each corner")
     assert tt[2:4] == ["9", "10"]
-    assert tt[-2:] == ["11", "4.2"]
+    assert tt[-2:] == ["11", "4.200"]
     slow_cold = cells(text, "slow_cold", after="### Search at each corner")
     assert slow_cold[2:4] == ["8", "8"]
     assert slow_cold[-2:] == ["not measured", "not measured"]
