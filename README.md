@@ -74,7 +74,7 @@ gm_lpm is drawn by `layout/gm_lpm.py` from the kit's PCells in 132.9 by 79.9 um 
 | Allowed range | -0.3 to 1.50 V | -0.3 to 1.38 V | -0.3 to 1.62 V |
 | CPU time | 36 min | 36 min | 36 min |
 
-Every node stays within its range at the three corners, and the LPM envelope grows after the change at each of them. The quench damps the crystal with both gm off and the bank connected, so the swing is smallest at the end of the quench, about a tenth of the HPM swing. These runs were made on the present design before the sign-off run.
+Every node stays within its range at the three corners, and the LPM envelope grows after the change at each of them. The quench damps the crystal with both gm off and the bank connected, so the swing is smallest at the end of the quench, about a tenth of the HPM swing. These runs were made on the present design before the sign-off run, and the tt run was repeated on commit a51f1f3 with the same figures (the schematic's search holds code 10 at tt, where the extracted core holds 11).
 
 ### Crossings
 

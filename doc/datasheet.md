@@ -163,7 +163,7 @@ The motional current and the crystal nodes over the 300 cycles at tt.
 
 ![Mode change at tt](plots/mode_change_tt.png)
 
-The whole core on the schematic at tt goes from HPM to LPM at the held code and back, with the search logic through d_cosim. The shaded spans are the mode quench and LPM. This run is not part of the sign-off run, because it takes about 36 minutes. It comes from `make mode-change CORNER=tt` (run folder build/mode_change/tt_nominal), finished 2026-12-22 03:59 UTC, and every leaf block of the run matches spice/ at commit 58ed591. The README (Mode changes) gives its figures at tt, slow_cold and fast_hot.
+The whole core on the schematic at tt goes from HPM to LPM at the held code and back, with the search logic through d_cosim. The shaded spans are the mode quench and LPM. This run is not part of the sign-off run, because it takes about 36 minutes. It comes from `make mode-change CORNER=tt` (run folder build/mode_change/tt_nominal), finished 2026-12-22 14:35 UTC, and every leaf block of the run matches spice/ at commit 58ed591. The README (Mode changes) gives its figures at tt, slow_cold and fast_hot.
 
 ## Temperature
 
