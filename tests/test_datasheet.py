@@ -80,7 +80,7 @@ def test_search_table_from_the_logs(document):
     _, text = document
     tt = cells(text, "tt", after="### Search at each corner")
     assert tt[2:4] == ["9", "10"]
-    assert tt[-2:] == ["11", "4.2"]
+    assert tt[-2:] == ["11", "4.200"]
     slow_cold = cells(text, "slow_cold", after="### Search at each corner")
     assert slow_cold[2:4] == ["8", "8"]
     assert slow_cold[-2:] == ["not measured", "not measured"]
@@ -210,3 +210,22 @@ def test_settled_drive_takes_the_highest_corner_in_either_order():
     sample = datasheet.Run("model", "tt_sample_1", "tt", 1, "", ROOT, {"hpm_motional_ua": 900.0, "hpm_xi_mv": 1.0})
     partial = datasheet.Run("model", "slow_cold", "slow_cold", None, "", ROOT, {"hpm_motional_ua": 900.0})
     assert datasheet.settled_drive([sample, partial]) == {}
+
+
+def test_extracted_blocks_leave_out_benches_without_a_netlist(tmp_path):
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    (netlists / "gm_lpm.spice").write_text(".subckt gm_lpm XI XO\nr1 XI XO 1k\n.ends gm_lpm\n")
+    (netlists / "gm_hpm.schematic.spice").write_text(".subckt gm_hpm XI XO\n.ends gm_hpm\n")
+    for bench in ("search", "wake"):
+        folder = tmp_path / "spec" / bench / "tt"
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text((netlists / "gm_lpm.spice").read_text() + ".subckt gm_hpm XI XO\n.ends\n")
+    logic = tmp_path / "spec" / "logic" / "tt"
+    logic.mkdir(parents=True)
+    (logic / "cells.spice").write_text("* The cells of bench logic\n")
+    assert datasheet.extracted_blocks(tmp_path) == ["gm_lpm"]
+
+    # a bench that simulated the block's schematic keeps it from counting as extracted
+    (tmp_path / "spec" / "wake" / "tt" / "cells.spice").write_text(".subckt gm_lpm XI XO\n.ends gm_lpm\n")
+    assert datasheet.extracted_blocks(tmp_path) == []
