@@ -36,8 +36,8 @@ Review of the plan
        and node admittances from the bench's own AC runs, start level and trip measured
        on transistors): CI, four corners with eight samples each, gm_lpm extracted.
        First failing code at c200 at the four nominal corners, searched code c200 + 2
-       there and c200 + 1 to c200 + 2 over the samples, Rn at the searched code 224.5
-       to 397.1 ohm.
+       there and c200 + 1 to c200 + 3 over the samples, Rn at the searched code 237.3
+       to 392.5 ohm.
    * - R2
      - AC-coupled grounded-source stages rectify, so the oscillating core drew 5 to
        14 uA against 3.3 uA at rest.
@@ -45,11 +45,11 @@ Review of the plan
      - Every stage has a DAC-fed tail with a bypassed source, so its mean current is
        fixed at any swing, and current is budgeted while oscillating.
      - ``make drive-sweep`` (schematic, XI driven and XO held): from 10 to 300 mV on
-       XI the mean current rises 1.7% at tt and code 10 (3.94 to 4.01 uA) and 1.9% at
-       slow_hot and code 20 (6.74 to 6.87 uA), while the fundamental Gm falls from
-       108 to 9.9 uS and from 109 to 16.5 uS. The wake bench's ``idd_lpm_ua`` while
-       oscillating: CI, 4.33 uA at tt (code 11), 2.79 uA at slow_cold (code 8), 7.07 uA at
-       slow_hot (code 21) and 7.10 uA at fast_hot (code 17).
+       XI the mean current rises 0.7% at tt and code 15 (3.05 to 3.08 uA) and 0.6% at
+       slow_hot and code 25 (4.49 to 4.51 uA), while the fundamental Gm falls from
+       111 to 7.5 uS and from 111 to 10.9 uS. The wake bench's ``idd_lpm_ua`` while oscillating: CI, 3.09 uA at tt (code 15), 2.15 uA at
+       slow_cold (code 12), 4.52 uA at slow_hot (code 25) and 4.94 uA at fast_hot
+       (code 22).
    * - R3
      - Three AC couplings and three inversions made a slow phase-shift loop with a
        low-frequency gain of 7 to 1500, which could motorboat with or without the arm.
@@ -57,7 +57,7 @@ Review of the plan
      - Tails make each stage's gain fall away below a few MHz, and one AC coupling
        remains (the stage 3 gate).
      - ``no_arm_lpm`` and ``no_arm_hpm`` with a return-ratio sweep from 10 mHz to
-       1 GHz: CI, four corners, ring ratio at most 7.3e-05. The LPM probe sits
+       1 GHz: CI, four corners, ring ratio at most 4.9e-04. The LPM probe sits
        at the gm_lpm input, which every LPM loop passes. The HPM sweep breaks only the
        loop through C0, because R_F lies inside gm_hpm, so the R_F loop is shown by
        the kick transient alone.
@@ -80,9 +80,9 @@ Review of the plan
        trapezoidal at T/200, and the expected ratio and the margin in ohms are printed
        beside the measured ratio.
      - RLC tests in ``make test`` (lossless, +/-5 ohm and Rm alone): pass.
-       ``make preload-sweep`` at tt (schematic, code 10): the preload moved to 0.85
-       and 1.15 of 7.74 mV gives ratios of 1.03665 and 1.03574, 216 and 211 ohm of
-       margin against 223 ohm expected, so the sign holds.
+       ``make preload-sweep`` at tt (schematic, code 15): the preload moved to 0.85
+       and 1.15 of 34.3 mV gives ratios of 1.01611 and 1.00962, 96 and 58 ohm of
+       margin against 95 and 65 ohm expected, so the sign holds.
    * - R6
      - Opening the bank with a 0.45 V HPM swing nearly doubles it, so the floating
        bottom plates forward-bias the bank switches.
@@ -95,9 +95,11 @@ Review of the plan
        during the mode quench.
      - ``make mode-change`` at slow_cold and fast_hot (schematic, search logic through
        d_cosim), also at tt: XI, XO and both plates stay within -0.3 V and VDD + 0.3 V
-       at every corner (lowest -0.21 V on XI at slow_cold, plates at least -0.072 V,
-       XO at most 1.051 V at fast_hot), and the LPM envelope grows after the change
-       (20 to 138 ohm of margin).
+       at every corner (lowest -0.21 V on XI at slow_cold, plates at least -0.073 V,
+       XO at most 1.145 V at fast_hot). After the change the LPM envelope grows at tt
+       and fast_hot (35 and 90 ohm of margin), and at slow_cold it starts just above
+       its steady swing and settles towards it (-3.8 ohm at 62 mV, -5.8 ohm expected
+       from the block sweep).
    * - R7
      - 80 MHz poles at slow_cold, c200 within 8 to 20 under mismatch and 6 uA could not
        all hold.
@@ -110,11 +112,12 @@ Review of the plan
        gm_eff at -5 degrees there (block run on the first cut). The model fits the poles
        to the extracted core's AC runs at 16 MHz (search bench, CI): the stage 2 pole is
        60 MHz at tt, 45 MHz at slow_cold and 79 to 81 MHz at the hot corners, below the
-       80 MHz of the plan at tt and slow_cold, and gm_eff lies at -8 degrees at
-       slow_cold and +4 to +19 degrees elsewhere. The search absorbs the lost gain, so
+       80 MHz of the plan at tt and slow_cold, the stage 1 pole 100, 75 and 130 to 136 MHz,
+       and gm_eff lies at -11 to -12 degrees at slow_cold and +2 to +19 degrees
+       elsewhere. The search absorbs the lost gain, so
        no row moves; the pole budget is not met as planned. c200 over the samples:
-       CI, 6 to 7 at slow_cold, 8 to 10 at tt, 14 to 16 at fast_hot and 18 to 20 at slow_hot, held by the project rows ``dac_headroom`` and
-       ``dac_floor``.
+       CI, 9 to 10 at slow_cold, 12 to 14 at tt, 18 to 20 at fast_hot and 21 to 24 at
+       slow_hot, held by the project rows ``dac_headroom`` and ``dac_floor``.
    * - R8
      - A stuck or missing detector ended in HOLD at a dead code or at code 31.
      - moderate
@@ -140,7 +143,7 @@ Review of the plan
      - ``make code-step CORNER=slow_cold`` (schematic, motional arm removed): a search
        from code 31 to code 2 with the 1024-cycle quench and 5632-cycle dwell. At each
        strobe the three stage currents equal their DC values at that code within
-       0.005%, and VB within 0.01 mV.
+       0.005% and VB within 0.01 mV (run on the circuits of commit 6d96e5d).
    * - R11
      - The CPU plan left out the settling of each large-signal point and the no-arm
        runs.
@@ -153,8 +156,8 @@ Review of the plan
        over the plan's 2 minutes, because it now adds the release transient and the
        noise run. The model's stage sweep adds 9 to 13 s to each search run and the
        model bench takes 12 to 13 s a corner (``signoff sim``, three runs at once). CI
-       total printed by ``.ci/run`` on a clean clone of commit a51f1f3, model included:
-       1106 s.
+       total printed by ``.ci/run`` on a clean clone of commit 6d96e5d: 1760 s, with
+       three mode-change runs on the same machine.
    * - S1
      - Each HPM to LPM change quenched for 1024 cycles and let the crystal restart for
        about 7 ms, so the sleep clock lost about 8000 ppm over a 1 s sleep.
@@ -166,8 +169,8 @@ Review of the plan
        (CI): HP to LPM with a valid code restores it after the mode quench, no failure.
        ``make mode-change`` at tt, slow_cold and fast_hot: the
        held code stays in HOLD, XI falls to 16 to 27 mV at the end of the mode quench,
-       LPM starts at 36 to 62 mV and grows, and HPM comes back within a few
-       microseconds of HP.
+       LPM starts at 36 to 62 mV and grows, or at slow_cold settles slowly towards its
+       steady swing, and HPM comes back within a few microseconds of HP.
    * - S2
      - At c200 the steady XI amplitude was about 61 mV with I3 = 0.53 uA, and a
        follower turns that into about 25 mV, so a 50 mV threshold was never passed.
@@ -177,7 +180,7 @@ Review of the plan
        threshold of 11 mV.
      - search bench, the model's search with the trip measured on transistors: CI,
        trip 28.2 to 44.7 mV, searched code c200 + 2 at the four nominal corners and
-       c200 + 1 to c200 + 2 over the eight samples of each corner.
+       c200 + 1 to c200 + 3 over the eight samples of each corner.
    * - S3
      - After a reset in HPM the first LPM entry could use a code that was never
        searched.
@@ -213,7 +216,7 @@ Review of the first cut
        cycles, which puts the boundary near 210 ohm. The architecture is unchanged.
      - search bench: CI prints ``start_level_uv``, ``rb_ohm``, ``window_low_ohm`` and
        ``window_high_ohm`` beside ``searched_code`` at every corner and sample. Start
-       level 2.43 to 5.30 uV, Rb 205.1 to 240.2 ohm, inside its window in every
+       level 2.18 to 5.69 uV, Rb 210.7 to 275.1 ohm, inside its window in every
        sample (project row ``search_boundary``). The noise formula is tested against a
        seeded simulation of a growing resonator in ``make test``.
    * - R13
@@ -243,29 +246,40 @@ Review of the first cut
        core could push the guard past code 31.
      - moderate
      - The reference diode is seven units, so a DAC unit is 28.6 nA, about 29% more
-       than before.
+       than before. Since the fix of R16 the reference is fourteen units (14.3 nA a
+       unit) and each code gives the stages half the current, against stages with more
+       gm for each uA.
      - search bench prints c200 and ``rn_code_31_ohm`` at every corner and sample: CI,
-       6 to 7 at slow_cold, 8 to 10 at tt, 14 to 16 at fast_hot and 18 to 20 at slow_hot, Rn at code 31 393 (slow_hot) to 1712 (slow_cold) ohm. Project rows
+       9 to 10 at slow_cold, 12 to 14 at tt, 18 to 20 at fast_hot and 21 to 24 at
+       slow_hot, Rn at code 31 338 (slow_hot) to 2058 (slow_cold) ohm. Project rows
        ``dac_headroom`` (c200 at most 28) and ``dac_floor`` (c200 at least 4 at
        slow_cold).
    * - R16
      - The LPM current exceeds 6 uA at the hot corners, where the searched code is
        higher.
      - moderate
-     - None beyond R15. The row is stated at tt, where it is met, and the hot corners
-       are listed in ``signoff/pending``. A bias that tracks rhigh and temperature
-       would be the fix.
-     - wake bench ``idd_lpm_ua`` at every corner: CI, 4.33 uA at tt (code 11), 2.79 uA
-       at slow_cold (code 8), 7.07 uA at slow_hot (code 21) and 7.10 uA at fast_hot
-       (code 17).
+     - The input devices of the three stages run nearer weak inversion (2u/0.5u in
+       stages 1 and 2, 2u/0.13u in stage 3), so each stage gives more gm for its
+       current, and the DAC unit is halved (R15) so that the guard of two codes costs
+       half as much. Three attempts are recorded with the design failures. Before the
+       fix the wake bench drew 4.33 uA at tt (code 11), 7.07 uA at slow_hot (code 21)
+       and 7.10 uA at fast_hot (code 17), gm_lpm extracted.
+     - wake bench ``idd_lpm_ua`` at every corner: CI, 3.09 uA at tt (code 15), 2.15 uA
+       at slow_cold (code 12), 4.52 uA at slow_hot (code 25) and 4.94 uA at fast_hot
+       (code 22), below 6 uA at every corner. The stretch row of 3 uA at tt stays
+       missed by 0.09 uA.
    * - R17
      - At slow_cold and code 31 the stage 1 and stage 3 tail drains sit below their
        saturation voltage, so the top codes compress.
      - low
-     - None. Rn at code 31 is still many times the row at slow_cold, and c200 there is
-       about 6, far from the compressed codes.
+     - None at first. Rn at code 31 was still many times the row at slow_cold, and c200
+       there was about 6, far from the compressed codes. The fix of R16 gives the tails
+       half the current at each code and lowers the input devices' VGS, which lifts the
+       tail drains.
      - search bench log prints the tail drains and VB at code 31: CI at slow_cold,
-       tail1 22 to 36 mV, tail2 338 to 358 mV, tail3 47 to 58 mV and VB 351 to 357 mV over the nominal run and eight samples.
+       tail1 271 to 299 mV, tail2 433 to 450 mV, tail3 129 to 190 mV and VB 322 to
+       328 mV over the nominal run and eight samples (before the fix of R16, tail1 22
+       to 36 mV and tail3 47 to 58 mV).
    * - R18
      - The bench crystal was typed in five places.
      - low

@@ -9,7 +9,7 @@ xquench_invert_n quench_bar QUENCH VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; minimum
 xquench_invert_p quench_bar QUENCH VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; minimum size, drives gates only
 
 * stage 1
-xload1 VDD drain1 VSS rhigh w=0.5u l=40u                   ; 118 kohm, gain 2.2 at tt and code 15, pole near 115 MHz
+xload1 VDD drain1 VSS rhigh w=0.5u l=40u                   ; 118 kohm, gain 2.2 at tt and code 15, pole 100 MHz at tt
 xinput1 drain1 XI source1 VSS sg13_lv_nmos w=2u l=0.5u     ; wide, so nearly weak inversion: more gm for each uA
 xbypass1 source1 VSS cap_cmim w=32u l=32u                  ; 1.5 pF, source corner near 2 MHz
 xenable1 source1 LPE tail1 VSS sg13_lv_nmos w=1u l=0.13u   ; drops a few mV, keeps tail1 VGS clean
@@ -17,7 +17,7 @@ xtail1 tail1 VB VSS VSS sg13_lv_nmos w=5u l=2u ng=5        ; five 1u/2u units ag
 
 * stage 2
 xload2 VDD drain2 VSS rhigh w=0.5u l=40u                   ; 118 kohm, gain near 2 at tt
-xinput2 drain2 drain1 source2 VSS sg13_lv_nmos w=2u l=0.5u ; as input1, its gate keeps the drain1 pole above 85 MHz
+xinput2 drain2 drain1 source2 VSS sg13_lv_nmos w=2u l=0.5u ; as input1, its gate keeps the drain1 pole at 75 MHz or more
 xbypass2 source2 VSS cap_cmim w=32u l=32u                  ; 1.5 pF, source corner near 2 MHz
 xenable2 source2 LPE tail2 VSS sg13_lv_nmos w=1u l=0.13u   ; drops a few mV
 xtail2 tail2 VB VSS VSS sg13_lv_nmos w=5u l=2u ng=5        ; five units, same current as stage 1

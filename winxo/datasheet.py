@@ -41,9 +41,9 @@ MODEL_SEARCHED = ("model_searched_code", "searched_code_model")
 WIDTH_PX, HEIGHT_PX, DPI = 800, 500, 100
 PICTURE_LIMIT = 100_000
 
-# Rn of gm_lpm at tt and code 10 on the schematic, from make rn MODE=lpm CODE=10 CORNER=tt with and
+# Rn of gm_lpm at tt and code 15 on the schematic, from make rn MODE=lpm CODE=15 CORNER=tt with and
 # without TEMP=70; no sign-off corner runs tt hot, so the figure is carried here
-WARM_RN = {"code": 10, "cold_temp": 27, "hot_temp": 70, "cold_ohm": 267.52, "hot_ohm": 159.57}
+WARM_RN = {"code": 15, "cold_temp": 27, "hot_temp": 70, "cold_ohm": 310.38, "hot_ohm": 190.70}
 
 
 class DatasheetError(RuntimeError):
@@ -1200,7 +1200,7 @@ class Datasheet:
                 f"![Mode change at tt]({relative(MODE_CHANGE_PICTURE, self.output)})\n\n"
                 "The whole core on the schematic at tt goes from HPM to LPM at the held code and back, with the search "
                 "logic through d_cosim. The shaded spans are the mode quench and LPM. This run is not part of the "
-                f"sign-off run, because it takes about 36 minutes. It comes from `{source.get('command', 'an unnamed command')}` "
+                f"sign-off run, because it takes about 35 minutes of CPU time. It comes from `{source.get('command', 'an unnamed command')}` "
                 f"(run folder {source.get('folder', 'not recorded')}), finished {source.get('finished', 'at an unrecorded time')}, "
                 f"and {source.get('blocks', 'its blocks were not matched with spice/')}. "
                 "The README (Mode changes) gives its figures at tt, slow_cold and fast_hot.\n"
@@ -1218,7 +1218,8 @@ class Datasheet:
             f"falls as the die warms. At tt and code {WARM_RN['code']} it falls from {WARM_RN['cold_ohm']:.0f} to "
             f"{WARM_RN['hot_ohm']:.0f} ohm between {WARM_RN['cold_temp']} and {WARM_RN['hot_temp']} C, to "
             f"{share:.2f} of its value (`make rn MODE=lpm CODE={WARM_RN['code']} CORNER=tt` with and without "
-            f"`TEMP={WARM_RN['hot_temp']}`, schematic), which is below the 200 ohm that the specification asks for. The "
+            f"`TEMP={WARM_RN['hot_temp']}`, schematic), which is "
+            f"{'below' if WARM_RN['hot_ohm'] < 200 else 'not far above'} the 200 ohm that the specification asks for. The "
             "guard of two codes does not cover such a change, so you should search again (pulse START in LPM) after "
             "a large rise in temperature.\n"
         )

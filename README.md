@@ -22,71 +22,72 @@ Winxo is a dual-mode 16 MHz crystal-oscillator core for IHP SG13G2. It is the re
 
 ## Results
 
-The figures come from the sign-off run that `.ci/run` made on a clean clone of commit a51f1f3 (SIGNOFF PASS for gm_lpm and SIGNOFF PASS for winxo, 1106 s in all on 8 cores), except the schematic column, which is one `signoff sim signoff/winxo.toml search wake model rn_hpm idd_hpm no_arm_hpm no_arm_lpm --corner tt --schematic --samples 0` of the same commit. In the sign-off run gm_lpm is its extracted layout and the other blocks are schematics with estimated wire loads. The typical corner is tt at 1.2 V and 27 C. The worst value is over the four corners of the limits (tt, slow_cold, slow_hot and fast_hot), with eight mismatch samples each where the row asks for them.
+The figures come from the sign-off run that `.ci/run` made on a clean clone of commit 6d96e5d (SIGNOFF PASS for gm_lpm and SIGNOFF PASS for winxo), except the schematic column, which is one `signoff sim signoff/winxo.toml search wake model rn_hpm idd_hpm no_arm_hpm no_arm_lpm --corner tt --schematic --samples 0` of the same circuits. In the sign-off run gm_lpm is its extracted layout and the other blocks are schematics with estimated wire loads. The typical corner is tt at 1.2 V and 27 C. The worst value is over the four corners of the limits (tt, slow_cold, slow_hot and fast_hot), with eight mismatch samples each where the row asks for them.
 
 | Figure | Limit | Schematic, tt | Extracted, tt | Worst of the corners | Bench |
 |---|---|---|---|---|---|
-| Low-power Rn at the searched code, every corner and sample | at least 200 ohm | 267.5 ohm (code 10) | 307.1 ohm (code 11) | 224.5 ohm (fast_hot, sample 2) | search |
-| Searched code above the lowest code meeting 200 ohm, model | at most 3 | 1 | 2 | 2 | search |
-| Whole circuit, envelope ratio over 300 cycles | at least 1 | 1.0366 | 1.0234 | 1.0234 (tt) | wake |
+| Low-power Rn at the searched code, every corner and sample | at least 200 ohm | 310.4 ohm (code 15) | 301.0 ohm (code 15) | 237.3 ohm (slow_hot, sample 3) | search |
+| Searched code above the lowest code meeting 200 ohm, model | at most 3 | 2 | 2 | 2 | search |
+| Whole circuit, envelope ratio over 300 cycles | at least 1 | 1.0125 | 1.0159 | 1.0099 (slow_cold) | wake |
 | Whole circuit, code held | 1 | 1 | 1 | 1 | wake |
-| High-performance Rn | at least 250 ohm | 509.3 ohm | not drawn | 496.8 ohm (fast_hot) | rn_hpm |
-| Low-power supply current at tt | at most 6 uA | 3.97 uA | 4.33 uA | stated at tt | wake |
+| High-performance Rn | at least 250 ohm | 509.2 ohm | not drawn | 496.7 ohm (fast_hot) | rn_hpm |
+| Low-power supply current at tt | at most 6 uA | 3.09 uA | 3.09 uA | stated at tt (4.94 uA at fast_hot) | wake |
 | High-performance supply current at tt | at most 50 uA | 25.1 uA | not drawn | stated at tt | idd_hpm |
-| Ring ratio without the arm, LPM at code 31 | at most 0.5 | 0 | 0 | 7.3e-05 (slow_hot) | no_arm_lpm |
+| Ring ratio without the arm, LPM at code 31 | at most 0.5 | 2.2e-06 | 0 | 4.9e-04 (slow_hot) | no_arm_lpm |
 | Ring ratio without the arm, HPM | at most 0.5 | 0 | not drawn | 0 | no_arm_hpm |
-| Mode-to-mode pulling, model | at most 250 ppm | 156.8 ppm | 156.5 ppm | 164.1 ppm (slow_cold) | model |
-| Model against transistors, Rn at the searched code | at most 15% | 0.000% | 0.004% | 0.012% (fast_hot) | search |
+| Mode-to-mode pulling, model | at most 250 ppm | 156.7 ppm | 156.5 ppm | 164.0 ppm (slow_cold) | model |
+| Model against transistors, Rn at the searched code | at most 15% | 0.019% | 0.021% | 0.033% (slow_cold) | search |
 | Logic bench failures | 0 | | | 0 | logic |
 | Outputs unknown after reset | 0 | | | 0 | logic |
 | Setup and hold slack of the routed logic, slow and fast corners | at least 0 ns | | | 797.15 ns, 0.09 ns | flow |
 | Routing violations | 0 | | | 0 | flow |
-| Phase noise at 1 kHz, HPM, estimate from .noise (stretch) | at most -125 dBc/Hz | -140.7 dBc/Hz | -140.7 dBc/Hz | -138.8 dBc/Hz (fast_hot) | model |
-| Low-power supply current at tt (stretch) | at most 3 uA | 3.97 uA | 4.33 uA | missed | wake |
+| Phase noise at 1 kHz, HPM, estimate from .noise (stretch) | at most -125 dBc/Hz | -140.7 dBc/Hz | -140.7 dBc/Hz | -138.9 dBc/Hz (fast_hot) | model |
+| Low-power supply current at tt (stretch) | at most 3 uA | 3.09 uA | 3.09 uA | missed | wake |
 | Rb inside its window (project row) | 1 | 1 | 1 | 1 | search |
-| c200 (project rows) | 4 to 28 | 9 | 9 | 6 (slow_cold) to 20 (slow_hot) | search |
+| c200 (project rows) | 4 to 28 | 13 | 13 | 9 (slow_cold) to 24 (slow_hot) | search |
 
-The logic and the flow simulate no process corner, so their figures stand in the last column. The search bench runs the model's search on each corner's and sample's own parameters and prints the start level that it measures on transistors (2.43 to 5.30 uV at XI), the pass boundary Rb that follows from it with the 5632-cycle dwell (205.1 to 240.2 ohm), and the window (Rn(c200 - 2), Rn(c200 + 2)] in which Rb must lie. The searched code is two codes above c200 at every nominal corner, and one or two over the samples. Rn at the searched code spans 224.5 ohm (fast_hot, sample 2) to 397.1 ohm (slow_cold, sample 7). On the schematic the first failing code at tt is 8, one below c200, so the schematic holds code 10 where the extracted core holds 11, which costs 0.36 uA. The LPM current at the hot corners, where the searched code is higher, is 7.07 uA at slow_hot (code 21) and 7.10 uA at fast_hot (code 17), above the 6 uA that the specification states at tt, and is listed in `signoff/pending`. The stretch row of 3 uA for the LPM current is missed (4.33 uA at tt). The HPM current is measured from a preload of 0.32 mA in the arm (about 270 mV on XI). One `signoff sim signoff/winxo.toml idd_hpm --corner tt --at ipreload=0.47m` of the same commit started it at the settled swing (386 mV on XI) and gave 25.07 uA, so the preload does not understate it.
+The logic and the flow simulate no process corner, so their figures stand in the last column. The search bench runs the model's search on each corner's and sample's own parameters and prints the start level that it measures on transistors (2.18 to 5.69 uV at XI), the pass boundary Rb that follows from it with the 5632-cycle dwell (210.7 to 275.1 ohm), and the window (Rn(c200 - 2), Rn(c200 + 2)] in which Rb must lie. The searched code is two codes above c200 at every nominal corner, and one to three over the samples. Rn at the searched code spans 237.3 ohm (slow_hot, sample 3) to 392.5 ohm (slow_cold, sample 4). The LPM current is 3.09 uA at tt (code 15), 2.15 uA at slow_cold (code 12), 4.52 uA at slow_hot (code 25) and 4.94 uA at fast_hot (code 22), so it stays below the 6 uA that the specification states at tt at every corner. The stretch row of 3 uA is missed by 0.09 uA at tt after three recorded attempts (see `doc/failures.md`). The HPM current is measured from a preload of 0.32 mA in the arm (about 270 mV on XI). One `signoff sim signoff/winxo.toml idd_hpm --corner tt --at ipreload=0.47m` of commit a51f1f3, whose HPM circuits are the same, started it at the settled swing (386 mV on XI) and gave 25.07 uA against 25.14 uA, so the preload does not understate it.
 
 ### Layout
 
 ![gm_lpm layout](layout/gm_lpm.png)
 
-gm_lpm is drawn by `layout/gm_lpm.py` from the kit's PCells in 132.9 by 79.9 um (10,622 um2, of which the MIM capacitors take about 45%). The twenty tail fingers sit in one row in one orientation with a dummy at each end, and each stage's units are spread along it. The three rhigh loads stand side by side. The layout passes the kit's DRC and LVS in the sign-off run, and its extracted wiring adds 182 fF, 3.9 fF of it on XI and 5.4 fF on XO.
+gm_lpm is drawn by `layout/gm_lpm.py` from the kit's PCells in 132.9 by 79.9 um (10,622 um2, of which the MIM capacitors take about 45%). The twenty tail fingers sit in one row in one orientation with a dummy at each end, and each stage's units are spread along it. The three rhigh loads stand side by side. The layout passes the kit's DRC and LVS in the sign-off run, and its extracted wiring adds 182 fF, 3.9 fF of it on XI and 5.5 fF on XO.
 
 ### Mode changes
 
-`make mode-change CORNER=...` runs the whole core on the schematic with the search logic through d_cosim: HPM settled at the searched code, HP low, the 320-cycle mode quench with the bank connected, LPM at the held code, then HP high again. One run takes about 36 minutes of CPU time.
+`make mode-change CORNER=...` runs the whole core on the schematic with the search logic through d_cosim: HPM settled at the searched code, HP low, the 320-cycle mode quench with the bank connected, LPM at the held code, then HP high again. One run takes about 35 minutes of CPU time.
 
 | | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Held code | 10, HOLD 1 | 8, HOLD 1 | 17, HOLD 1 |
+| Held code | 15, HOLD 1 | 12, HOLD 1 | 22, HOLD 1 |
 | XI in HPM before the change | 269 mV | 253 mV | 279 mV |
 | Smallest XI, HPM to LPM | 21.1 mV | 27.0 mV | 16.4 mV |
-| XI when LPM starts | 47.5 mV | 61.7 mV | 36.2 mV |
-| LPM growth after the change (1280 cycles) | 1.0498, 69 ohm | 1.0139, 20 ohm | 1.1026, 138 ohm |
-| Smallest XI, LPM to HPM | 25.9 mV | 30.5 mV | 22.6 mV |
-| HPM growth after the return (639 cycles) | 1.1744, 454 ohm | 1.1729, 450 ohm | 1.1714, 447 ohm |
-| XI, lowest and highest | -0.198 to 0.983 V | -0.205 to 0.882 V | -0.169 to 0.993 V |
-| XO, lowest and highest | -0.188 to 1.000 V | -0.187 to 0.991 V | -0.162 to 1.051 V |
-| Plate of XI, lowest and highest | -0.059 to 0.982 V | -0.072 to 0.881 V | -0.046 to 0.989 V |
-| Plate of XO, lowest and highest | -0.006 to 0.998 V | -0.011 to 0.989 V | -0.008 to 1.048 V |
+| XI when LPM starts | 47.5 mV | 61.7 mV | 36.3 mV |
+| LPM growth after the change (1280 cycles) | 1.0248, 35 ohm | 0.9973, -3.8 ohm | 1.0657, 90 ohm |
+| LPM margin expected from the block sweep at that swing | 43 ohm | -5.8 ohm | 90 ohm |
+| Smallest XI, LPM to HPM | 24.9 mV | 29.7 mV | 21.3 mV |
+| HPM growth after the return (639 cycles) | 1.1747, 455 ohm | 1.1733, 451 ohm | 1.1718, 448 ohm |
+| XI, lowest and highest | -0.201 to 1.046 V | -0.205 to 0.949 V | -0.168 to 1.078 V |
+| XO, lowest and highest | -0.190 to 1.088 V | -0.187 to 1.059 V | -0.161 to 1.145 V |
+| Plate of XI, lowest and highest | -0.059 to 1.045 V | -0.073 to 0.948 V | -0.046 to 1.075 V |
+| Plate of XO, lowest and highest | -0.007 to 1.086 V | -0.011 to 1.058 V | -0.008 to 1.141 V |
 | Allowed range | -0.3 to 1.50 V | -0.3 to 1.38 V | -0.3 to 1.62 V |
-| CPU time | 36 min | 36 min | 36 min |
+| CPU time | 35 min | 35 min | 34 min |
 
-Every node stays within its range at the three corners, and the LPM envelope grows after the change at each of them. The quench damps the crystal with both gm off and the bank connected, so the swing is smallest at the end of the quench, about a tenth of the HPM swing. These runs were made on the present design before the sign-off run, and the tt run was repeated on commit a51f1f3 with the same figures (the schematic's search holds code 10 at tt, where the extracted core holds 11).
+Every node stays within its range at the three corners, and the logic holds its code through LPM. The quench damps the crystal with both gm off and the bank connected, so the swing is smallest at the end of the quench, about a tenth of the HPM swing. At tt and fast_hot the LPM envelope grows after the change. At slow_cold LPM starts at 61.7 mV, just above its steady swing at code 12, where the block sweep expects -5.8 ohm, so the envelope settles slowly towards that swing (0.9973 over 1280 cycles) and the crystal keeps running. These runs were made on the circuits of commit 6d96e5d, three at once beside other runs.
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench (search, rn_core, rn_hpm, no_arm_lpm and no_arm_hpm, gm_lpm extracted) once at five crossings of the ranges. Every row was met at every crossing. The first run could not simulate no_arm_hpm at ss, -20 C and 1.32 V, whose HPM operating point failed. The HPM bench now converges there, and that case is a row of its own in the sign-off run. The table is from the second run, made before gm_hpm took QUENCH, which changes none of these benches because QUENCH is low in every HPM deck and HPE is low in every search state.
+`make crossings` runs each block's shortest bench (search, rn_core, rn_hpm, no_arm_lpm and no_arm_hpm, gm_lpm extracted) once at five crossings of the ranges. Every row was met at every crossing. The first run, on an earlier design, could not simulate no_arm_hpm at ss, -20 C and 1.32 V, whose HPM operating point failed. The HPM bench now converges there, and that case is a row of its own in the sign-off run. The table is from a run on the circuits of commit 6d96e5d.
 
 | Crossing | c200, searched code | Rn at the searched code | Rb | rn_core | rn_hpm | no_arm_lpm | no_arm_hpm |
 |---|---|---|---|---|---|---|---|
-| ss, -20 C, 1.32 V, passives wcs | 6, 7 | 357.6 ohm | 223.6 ohm | 2269 ohm | 531.6 ohm | 6.9e-07 | 0 |
-| ff, 70 C, 1.08 V, passives bcs | 17, 18 | 231.7 ohm | 209.1 ohm | 499 ohm | 495.2 ohm | 0 | 0 |
-| ss, -20 C, 1.08 V, passives bcs | 11, 12 | 274.1 ohm | 211.4 ohm | 922 ohm | 627.0 ohm | 7.1e-06 | 0 |
-| ff, -20 C, 1.32 V, passives wcs | 5, 6 | 334.4 ohm | 225.4 ohm | 2397 ohm | 526.5 ohm | 0 | 0 |
-| ff, 70 C, 1.32 V, passives wcs | 9, 10 | 290.9 ohm | 220.6 ohm | 1381 ohm | 406.3 ohm | 0 | 0 |
+| ss, -20 C, 1.32 V, passives wcs | 8, 10 | 360.2 ohm | 267.1 ohm | 2262 ohm | 531.5 ohm | 0 | 0 |
+| ff, 70 C, 1.08 V, passives bcs | 22, 24 | 249.2 ohm | 223.2 ohm | 401.5 ohm | 495.1 ohm | 0 | 0 |
+| ss, -20 C, 1.08 V, passives bcs | 14, 16 | 276.8 ohm | 234.2 ohm | 842.6 ohm | 626.9 ohm | 1.1e-04 | 0 |
+| ff, -20 C, 1.32 V, passives wcs | 8, 10 | 392.8 ohm | 264.5 ohm | 2310 ohm | 526.4 ohm | 0 | 0 |
+| ff, 70 C, 1.32 V, passives wcs | 12, 14 | 293.4 ohm | 241.4 ohm | 1169 ohm | 406.2 ohm | 0 | 0 |
 
 ## Getting started
 
@@ -103,7 +104,7 @@ make test        # the logic's short test and the measurement tests
 
 | Target | What it runs |
 |---|---|
-| `make mode-change CORNER=...` | HPM to LPM and back on transistors, about 36 minutes |
+| `make mode-change CORNER=...` | HPM to LPM and back on transistors, about 35 minutes |
 | `make crossings` | each block's shortest bench at five crossings of the ranges |
 | `make hpm-power-up` | HPM power-up at slow_cold from two starting states |
 | `make preload-sweep` | the wake bench with the preload at 0.85 and 1.15 of its value |
@@ -172,29 +173,29 @@ The search runs as an envelope at the crystal's true Q, as the logic does. From 
 
 The model bench takes the load capacitance of each mode from two AC admittance runs of the whole top at 16 MHz with the crystal removed, CL = C1 C2 / (C1 + C2) + C12, and the pulling from f = fs (1 + Cm / (2 (C0 + CL))). LPM is taken at codes 0 and 31, and the larger pulling is printed. The HPM phase noise is an estimate from .noise, because ngspice has no periodic noise analysis. The open-circuit noise across the arm's port in HPM and the 4kT Rm of the arm give the noise density S in series with the arm, and driven runs give the motional current I at which HPM's large-signal Rn falls to Rm. Leeson's formula then gives L(f) = S / (I R)^2 (1 + (fs / (2 Q f))^2), with R = Rm plus the loss that the HPM node conductances put in series with the arm and Q = w Lm / R. Flicker noise is left out, since .noise gives no upconversion. The kit's rhigh and rppd resistors make their thermal noise in .noise (within 0.3% of 4kTR in a test at tt), so the estimate includes them.
 
-`make model` runs both benches at the four nominal corners outside the sign-off and writes `tests/cases/logic/model_<corner>.txt` for the logic bench. A table gives the model's small-signal growth and start level at each code. The logic bench's envelope has no compression, so each table expects the code that the model's search gives on the table itself, and its comment lines give the model's own code as well. At tt the two differ (11 with compression, 10 on the table), because the compression lowers the growth of code 9 just enough that it misses the trip.
+`make model` runs both benches at the four nominal corners outside the sign-off and writes `tests/cases/logic/model_<corner>.txt` for the logic bench. A table gives the model's small-signal growth and start level at each code. The logic bench's envelope has no compression, so each table expects the code that the model's search gives on the table itself, and its comment lines give the model's own code as well. At tt, slow_cold and fast_hot the table's code is one below the model's own (14 against 15, 11 against 12, 21 against 22), because the compression lowers the growth of the model's first failing code (13 at tt) just enough that it misses the trip, while on the table, without compression, that code passes. At slow_hot both give 25.
 
 ### Model figures
 
-From the search and model benches of the sign-off run above (commit a51f1f3), gm_lpm extracted and the other blocks on the schematic. `make model` gives the same figures.
+From the search and model benches of the sign-off run above (commit 6d96e5d), gm_lpm extracted and the other blocks on the schematic. `make model` on the same design gave the same codes and errors.
 
 | Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| c200 on transistors | 9 | 6 | 19 | 15 |
-| First failing code, model | 9 | 6 | 19 | 15 |
-| Searched code, model | 11 | 8 | 21 | 17 |
-| Rn at the searched code, transistors | 307.07 ohm | 348.12 ohm | 243.04 ohm | 250.38 ohm |
-| Rn at the searched code, model | 307.08 ohm | 348.14 ohm | 243.06 ohm | 250.41 ohm |
-| Model error | 0.004% | 0.004% | 0.009% | 0.012% |
-| Rb | 217.7 ohm | 239.0 ohm | 214.0 ohm | 211.0 ohm |
-| CL in HPM | 5.067 pF | 5.365 pF | 4.766 pF | 4.769 pF |
-| CL in LPM (code 0) | 2.074 pF | 2.073 pF | 2.074 pF | 2.076 pF |
-| Pulling | 156.5 ppm | 164.1 ppm | 148.1 ppm | 147.9 ppm |
-| HPM swing on XI | 380 mV | 403 mV | 407 mV | 329 mV |
-| Loaded Q | 61,400 | 61,900 | 59,100 | 59,000 |
-| Phase noise at 1 kHz, HPM, estimate | -140.7 dBc/Hz | -142.1 dBc/Hz | -140.6 dBc/Hz | -138.8 dBc/Hz |
+| c200 on transistors | 13 | 10 | 23 | 20 |
+| First failing code, model | 13 | 10 | 23 | 20 |
+| Searched code, model | 15 | 12 | 25 | 22 |
+| Rn at the searched code, transistors | 300.97 ohm | 377.90 ohm | 244.17 ohm | 262.79 ohm |
+| Rn at the searched code, model | 301.04 ohm | 378.02 ohm | 244.17 ohm | 262.83 ohm |
+| Model error | 0.021% | 0.033% | 0.000% | 0.012% |
+| Rb | 231.2 ohm | 273.6 ohm | 224.6 ohm | 220.9 ohm |
+| CL in HPM | 5.067 pF | 5.366 pF | 4.766 pF | 4.769 pF |
+| CL in LPM (code 0) | 2.074 pF | 2.074 pF | 2.074 pF | 2.077 pF |
+| Pulling | 156.5 ppm | 164.0 ppm | 148.1 ppm | 147.9 ppm |
+| HPM swing on XI | 381 mV | 404 mV | 410 mV | 332 mV |
+| Loaded Q | 61,400 | 61,900 | 59,100 | 59,100 |
+| Phase noise at 1 kHz, HPM, estimate | -140.7 dBc/Hz | -142.1 dBc/Hz | -140.6 dBc/Hz | -138.9 dBc/Hz |
 
-Over the eight mismatch samples of each corner (32 runs of the same sign-off run) the model holds one or two codes above c200 in every sample, Rn at the searched code is 224.5 ohm (fast_hot, sample 2) to 397.1 ohm (slow_cold, sample 7) on transistors, Rb lies in its window in every sample, and the model error is at most 0.093% (slow_cold, sample 1). The model's small-signal Rn agrees so closely because its parameters come from the same netlist at 16 MHz. Its error lies in the interpolation of the node admittances between the measured codes, which reaches about 1% near code 5 at tt.
+Over the eight mismatch samples of each corner (32 runs of the same sign-off run) the model holds one to three codes above c200 in every sample, Rn at the searched code is 237.3 ohm (slow_hot, sample 3) to 392.5 ohm (slow_cold, sample 4) on transistors, Rb lies in its window in every sample, and the model error is at most 0.067%. The model's small-signal Rn agrees so closely because its parameters come from the same netlist at 16 MHz. Its error lies in the interpolation of the node admittances between the measured codes, which reaches 0.3 ohm (about 1% of a small Rn) near codes 3 to 5 at tt.
 
 The stage sweep adds about 12 s to a search run (197 s at tt, 203 to 237 s at slow_cold with three runs at once, one `signoff sim` each), and the model bench takes 12 to 13 s a corner.
 

@@ -30,7 +30,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 2. The same with a four-unit DAC output diode, which halves the stage current of a code: c200 9 at slow_cold, 12 at tt and 22 at slow_hot, but 3.19 uA at tt (code 14) and 4.85 uA at slow_hot (code 24), because the DAC's own branches now carried twice their share against the stages.
 3. A fourteen-unit reference instead, with the two-unit output diode, so the DAC branches and the stages both halve: 2.98 uA at tt (code 14), 2.05 uA at slow_cold (code 11), 4.50 uA at slow_hot (code 24). The 8u input of stage 3 is too tall for the drawn device row, and its gate put the stage 2 pole at 38 MHz at slow_cold (51 MHz at tt).
 
-The design keeps the third attempt with stage 3's input at 2u/0.13u, which fits the row and loads gate3 less: 3.09 uA at tt (code 15), 2.16 uA at slow_cold (code 12) and 4.52 uA at slow_hot (code 25) on the schematic, with the stage 2 pole at 79 MHz at tt and 59 MHz at slow_cold. The hot corners are now below 6 uA. The stretch row of 3 uA at tt stays missed by about 0.1 uA. The detector's copy of the reference takes six of the fourteen units, so its current is unchanged.
+The design keeps the third attempt with stage 3's input at 2u/0.13u, which fits the row and loads gate3 less: 3.09 uA at tt (code 15), 2.16 uA at slow_cold (code 12) and 4.52 uA at slow_hot (code 25) on the schematic, with the stage 2 pole at 79 MHz at tt and 59 MHz at slow_cold. In the sign-off run of commit 6d96e5d, gm_lpm extracted, the wake bench draws 3.09 uA at tt, 2.15 uA at slow_cold, 4.52 uA at slow_hot and 4.94 uA at fast_hot, so every corner is below 6 uA. The stretch row of 3 uA at tt stays missed by 0.09 uA. The detector's copy of the reference takes six of the fourteen units, so its current is unchanged. Wide inputs once capped the LPM swing below the detector's reach (the first entry of this section). The search now judges each code by the model's envelope with the compression taken from large-signal Rn, and it still holds c200 + 2 at every nominal corner of the sign-off run.
 
 ## gm_hpm and load_bank
 
