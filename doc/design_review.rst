@@ -156,8 +156,8 @@ Review of the plan
        over the plan's 2 minutes, because it now adds the release transient and the
        noise run. The model's stage sweep adds 9 to 13 s to each search run and the
        model bench takes 12 to 13 s a corner (``signoff sim``, three runs at once). CI
-       total printed by ``.ci/run`` on a clean clone of commit 6d96e5d: 1760 s, with
-       three mode-change runs on the same machine.
+       total printed by ``.ci/run`` on a clean clone of commit 92b2789: 1322 s, with
+       nothing else running (1760 s for commit 6d96e5d beside three mode-change runs).
    * - S1
      - Each HPM to LPM change quenched for 1024 cycles and let the crystal restart for
        about 7 ms, so the sleep clock lost about 8000 ppm over a 1 s sleep.

@@ -9,11 +9,11 @@ xquench_invert_n quench_bar QUENCH VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; minimum
 xquench_invert_p quench_bar QUENCH VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; minimum size, drives gates only
 
 * stage 1
-xload1 VDD drain1 VSS rhigh w=0.5u l=40u                   ; 118 kohm, gain 2.2 at tt and code 15, pole 100 MHz at tt
+xload1 VDD drain1 VSS rhigh w=0.5u l=40u                   ; 118 kohm, gain 2.2 at tt and code 15, pole 100 MHz extracted
 xinput1 drain1 XI source1 VSS sg13_lv_nmos w=2u l=0.5u     ; wide, so nearly weak inversion: more gm for each uA
 xbypass1 source1 VSS cap_cmim w=32u l=32u                  ; 1.5 pF, source corner near 2 MHz
 xenable1 source1 LPE tail1 VSS sg13_lv_nmos w=1u l=0.13u   ; drops a few mV, keeps tail1 VGS clean
-xtail1 tail1 VB VSS VSS sg13_lv_nmos w=5u l=2u ng=5        ; five 1u/2u units against two in the DAC diode, 36 nA a code
+xtail1 tail1 VB VSS VSS sg13_lv_nmos w=5u l=2u ng=5        ; five 1u/2u units against two in the DAC diode, 5/2 of the DAC sum
 
 * stage 2
 xload2 VDD drain2 VSS rhigh w=0.5u l=40u                   ; 118 kohm, gain near 2 at tt

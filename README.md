@@ -22,7 +22,7 @@ Winxo is a dual-mode 16 MHz crystal-oscillator core for IHP SG13G2. It is the re
 
 ## Results
 
-The figures come from the sign-off run that `.ci/run` made on a clean clone of commit 6d96e5d (SIGNOFF PASS for gm_lpm and SIGNOFF PASS for winxo), except the schematic column, which is one `signoff sim signoff/winxo.toml search wake model rn_hpm idd_hpm no_arm_hpm no_arm_lpm --corner tt --schematic --samples 0` of the same circuits. In the sign-off run gm_lpm is its extracted layout and the other blocks are schematics with estimated wire loads. The typical corner is tt at 1.2 V and 27 C. The worst value is over the four corners of the limits (tt, slow_cold, slow_hot and fast_hot), with eight mismatch samples each where the row asks for them.
+The figures come from the sign-off run that `.ci/run` made on a clean clone of commit 92b2789 (SIGNOFF PASS for gm_lpm and SIGNOFF PASS for winxo, 1322 s in all on 8 cores; the run of commit 6d96e5d, whose circuits are the same, gave the same values), except the schematic column, which is one `signoff sim signoff/winxo.toml search wake model rn_hpm idd_hpm no_arm_hpm no_arm_lpm --corner tt --schematic --samples 0` of the same circuits. In the sign-off run gm_lpm is its extracted layout and the other blocks are schematics with estimated wire loads. The typical corner is tt at 1.2 V and 27 C. The worst value is over the four corners of the limits (tt, slow_cold, slow_hot and fast_hot), with eight mismatch samples each where the row asks for them.
 
 | Figure | Limit | Schematic, tt | Extracted, tt | Worst of the corners | Bench |
 |---|---|---|---|---|---|
@@ -46,7 +46,7 @@ The figures come from the sign-off run that `.ci/run` made on a clean clone of c
 | Rb inside its window (project row) | 1 | 1 | 1 | 1 | search |
 | c200 (project rows) | 4 to 28 | 13 | 13 | 9 (slow_cold) to 24 (slow_hot) | search |
 
-The logic and the flow simulate no process corner, so their figures stand in the last column. The search bench runs the model's search on each corner's and sample's own parameters and prints the start level that it measures on transistors (2.18 to 5.69 uV at XI), the pass boundary Rb that follows from it with the 5632-cycle dwell (210.7 to 275.1 ohm), and the window (Rn(c200 - 2), Rn(c200 + 2)] in which Rb must lie. The searched code is two codes above c200 at every nominal corner, and one to three over the samples. Rn at the searched code spans 237.3 ohm (slow_hot, sample 3) to 392.5 ohm (slow_cold, sample 4). The LPM current is 3.09 uA at tt (code 15), 2.15 uA at slow_cold (code 12), 4.52 uA at slow_hot (code 25) and 4.94 uA at fast_hot (code 22), so it stays below the 6 uA that the specification states at tt at every corner. The stretch row of 3 uA is missed by 0.09 uA at tt after three recorded attempts (see `doc/failures.md`). The HPM current is measured from a preload of 0.32 mA in the arm (about 270 mV on XI). One `signoff sim signoff/winxo.toml idd_hpm --corner tt --at ipreload=0.47m` of commit a51f1f3, whose HPM circuits are the same, started it at the settled swing (386 mV on XI) and gave 25.07 uA against 25.14 uA, so the preload does not understate it.
+The logic and the flow simulate no process corner, so their figures stand in the last column. The search bench runs the model's search on each corner's and sample's own parameters and prints the start level that it measures on transistors (2.18 to 5.69 uV at XI), the pass boundary Rb that follows from it with the 5632-cycle dwell (210.7 to 275.1 ohm), and the window (Rn(c200 - 2), Rn(c200 + 2)] in which Rb must lie. The searched code is two codes above c200 at every nominal corner, and one to three over the samples. Rn at the searched code spans 237.3 ohm (slow_hot, sample 3) to 392.5 ohm (slow_cold, sample 4). The LPM current is 3.09 uA at tt (code 15), 2.15 uA at slow_cold (code 12), 4.52 uA at slow_hot (code 25) and 4.94 uA at fast_hot (code 22), so it stays below the 6 uA that the specification states at tt at every corner. The stretch row of 3 uA is missed by 0.09 uA at tt after three recorded attempts (Design failures, gm_lpm). The HPM current is measured from a preload of 0.32 mA in the arm (about 270 mV on XI). One `signoff sim signoff/winxo.toml idd_hpm --corner tt --at ipreload=0.47m` of commit a51f1f3, whose HPM circuits are the same, started it at the settled swing (386 mV on XI) and gave 25.07 uA against 25.14 uA, so the preload does not understate it.
 
 ### Layout
 
@@ -177,7 +177,7 @@ The model bench takes the load capacitance of each mode from two AC admittance r
 
 ### Model figures
 
-From the search and model benches of the sign-off run above (commit 6d96e5d), gm_lpm extracted and the other blocks on the schematic. `make model` on the same design gave the same codes and errors.
+From the search and model benches of the sign-off run above (commit 92b2789), gm_lpm extracted and the other blocks on the schematic. `make model` on the same design gave the same codes and errors.
 
 | Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
