@@ -24,7 +24,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **The DAC range left little room at slow_hot.** With a nine-unit reference the searched code reached 25 at slow_hot, so the drawn core's wiring could push the guard past code 31. A seven-unit reference widens the unit to 28.6 nA, which moves c200 to 6 at slow_cold and 19 at slow_hot (nominal samples), and the detector's copy takes three of the seven units.
 
-**The LPM current passed 6 uA at the hot corners and missed the 3 uA stretch row at tt.** With 0.5u/0.5u inputs in stages 1 and 2 and 2u/0.5u in stage 3, the stages ran in moderate inversion at about 17 to 21 uS/uA, and the wake bench drew 4.33 uA at tt (code 11), 7.07 uA at slow_hot (code 21) and 7.10 uA at fast_hot (code 17), gm_lpm extracted. Each attempt below is one `signoff sim signoff/winxo.toml wake` on the schematic, nominal samples, with the search logic and the model's search unchanged.
+**The LPM current passed 6 uA at the hot corners and missed the 3 uA stretch row at tt.** With 0.5u/0.5u inputs in stages 1 and 2 and 2u/0.5u in stage 3, the stages ran in moderate inversion, and the wake bench drew 4.33 uA at tt (code 11), 7.07 uA at slow_hot (code 21) and 7.10 uA at fast_hot (code 17), gm_lpm extracted. Each attempt below is one `signoff sim signoff/winxo.toml wake` on the schematic, nominal samples, with the search logic and the model's search unchanged.
 
 1. Inputs four times wider (2u/0.5u, 2u/0.5u, 8u/0.5u): 2.98 uA at tt (code 7) and 4.83 uA at slow_hot (code 13). Rn then rose by 130 ohm a code near c200 at slow_cold, where c200 fell to 5, so one code was no longer a small step and the guard of two codes cost more current than needed.
 2. The same with a four-unit DAC output diode, which halves the stage current of a code: c200 9 at slow_cold, 12 at tt and 22 at slow_hot, but 3.19 uA at tt (code 14) and 4.85 uA at slow_hot (code 24), because the DAC's own branches now carried twice their share against the stages.
