@@ -357,6 +357,11 @@ def load_capacitances(runs):
     return {mode: (min(values), max(values)) if values else None for mode, values in found.items()}
 
 
+def drive_power_uw(current):
+    """Power that a peak motional current in amperes dissipates in Rm, in uW."""
+    return current ** 2 * crystal.RM / 2 * 1e6
+
+
 def drive_level(runs, readme_amplitude=None):
     """HPM crystal drive level at tt from the idd_hpm deck.
 
@@ -379,7 +384,7 @@ def drive_level(runs, readme_amplitude=None):
             return None
         current = amplitude * 1e-3 / transimpedance
         return {"amplitude_mv": amplitude, "current_ua": current * 1e6,
-                "power_uw": current ** 2 * crystal.RM / 2 * 1e6, "origin": origin}
+                "power_uw": drive_power_uw(current), "origin": origin}
     return None
 
 
@@ -391,7 +396,7 @@ def settled_drive(runs):
         swing = run.figures.get("hpm_xi_mv")
         if run.sample is None and current is not None and swing is not None:
             found[run.corner] = {"amplitude_mv": swing, "current_ua": current,
-                                 "power_uw": (current * 1e-6) ** 2 * crystal.RM / 2 * 1e6}
+                                 "power_uw": drive_power_uw(current * 1e-6)}
     return found
 
 
@@ -1065,10 +1070,12 @@ class Datasheet:
             + table(["Mode", "Row", "Rn / Rm", "Worst Rn in the run", "Largest Rm"], lines) + "\n"
         )
 
-        # Drive level in HPM
-        readme = readme_hpm_amplitude()
-        drive = drive_level(self.runs, readme)
+        # Drive level in HPM, from the model bench or else from the idd_hpm deck and the README
         settled = settled_drive(self.runs)
+        readme = drive = None
+        if not settled:
+            readme = readme_hpm_amplitude()
+            drive = drive_level(self.runs, readme)
         if settled:
             worst = max(settled, key=lambda corner: settled[corner]["power_uw"])
             typical = settled.get("tt", settled[worst])
@@ -1219,7 +1226,7 @@ class Datasheet:
             f"{WARM_RN['hot_ohm']:.0f} ohm between {WARM_RN['cold_temp']} and {WARM_RN['hot_temp']} C, to "
             f"{share:.2f} of its value (`make rn MODE=lpm CODE={WARM_RN['code']} CORNER=tt` with and without "
             f"`TEMP={WARM_RN['hot_temp']}`, schematic), which is "
-            f"{'below' if WARM_RN['hot_ohm'] < 200 else 'not far above'} the 200 ohm that the specification asks for. The "
+            f"{'below' if WARM_RN['hot_ohm'] < 200 else 'above'} the 200 ohm that the specification asks for. The "
             "guard of two codes does not cover such a change, so you should search again (pulse START in LPM) after "
             "a large rise in temperature.\n"
         )
