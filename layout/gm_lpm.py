@@ -1,13 +1,6 @@
-# gm_lpm layout, drawn to build/gds/gm_lpm.gds with its picture layout/gm_lpm.png
+# gm_lpm layout
 
-import os
-import sys
-
-kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
-sys.path[:0] = [kit, kit + "/pycell4klayout-api/source/python"]
-
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+from draw import Canvas, db
 
 # Device sizes, as in the schematic
 TAIL_UNIT = ("1u", "2u")
@@ -35,136 +28,15 @@ NMOS_ROW = [
 ]
 LOAD_SWITCH = ("1u", "0.13u")
 
-# Layers drawn outside the PCells
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
-    "Metal4": (50, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
-    "Metal2.text": (10, 25),
-}
-
 # Wiring pitch and widths
 PITCH = 0.9
 WIRE = 0.3
 WIDE = 0.6
 WIDE_NETS = {"XI", "XO", "VDD", "VSS"}
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("gm_lpm")
-
-
-def layer(name):
-    number, datatype = LAYERS[name]
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if info.layer == number and info.datatype == datatype:
-            return index
-    return layout.layer(number, datatype)
-
-
-def box(name, x1, y1, x2, y2):
-    top.shapes(layer(name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def width(net):
-    return WIDE if net in WIDE_NETS else WIRE
-
-
-def pcell(kind, x, y, **params):
-    cell = layout.create_cell(kind, "SG13_dev", params)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-    return cell
-
-
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-
-
-def via(x, y, bottom, top_layer, columns=1, rows=1):
-    pcell("via_stack", x, y, b_layer=bottom, t_layer=top_layer, vn_columns=columns, vn_rows=rows)
-    # Pad the stack's metals to their minimum area
-    if bottom in METALS:
-        for name in METALS[METALS.index(bottom):METALS.index(top_layer) + 1 if top_layer in METALS else None]:
-            if name == "Metal2":
-                box(name, x - 0.25, y - 0.15, x + 0.25, y + 0.15)
-            elif name == "Metal3":
-                box(name, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
-            elif name != "Metal1":
-                box(name, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
-class Device:
-    def __init__(self, kind, **params):
-        self.cell = layout.create_cell(kind, "SG13_dev", params)
-        self.x, self.y = 0.0, 0.0
-
-    def place(self, x, y):
-        self.x, self.y = x, y
-        top.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(x, y)))
-        return self
-
-    def boxes(self, name):
-        found = set()
-        iterator = self.cell.begin_shapes_rec(layer(name))
-        while not iterator.at_end():
-            shape = iterator.shape()
-            if not shape.is_text():
-                found.add(shape.dbbox().transformed(iterator.dtrans()).moved(self.x, self.y))
-            iterator.next()
-        return sorted(found, key=lambda item: (item.left, item.bottom))
-
-    def strips(self):
-        return [item for item in self.boxes("Metal1") if item.height() > 0.2]
-
-    def active(self):
-        result = db.DBox()
-        for item in self.boxes("Activ"):
-            result += item
-        return result
-
-    def gate_contact(self):
-        # Extend the gate to a contact above the active area
-        gate = self.boxes("GatPoly")[0]
-        top_edge = self.active().top
-        x, y = gate.center().x, top_edge + 0.35
-        box("GatPoly", gate.left, top_edge, gate.right, y)
-        via(x, y, "GatPoly", "Metal1")
-        return x, y
-
-
-def riser(x, y_from, y_to):
-    box("Metal1", x - 0.08, y_from, x + 0.08, y_to)
-    via(x, y_to, "Metal1", "Metal2")
-
-
-# Metal2 tracks, each spanning the points that join it
-class Tracks:
-    def __init__(self):
-        self.points = {}
-
-    def add(self, net, y, x):
-        self.points.setdefault((net, y), []).append(x)
-
-    def draw(self):
-        for (net, y), xs in self.points.items():
-            half = width(net) / 2
-            box("Metal2", min(xs) - 0.25, y - half, max(xs) + 0.25, y + half)
-
-
-tracks = Tracks()
-
-
-def column(net, x, y1, y2):
-    # Join two Metal2 tracks with a Metal3 column
-    half = width(net) / 2
-    box("Metal3", x - half, min(y1, y2) - 0.2, x + half, max(y1, y2) + 0.2)
-    for y in (y1, y2):
-        via(x, y, "Metal2", "Metal3")
-        tracks.add(net, y, x)
-
-
-def label(net, x, y):
-    top.shapes(layer("Metal2.text")).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
-
+canvas = Canvas("gm_lpm", WIDE_NETS, WIRE, WIDE)
+box, pcell, via, riser, column, label = canvas.box, canvas.pcell, canvas.via, canvas.riser, canvas.column, canvas.label
+Device = canvas.device
 
 # Rows and channels, bottom to top
 TAIL_PITCH = 3.3
@@ -193,7 +65,7 @@ for index, kind in enumerate(TAIL_ROW):
         box("Metal1", drain.left, RAIL_Y + 0.3, drain.right, 0.05)
         continue
     riser(drain.center().x, 0.95, TAIL_TRACK[kind])
-    tracks.add("tail" + kind, TAIL_TRACK[kind], drain.center().x)
+    canvas.track("tail" + kind, TAIL_TRACK[kind], drain.center().x)
 
 # Tie the substrate along the row
 row_right = units[-1][1].active().right
@@ -219,7 +91,7 @@ box("GatPoly", vb_left - 0.24, BAR_Y[0], vb_right + 0.24, BAR_Y[1])
 for x in (vb_left, vb_right):
     via(x, sum(BAR_Y) / 2, "GatPoly", "Metal1")
     riser(x, sum(BAR_Y) / 2, VB_Y)
-    tracks.add("VB", VB_Y, x)
+    canvas.track("VB", VB_Y, x)
 label("VB", vb_left, VB_Y)
 
 # Place the row of switches, inputs and control inverters
@@ -242,7 +114,7 @@ for name, kind, w, l, left_net, gate_net, right_net in NMOS_ROW:
         # Tie the NWell at the end of the PMOS group
         pcell("ntap1", cursor, ROW_Y, w="1u", l="0.78u")
         riser(cursor + 0.5, ROW_Y + 0.39, LOWER[3])
-        tracks.add("VDD", LOWER[3], cursor + 0.5)
+        canvas.track("VDD", LOWER[3], cursor + 0.5)
         nwell[1] = cursor + 1.6
         cursor = nwell[1] + 1.2
     device = Device(kind, w=w, l=l, ng="1")
@@ -271,10 +143,10 @@ for name, (device, left_net, gate_net, right_net) in row.items():
         x = strip.center().x
         y = TAIL_TRACK[net[-1]] if net.startswith("tail") else LOWER_TRACK[net]
         riser(x, ROW_Y + 0.05, y)
-        tracks.add(net, y, x)
+        canvas.track(net, y, x)
     x, y = device.gate_contact()
     riser(x, y, GATE_TRACK[gate_net])
-    tracks.add(gate_net, GATE_TRACK[gate_net], x)
+    canvas.track(gate_net, GATE_TRACK[gate_net], x)
 
 # Cover the PMOS group and its tie with NWell
 box("NWell", nwell[0], ROW_Y - 0.6, nwell[1], ROW_Y + 2.1)
@@ -311,14 +183,14 @@ bottom_nets = {0: "XI", 1: "XI", GATE_BIAS[2]: "gate3", GATE_BIAS[2] + 1: "XO", 
 for index, net in bottom_nets.items():
     point = bottoms[index]
     riser(point.x, point.y, BOTTOM_TRACK[net])
-    tracks.add(net, BOTTOM_TRACK[net], point.x)
+    canvas.track(net, BOTTOM_TRACK[net], point.x)
 
 # Take the quench resistor's upper end down to the switches
 quench_x = tops[0].x
 via(quench_x, tops[0].y, "Metal1", "Metal3")
 box("Metal3", quench_x - WIRE / 2, LOWER_TRACK["quench_mid"] - 0.2, quench_x + WIRE / 2, tops[0].y + 0.2)
 via(quench_x, LOWER_TRACK["quench_mid"], "Metal2", "Metal3")
-tracks.add("quench_mid", LOWER_TRACK["quench_mid"], quench_x)
+canvas.track("quench_mid", LOWER_TRACK["quench_mid"], quench_x)
 
 # Wire the top ends to the supply and the stage 3 load switch
 print("gm_lpm: load switch")
@@ -328,26 +200,26 @@ switch_y = SUPPLY_TRACK["load3"] + 1.4
 load3_top = tops[GATE_BIAS[2] + 1]
 for index in (GATE_BIAS[2] + 2, GATE_BIAS[2] + 3):
     riser(tops[index].x, tops[index].y, SUPPLY_TRACK["VDD"])
-    tracks.add("VDD", SUPPLY_TRACK["VDD"], tops[index].x)
+    canvas.track("VDD", SUPPLY_TRACK["VDD"], tops[index].x)
 riser(load3_top.x, load3_top.y, SUPPLY_TRACK["load3"])
-tracks.add("load3", SUPPLY_TRACK["load3"], load3_top.x)
+canvas.track("load3", SUPPLY_TRACK["load3"], load3_top.x)
 
 switch = Device("pmos", w=LOAD_SWITCH[0], l=LOAD_SWITCH[1], ng="1").place(load3_top.x - 2.0, switch_y)
 drain, source = switch.strips()
 riser(drain.center().x, switch_y + 0.05, SUPPLY_TRACK["load3"])
-tracks.add("load3", SUPPLY_TRACK["load3"], drain.center().x)
+canvas.track("load3", SUPPLY_TRACK["load3"], drain.center().x)
 riser(source.center().x, switch_y + 0.05, SUPPLY_TRACK["VDD"])
-tracks.add("VDD", SUPPLY_TRACK["VDD"], source.center().x)
+canvas.track("VDD", SUPPLY_TRACK["VDD"], source.center().x)
 gate_x, gate_y = switch.gate_contact()
 switch_gate_y = gate_y + 0.9
 riser(gate_x, gate_y, switch_gate_y)
-tracks.add("lpe_bar", switch_gate_y, gate_x)
+canvas.track("lpe_bar", switch_gate_y, gate_x)
 
 # Tie the switch's NWell
 tap_x = switch.active().right + 2.0
 pcell("ntap1", tap_x, switch_y, w="1u", l="0.78u")
 riser(tap_x + 0.5, switch_y + 0.39, SUPPLY_TRACK["VDD"])
-tracks.add("VDD", SUPPLY_TRACK["VDD"], tap_x + 0.5)
+canvas.track("VDD", SUPPLY_TRACK["VDD"], tap_x + 0.5)
 box("NWell", switch.active().left - 0.6, switch_y - 0.6, tap_x + 1.6, switch_y + 1.6)
 
 # Join the channels with Metal3 columns
@@ -363,14 +235,14 @@ column("drain2", bottoms[GATE_BIAS[2] + 2].x - 0.6, LOWER_TRACK["drain2"], BOTTO
 drain1_x = bottoms[GATE_BIAS[2] + 3].x + 0.7
 column("drain1", drain1_x, LOWER_TRACK["drain1"], BOTTOM_TRACK["drain1"])
 via(drain1_x, GATE_TRACK["drain1"], "Metal2", "Metal3")
-tracks.add("drain1", GATE_TRACK["drain1"], drain1_x)
+canvas.track("drain1", GATE_TRACK["drain1"], drain1_x)
 
 # Take the ground down to the rail
 vss_x = 2.4
 box("Metal3", vss_x - WIDE / 2, RAIL_Y + 0.2, vss_x + WIDE / 2, LOWER_TRACK["VSS"] + 0.2)
 via(vss_x, RAIL_Y + 0.39, "Metal1", "Metal3")
 via(vss_x, LOWER_TRACK["VSS"], "Metal2", "Metal3")
-tracks.add("VSS", LOWER_TRACK["VSS"], vss_x)
+canvas.track("VSS", LOWER_TRACK["VSS"], vss_x)
 
 # Place the MIM capacitors
 print("gm_lpm: capacitors")
@@ -402,9 +274,9 @@ couple = capacitor(COUPLE, *COUPLE_AT)
 gate3_x = couple.left + 0.4
 box("Metal5", gate3_x - 0.5, BOTTOM_TRACK["gate3"] - 0.5, gate3_x + 0.5, couple.bottom)
 via(gate3_x, BOTTOM_TRACK["gate3"], "Metal2", "Metal5")
-tracks.add("gate3", BOTTOM_TRACK["gate3"], gate3_x)
+canvas.track("gate3", BOTTOM_TRACK["gate3"], gate3_x)
 top_plate_tap(couple, couple.left + 6.4, BOTTOM_TRACK["drain2"])
-tracks.add("drain2", BOTTOM_TRACK["drain2"], couple.left + 6.4)
+canvas.track("drain2", BOTTOM_TRACK["drain2"], couple.left + 6.4)
 
 bypass = {name: capacitor(BYPASS[name], *BYPASS_AT[name]) for name in BYPASS}
 
@@ -420,22 +292,22 @@ for index in range(5):
 
 # Wire the stage sources to the top plates
 top_plate_tap(bypass["bypass1"], 50.02, LOWER_TRACK["source1"])
-tracks.add("source1", LOWER_TRACK["source1"], 50.02)
+canvas.track("source1", LOWER_TRACK["source1"], 50.02)
 
 source2_x, source2_y = 48.5, bypass["bypass2"].bottom + 1.2
 top_plate_tap(bypass["bypass2"], source2_x, source2_y)
 box("Metal3", source2_x - WIRE / 2, LOWER_TRACK["source2"] - 0.2, source2_x + WIRE / 2, source2_y)
 via(source2_x, LOWER_TRACK["source2"], "Metal2", "Metal3")
-tracks.add("source2", LOWER_TRACK["source2"], source2_x)
+canvas.track("source2", LOWER_TRACK["source2"], source2_x)
 
 source3_x, source3_y = bypass["bypass3"].left - 3.78, bypass["bypass3"].bottom + 1.72
 top_plate_tap(bypass["bypass3"], source3_x, source3_y)
 box("Metal3", source3_x - WIRE / 2, source3_y, source3_x + WIRE / 2, LOWER_TRACK["source3"] + 0.2)
 via(source3_x, LOWER_TRACK["source3"], "Metal2", "Metal3")
-tracks.add("source3", LOWER_TRACK["source3"], source3_x)
+canvas.track("source3", LOWER_TRACK["source3"], source3_x)
 
 # Draw the tracks and label the ports
-tracks.draw()
+canvas.draw_tracks()
 label("XI", xi_x + 1.0, GATE_TRACK["XI"])
 label("XO", 20.0, LOWER_TRACK["XO"])
 label("LPE", 5.0, GATE_TRACK["LPE"])
@@ -444,20 +316,4 @@ label("VDD", 20.0, SUPPLY_TRACK["VDD"])
 label("VSS", 2.0, LOWER_TRACK["VSS"])
 
 # Write the layout and its picture
-root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-gds = os.path.join(root, "build", "gds", "gm_lpm.gds")
-os.makedirs(os.path.dirname(gds), exist_ok=True)
-layout.write(gds)
-print("gm_lpm: wrote %s, %.1f x %.1f um" % (gds, top.dbbox().width(), top.dbbox().height()))
-
-import klayout.lay as lay  # noqa: E402
-
-png = os.path.join(root, "layout", "gm_lpm.png")
-view = lay.LayoutView()
-view.load_layout(gds, True)
-view.load_layer_props(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-view.max_hier()
-view.zoom_fit()
-extent = top.dbbox()
-view.save_image(png, 800, max(200, round(800 * extent.height() / extent.width())))
-print("gm_lpm: wrote %s" % png)
+canvas.write()
