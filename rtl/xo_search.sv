@@ -56,17 +56,19 @@ module xo_search #(
     fault_next = fault;
 
     if (load) begin
-      // Firmware override takes the code and holds it in the mode that HP selects
+      // Firmware override takes the code and holds it in the mode that HP selects. Where the bank
+      // is connected, it may carry a full HPM swing, so the whole mode quench runs before HOLD.
       code_next  = load_code;
       valid_next = 1'b1;
       fault_next = 1'b0;
       if (hp) state_next = HighPower;
+      else if (state == Init || state == HighPower || state == ModeQuench) state_next = ModeQuench;
       else state_next = Hold;
     end else if (hp) begin
       // HP wins at once, and a search that it cuts short runs again on the next LPM entry
       if (start) valid_next = 1'b0;
       state_next = HighPower;
-    end else if (start && state != HighPower && state != ModeQuench) begin
+    end else if (start && state != Init && state != HighPower && state != ModeQuench) begin
       valid_next = 1'b0;
       fault_next = 1'b0;
       code_next  = FullCode;
@@ -75,13 +77,8 @@ module xo_search #(
       if (start) valid_next = 1'b0;
 
       case (state)
-        Init: begin
-          code_next  = FullCode;
-          state_next = StepQuench;
-        end
-
         // Damp the HPM swing with the bank still connected before LPM takes over
-        HighPower: state_next = ModeQuench;
+        Init, HighPower: state_next = ModeQuench;
 
         ModeQuench: begin
           if (count == CountBits'(MODE_QUENCH_CYCLES - 1)) begin
@@ -133,7 +130,8 @@ module xo_search #(
     end
   end
 
-  // Registers, outputs decoded from the next state so that none can glitch
+  // Registers, outputs decoded from the next state so that none can glitch. Reset is the
+  // quench state, because it can arrive while HPM runs.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state   <= Init;
@@ -141,9 +139,9 @@ module xo_search #(
       code    <= FullCode;
       valid   <= 1'b0;
       fault   <= 1'b0;
-      hpe     <= 1'b0;
+      hpe     <= 1'b1;
       lpe     <= 1'b0;
-      quench  <= 1'b0;
+      quench  <= 1'b1;
       det_en  <= 1'b0;
       det_clk <= 1'b0;
       hold    <= 1'b0;

@@ -17,7 +17,6 @@ module xo_search_bench;
   localparam real Period = 1e-6;
   localparam real LpmLevel = 0.24;
   localparam real HpmLevel = 0.27;
-  localparam real FreeRate = -42.5 / (2.0 * 50.74e-3);
 
   // Random tables
   localparam int RandomSeed = 20261222;
@@ -229,9 +228,9 @@ module xo_search_bench;
   function automatic logic [11:0] expected_outputs();
     return {
       reference_code,
-      phase == HighPower || phase == ModeQuench,
+      phase == Rest || phase == HighPower || phase == ModeQuench,
       phase == Dwell || phase == Strobe || phase == Read || phase == Held,
-      phase == ModeQuench || phase == StepQuench,
+      phase == Rest || phase == ModeQuench || phase == StepQuench,
       phase == StepQuench || phase == Dwell || phase == Strobe || phase == Read,
       phase == Strobe,
       phase == Held,
@@ -262,11 +261,10 @@ module xo_search_bench;
     real time_spent, envelope;
     time_spent = elapsed * cycle_time(phase);
     case (phase)
-      ModeQuench, StepQuench: envelope = reference_envelope * $exp(quench_rate * time_spent);
+      Rest, ModeQuench, StepQuench: envelope = reference_envelope * $exp(quench_rate * time_spent);
       HighPower: envelope = HpmLevel;
       Dwell, Strobe, Read, Held:
       envelope = smaller(reference_envelope * $exp(growth[reference_code] * time_spent), LpmLevel);
-      default: envelope = reference_envelope * $exp(FreeRate * time_spent);
     endcase
     return envelope;
   endfunction
@@ -321,7 +319,9 @@ module xo_search_bench;
       reference_fault = 1'b0;
       reference_valid = 1'b0;
     end else if (load) begin
+      // Where the bank is connected, LOAD runs the whole mode quench before HOLD
       if (hp) enter(HighPower);
+      else if (phase == Rest || phase == HighPower || phase == ModeQuench) enter(ModeQuench);
       else enter(Held);
       reference_code  = load_code;
       reference_fault = 1'b0;
@@ -329,15 +329,14 @@ module xo_search_bench;
     end else if (hp) begin
       if (start) reference_valid = 1'b0;
       if (phase != HighPower) enter(HighPower);
-    end else if (start && phase != HighPower && phase != ModeQuench) begin
+    end else if (start && phase != Rest && phase != HighPower && phase != ModeQuench) begin
       reference_valid = 1'b0;
       reference_fault = 1'b0;
       begin_step(5'd31);
     end else begin
       if (start) reference_valid = 1'b0;
       case (phase)
-        Rest: begin_step(5'd31);
-        HighPower: enter(ModeQuench);
+        Rest, HighPower: enter(ModeQuench);
         ModeQuench:
         if (elapsed == ModeQuenchShort) begin
           if (reference_valid) begin
@@ -520,12 +519,15 @@ module xo_search_bench;
   localparam int LoadInHpm = 10;
   localparam int HpFromHold = 11;
   localparam int ResetMidSearch = 12;
-  localparam int Scenarios = 13;
+  localparam int LoadAtHpFall = 13;
+  localparam int LoadInModeQuench = 14;
+  localparam int ResetWhileHpm = 15;
+  localparam int Scenarios = 16;
 
   // Scenarios that begin with a FAULT, not drawn at random
-  localparam int LoadAfterFault = 13;
-  localparam int StartAfterFault = 14;
-  localparam int HpAfterFault = 15;
+  localparam int LoadAfterFault = 16;
+  localparam int StartAfterFault = 17;
+  localparam int HpAfterFault = 18;
 
   function automatic string scenario_name(input int scenario);
     case (scenario)
@@ -542,6 +544,9 @@ module xo_search_bench;
       LoadInHpm: return "load_in_hpm";
       HpFromHold: return "hp_from_hold";
       ResetMidSearch: return "reset_mid_search";
+      LoadAtHpFall: return "load_at_hp_fall";
+      LoadInModeQuench: return "load_in_mode_quench";
+      ResetWhileHpm: return "reset_while_hpm";
       LoadAfterFault: return "load_after_fault";
       StartAfterFault: return "start_after_fault";
       HpAfterFault: return "hp_after_fault";
@@ -647,6 +652,31 @@ module xo_search_bench;
       ResetMidSearch: begin
         reset(1'b0);
         wait_step(step, Dwell, offset);
+        reset(1'b0);
+      end
+
+      LoadAtHpFall: begin
+        reset(1'b0);
+        settle();
+        hp = 1'b1;
+        cycles(length);
+        hp = 1'b0;
+        pulse_load(value);
+      end
+
+      LoadInModeQuench: begin
+        reset(1'b1);
+        cycles(length);
+        hp = 1'b0;
+        cycles(1 + offset % ModeQuenchShort);
+        pulse_load(value);
+      end
+
+      ResetWhileHpm: begin
+        reset(1'b0);
+        settle();
+        hp = 1'b1;
+        cycles(length);
         reset(1'b0);
       end
 
@@ -814,6 +844,9 @@ module xo_search_bench;
     run_case("LOAD during HOLD", Normal, LoadInHold, 0, 0, 20, 5'd22);
     run_case("LOAD in HPM", Normal, LoadInHpm, 0, 0, 10, 5'd3);
     run_case("reset during a dwell", Normal, ResetMidSearch, 7, 20, 0, 5'd0);
+    run_case("LOAD in the cycle of the HP fall", Normal, LoadAtHpFall, 0, 0, 12, 5'd18);
+    run_case("LOAD during the mode quench", Normal, LoadInModeQuench, 0, 3, 10, 5'd11);
+    run_case("reset while HPM runs", Normal, ResetWhileHpm, 0, 0, 25, 5'd0);
 
     // Random tables and events
     $display("random tables, seed %0d", RandomSeed);

@@ -93,9 +93,14 @@ module xo_search_tb;
     $display("search logic short test");
 
     $display("search from reset in LPM");
+    rst_n = 1'b1;
+    #1 rst_n = 1'b0;
+    #1;
+    check("reset is the quench state (R20)", hpe && quench && !lpe && !det_en && !hold);
     reset(1'b0);
     cycles(1);
     check("no unknown output after reset", ^{code, hpe, lpe, quench, det_en, det_clk, hold, fault} !== 1'bx);
+    check("mode quench before the search (R20)", hpe && quench && !lpe && !det_en);
     wait_hold(40 * StepCycles);
     check("holds first failing code + 2", hold && code == 5'd13 && !fault);
     check("LPM on, HPM off in HOLD", lpe && !hpe && !quench && !det_en);
@@ -165,6 +170,18 @@ module xo_search_tb;
     reset(1'b0);
     wait_hold(40 * StepCycles);
     check("FAULT with code 31", hold && fault && code == 5'd31);
+
+    $display("LOAD in the cycle of the HP fall (R20)");
+    hp = 1'b1;
+    cycles(3);
+    hp = 1'b0;
+    load_code = 5'd17;
+    load = 1'b1;
+    cycles(1);
+    load = 1'b0;
+    check("LOAD takes the mode quench", hpe && quench && !lpe && !hold && code == 5'd17);
+    cycles(ModeQuench);
+    check("HOLD after the whole mode quench", hold && lpe && !hpe && !quench && code == 5'd17);
 
     $display("LOAD");
     det_mode = 0;
