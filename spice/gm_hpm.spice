@@ -13,8 +13,19 @@ xgate_n1 OFF HPE GATE_MID VSS sg13_lv_nmos w=0.6u l=0.13u            ; series pa
 xgate_n2 GATE_MID QUENCH_B VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 xon_invert_n ON OFF VSS VSS sg13_lv_nmos w=1u l=0.13u                ; drives the footer and the switches, about 100 fF
 xon_invert_p ON OFF VDD VDD sg13_lv_pmos w=2u l=0.13u
-xenable_n HPE_B ON VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4  ; 50 ohm, AC ground for the bypass gate
 xenable_p HPE_B ON VDD VDD sg13_lv_pmos w=2u l=0.13u        ; only charges the bypass gate in LPM
+
+* bypass gate sequence
+* The bypass gate falls through a current-limited device while xpark_top holds TOP at VDD, because
+* a fast edge through the 19 pF bypass pulled TOP, the PMOS well, 0.5 V below XO. SETTLED rises
+* once the gate is near VSS, lets TOP go and turns on the strong device that holds the gate as AC
+* ground.
+xenable_slow HPE_B ON VSS VSS sg13_lv_nmos w=1u l=0.5u      ; current-limited, gate falls over about 100 ns
+xsettled_p1 SETTLED_MID OFF VDD VDD sg13_lv_pmos w=0.5u l=0.13u   ; NOR of OFF and HPE_B
+xsettled_p2 SETTLED HPE_B SETTLED_MID VDD sg13_lv_pmos w=0.3u l=0.5u ; weak, so SETTLED waits for a low gate
+xsettled_n1 SETTLED HPE_B VSS VSS sg13_lv_nmos w=1u l=0.13u
+xsettled_n2 SETTLED OFF VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xenable_n HPE_B SETTLED VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4  ; 50 ohm, AC ground for the bypass gate
 
 * bias pin switch
 * With the gm off the pin is opened and clamped to VSS, so the bench sink carries nothing, and the mirror
@@ -24,7 +35,7 @@ xcut_n BIAS ON IBHP VSS sg13_lv_nmos w=4u l=0.13u          ; with the PMOS, 60 m
 xcut_p BIAS HPE_B IBHP VDD sg13_lv_pmos w=4u l=0.13u        ; carries the pin where BIAS is high (fast_hot)
 xclamp IBHP HPE_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u       ; minimum size, carries only leakage
 xpark BIAS ON VDD VDD sg13_lv_pmos w=0.3u l=0.13u          ; minimum size, diode and mirror off in LPM
-xpark_top TOP ON VDD VDD sg13_lv_pmos w=2u l=0.13u         ; holds TOP at VDD while off, and takes the bypass gate's kick as the gm turns off
+xpark_top TOP SETTLED VDD VDD sg13_lv_pmos w=2u l=0.13u    ; holds TOP at VDD until the bypass gate is low, and takes its kick as the gm turns off
 
 * bias mirror
 xdiode BIAS BIAS VDD VDD sg13_lv_pmos w=16u l=2u ng=4       ; four 4u/2u fingers at 5 uA, moderate inversion
