@@ -41,8 +41,21 @@ xdut xi xo ibhp iref vthp vthn hpe lpe quench code0 code1 code2 code3 code4
 + det_en det_clk det vdd 0 winxo
 xdet_load det_l det vddl 0 sg13g2_buf_1
 
-* The LPM stage sources, the tail drains and the idle latch have no DC path in HPM, and the
-* operating point failed at slow and cold (no_arm_hpm at 1.32 V, idd_hpm at 1.08 V). A shunt of
-* 1e13 ohm on every node, 0.1 pA at a volt and far below junction leakage, lets it converge
-* directly at every corner without a starting value.
-.options rshunt=1e13
+* The LPM stage sources, the tail drains, the DAC's sum and branches, the detector's mirror and
+* the idle latch's tail have no DC path in HPM, and the operating point failed at slow and cold (no_arm_hpm at 1.32 V, idd_hpm at
+* 1.08 V). Each gets a shunt of 1e13 ohm, 0.1 pA at a volt and far below junction leakage. A
+* global rshunt would also load the crystal arm's inner node.
+rshunt_source1 xdut.xlpm.source1 0 1e13
+rshunt_source2 xdut.xlpm.source2 0 1e13
+rshunt_source3 xdut.xlpm.source3 0 1e13
+rshunt_tail1 xdut.xlpm.tail1 0 1e13
+rshunt_tail2 xdut.xlpm.tail2 0 1e13
+rshunt_tail3 xdut.xlpm.tail3 0 1e13
+rshunt_sum xdut.xdac.sum 0 1e13
+rshunt_branch0 xdut.xdac.branch0 0 1e13
+rshunt_branch1 xdut.xdac.branch1 0 1e13
+rshunt_branch2 xdut.xdac.branch2 0 1e13
+rshunt_branch3 xdut.xdac.branch3 0 1e13
+rshunt_branch4 xdut.xdac.branch4 0 1e13
+rshunt_mirror xdut.xpeak.mirror 0 1e13
+rshunt_latch xdut.xlatch.tail 0 1e13

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from winxo import crystal, decks, measure, search, spice, start
+from winxo import circuit, crystal, decks, measure, search, spice, start
 
 LOOP_GAIN = Path(__file__).resolve().parent.parent / "benches" / "loop_gain.py"
 
@@ -51,6 +51,39 @@ def test_rm_alone_ratio(tmp_path):
     ratio = crystal_ratio(tmp_path, crystal.RM)
     print(f"Rm alone ratio {ratio:.6f}")
     assert ratio == pytest.approx(0.99296, abs=1e-4)
+
+
+def passive_release_ratio(folder, extra):
+    """Envelope ratio of the preloaded crystal alone under the release deck's options and step."""
+    period = 1 / crystal.FS
+    step = period / start.STEPS_PER_PERIOD
+    lines = crystal.crystal_lines(arm_current=1e-6) + extra + [
+        start.OPTIONS,
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {step:.6g} {300 * period:.9g} 0 {step:.6g} uic",
+        f"wrdata wave.txt {crystal.MOTIONAL}",
+        ".endc",
+    ]
+    run_deck(folder, lines)
+    table = measure.read_table(folder / "wave.txt", ["time", crystal.MOTIONAL])
+    return measure.envelope_ratio(table["time"], table[crystal.MOTIONAL])
+
+
+def test_release_deck_keeps_the_arm_loss(tmp_path):
+    # The bench's node shunts and the release deck's options leave the arm with Rm alone
+    ratio = passive_release_ratio(tmp_path, circuit.shunt_lines(arm=True))
+    print(f"passive crystal under the release options: ratio {ratio:.6f}")
+    assert ratio == pytest.approx(0.99296, abs=1e-4)
+
+
+def test_global_shunt_loads_the_arm(tmp_path):
+    # A global rshunt of 1e10 ohm on the arm's inner node acts as about 2.6 kohm in series
+    ratio = passive_release_ratio(tmp_path, circuit.shunt_lines(arm=False))
+    margin = crystal.margin_ohm(ratio)
+    print(f"passive crystal with a global rshunt: ratio {ratio:.6f}, {margin:.0f} ohm")
+    assert -3500 < margin < -1500
 
 
 def test_margin_from_ratio():

@@ -8,6 +8,9 @@ CONTROLS = ["hpe", "lpe", "quench", "code0", "code1", "code2", "code3", "code4",
 
 REFERENCES = Path(__file__).resolve().parent.parent / "benches" / "references.inc"
 
+# Nodes with no DC path while LPE is low: the tail drains and the DAC sum
+FLOATING = ["xdut.xlpm.tail1", "xdut.xlpm.tail2", "xdut.xlpm.tail3", "xdut.xdac.sum"]
+
 
 def supplies():
     """Core and logic supplies, bench references and threshold, shared with the plain decks."""
@@ -85,12 +88,20 @@ def static_bench(levels, crystal_lines=None, quenched=None):
     if levels.get("lpe") != 1:
         lines.append(".nodeset v(xdut.xlpm.source1)=0 v(xdut.xlpm.source2)=0 v(xdut.xlpm.source3)=0")
     # Start the crystal nodes at VSS in the quench state, where only the quench pull-down holds
-    # them, and shunt every node with 1e10 ohm (100 pA at a volt, under 0.05% of any branch
-    # current) for the tail drains and the DAC sum, which have no DC path while LPE is low.
-    # Without both, the quench state's operating point failed in one to three of the eight
-    # slow_cold samples; with 1e12 ohm one release deck still failed, and with 1e10 or 1e11 ohm
-    # every search and wake deck of the four corners and eight samples converged directly.
+    # them
     if quenched:
         lines.append(".nodeset v(xi)=0 v(xo)=0 v(xdut.xlpm.quench_mid)=0")
-    lines.append(".options rshunt=1e10")
-    return lines
+    return lines + shunt_lines(arm=any("crystal_arm" in line for line in crystal_lines))
+
+
+def shunt_lines(arm, nodes=FLOATING, ohms=1e10):
+    """Shunts of 1e10 ohm, 100 pA at a volt and under 0.05% of any branch current.
+
+    Without them the operating point failed in some slow_cold samples, and a detector run at tt
+    stopped on a timestep. Every node gets one where the crystal's motional arm is absent. With
+    the arm only the core's own floating nodes get one, because the arm's inner node swings
+    hundreds of volts and sees 1e10 ohm as about 2.6 kohm in series with the arm.
+    """
+    if not arm:
+        return [f".options rshunt={ohms:g}"]
+    return [f"rshunt_{node.replace('.', '_')} {node} 0 {ohms:g}" for node in nodes]
