@@ -18,6 +18,24 @@ module xo_search_cosim (
 
   xo_search search (.*);
 
+`ifdef HOLD_CODE
+  // Start in HOLD at a code, as the wake bench starts the analog nodes from their operating point.
+  // The bench then never pulses reset, which would take the logic to the quench state.
+  initial begin
+    search.state   = search.Hold;
+    search.count   = '0;
+    search.code    = `HOLD_CODE;
+    search.valid   = 1'b1;
+    search.fault   = 1'b0;
+    search.hpe     = 1'b0;
+    search.lpe     = 1'b1;
+    search.quench  = 1'b0;
+    search.det_en  = 1'b0;
+    search.det_clk = 1'b0;
+    search.hold    = 1'b1;
+  end
+`endif
+
   assign dout = {code, hpe, lpe, quench, det_en, det_clk, hold, fault};
 
 endmodule

@@ -24,13 +24,15 @@ def test_clean_log_passes():
     spice.check_log("Circuit: * wake\nNote: Simulation executed from .control section\n")
 
 
-def test_logic_loads_from_folder_with_capitals(tmp_path):
-    # Load code 13 into the logic and check that it holds, from a run folder with capitals
+@pytest.mark.parametrize("held", [False, True])
+def test_logic_loads_from_folder_with_capitals(tmp_path, held):
+    # Start the logic in HOLD at code 13, or load it from reset in HPM, from a run folder with capitals
     folder = tmp_path / "Wake_Run_In_Capitals"
     context = spice.Context("tt", folder)
-    image = wake.compile_logic(context)
-    outputs = [f"v({wake.output_net(name)})" for name in ("hold", "code4", "code3", "code2", "code1", "code0")]
-    body = circuit.supplies() + wake.logic_lines(image, 13, context.vdd) + [
+    image = wake.compile_logic(context, hold_code=13 if held else None)
+    outputs = [f"v({wake.output_net(name)})" for name in ("hold", "hpe", "code4", "code3", "code2", "code1", "code0")]
+    hp = "dc 0" if held else f"dc {context.vdd}"
+    body = circuit.supplies() + wake.logic_lines(image, 13, context.vdd, hp=hp, held=held) + [
         ".options method=gear",
         ".control",
         "set wr_singlescale",
@@ -43,5 +45,5 @@ def test_logic_loads_from_folder_with_capitals(tmp_path):
     context.run("logic_load", "\n".join(body))
     table = measure.read_table(folder / "logic.txt", ["time"] + outputs)
     levels = [int(table[name][-1] > context.vdd / 2) for name in outputs]
-    print(f"hold and code at 4 us: {levels}")
-    assert levels == [1, 0, 1, 1, 0, 1]
+    print(f"HOLD, HPE and code at 4 us: {levels}")
+    assert levels == ([1, 0] if held else [0, 1]) + [0, 1, 1, 0, 1]

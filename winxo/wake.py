@@ -20,15 +20,16 @@ def output_net(name):
     return name if name in circuit.CONTROLS else f"{name}_pin"
 
 
-def compile_logic(context):
-    """Compile the search logic for d_cosim in the run folder.
+def compile_logic(context, hold_code=None):
+    """Compile the search logic for d_cosim in the run folder, started in HOLD at hold_code if given.
 
     The deck names the image relative to the run folder, because ngspice lowercases the
     d_cosim arguments and a path with capitals would not open.
     """
     image = context.folder / "xo_search.vvp"
     sources = [str(spice.ROOT / "rtl" / name) for name in ("xo_search.sv", "xo_search_cosim.sv")]
-    result = subprocess.run(["iverilog", "-g2012", "-s", "xo_search_cosim", "-o", str(image)] + sources,
+    defines = [] if hold_code is None else [f"-DHOLD_CODE={int(hold_code)}"]
+    result = subprocess.run(["iverilog", "-g2012", *defines, "-s", "xo_search_cosim", "-o", str(image)] + sources,
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise spice.SpiceError(f"iverilog failed: {result.stderr.strip()}")
@@ -55,19 +56,23 @@ def crystal_with_preload(arm_current, release=SETTLE):
     return circuit.crystal_network(arm=True, arm_current=arm_current, release=release)
 
 
-def logic_lines(image, code, vdd, hp="dc 0"):
+def logic_lines(image, code, vdd, hp="dc 0", held=False, load=None):
     """Search logic through d_cosim, fed and read through bridges with real edges.
 
-    hp is the source of the HP request (LPM unless given).
+    hp is the source of the HP request (LPM unless given). The logic is reset and loaded with
+    the code just after reset, or by the source load if given, or with held it starts in HOLD
+    (an image compiled with hold_code) and sees neither reset nor LOAD.
     """
+    if load is None:
+        load = "dc 0" if held else f"pwl(0 {vdd} 1.2u {vdd} 1.3u 0)"
     bits = [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
     lines = [
         "* bench clock, reset and commands through a source impedance",
         f"vclk clk_s 0 pulse(0 {vdd} 1n 0.2n 0.2n 499.8n 1u)",
-        f"vrst rst_n_s 0 pwl(0 0 0.5n 0 0.6n {vdd})",
+        f"vrst rst_n_s 0 {f'dc {vdd}' if held else f'pwl(0 0 0.5n 0 0.6n {vdd})'}",
         f"vhp hp_s 0 {hp}",
         "vstart start_s 0 dc 0",
-        f"vload load_s 0 pwl(0 {vdd} 1.2u {vdd} 1.3u 0)",
+        f"vload load_s 0 {load}",
     ]
     for bit, level in zip((4, 3, 2, 1, 0), bits):
         lines.append(f"vload_code{bit} load_code{bit}_s 0 dc {vdd if level else 0}")
@@ -97,10 +102,10 @@ def run(context, code, hold_amplitude, transimpedance):
     """The 300-cycle run; returns the figures of the whole circuit."""
     arm_current = hold_amplitude / transimpedance
     voltages = operating_point(context, code, arm_current)
-    image = compile_logic(context)
+    image = compile_logic(context, hold_code=code)
 
     body = circuit.supplies() + circuit.top() + crystal_with_preload(arm_current)
-    body += logic_lines(image, code, context.vdd)
+    body += logic_lines(image, code, context.vdd, held=True)
     body += [f".ic v({node})={value:.9g}" for node, value in sorted(voltages.items())]
     vectors = [crystal.MOTIONAL, "idd", "iref_pin", "ibhp_pin", "v(xi)", "v(xo)"]
     vectors += [f"v({output_net(name)})" for name in LOGIC_OUTPUTS]
