@@ -12,7 +12,7 @@ SIGNOFF_FLAGS ?=
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),$(PYTHON))
 KLAYOUT_DEPS := $(if $(PYTHON_EXE),,build/.klayout)
 
-.PHONY: all deps plot-deps rn wake search mode-change drive-sweep code-step preload-sweep crossings hpm-power-up test test-python \
+.PHONY: all deps plot-deps rn wake search mode-change drive-sweep code-step mode-change-load preload-sweep crossings hpm-power-up test test-python \
 	test-rtl rtl logic flow model gds core signoff datasheet mode-change-plot clean
 
 all: test
@@ -41,6 +41,10 @@ search: deps
 # CODE is passed only when it is given, since the bench otherwise holds the searched code
 mode-change: deps plot-deps
 	$(PYTHON) benches/mode_change.py $(CORNER) $(TEMP) $(if $(filter command line environment,$(origin CODE)),--code $(CODE))
+
+# The same with the code given by LOAD in the cycle of the HP fall
+mode-change-load: deps plot-deps
+	$(PYTHON) benches/mode_change.py $(CORNER) $(TEMP) --load-at-hp-fall $(if $(filter command line environment,$(origin CODE)),--code $(CODE))
 
 plot-deps: build/.plot-deps
 
@@ -94,8 +98,10 @@ test-rtl: build/xo_search.vvp
 test-python: deps plot-deps
 	$(PYTHON) -m pytest -v tests
 
+LAYOUTS := gm_lpm bias_dac peak_det
+
 gds: $(KLAYOUT_DEPS)
-	$(KLAYOUT_PYTHON) layout/gm_lpm.py
+	for cell in $(LAYOUTS); do $(KLAYOUT_PYTHON) layout/$$cell.py || exit 1; done
 
 core: gds
 	signoff run signoff/gm_lpm.toml $(SIGNOFF_FLAGS)

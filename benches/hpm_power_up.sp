@@ -2,11 +2,14 @@ HPM power-up from two starting states
 
 .include benches/hpm_bench.inc
 
-* crystal, motional arm at rest
+* crystal, let go at the settled motional current when the holds open
 .include benches/crystal.inc
 xpads xi xo 0 crystal_pads
 xshunt xi xo crystal_shunt
-xxtal xi xo crystal_arm
+xxtal xi xo crystal_arm preload={ipreload} release=20u
+
+* preload, set by benches/hpm_power_up.py to the settled motional current of the corner
+.param ipreload=0
 
 * crystal node holds through 1 kohm, opened at 20 us
 vhold_i hold_i 0 dc 0
@@ -42,9 +45,9 @@ meas tran xo_held_a find v(xo) at=19u
 let idd_core = -i(vdd) - (v(ibhp) - v(ibhp_s)) / 10k - (v(iref) - v(iref_s)) / 10k
 meas tran idd_a avg idd_core from=190u to=200u
 meas tran idd_a_early avg idd_core from=170u to=180u
-meas tran xi_a find v(xi) at=200u
-meas tran xo_a find v(xo) at=200u
-meas tran top_a find v(xdut.xhpm.top) at=200u
+meas tran xi_a avg v(xi) from=190u to=200u
+meas tran xo_a avg v(xo) from=190u to=200u
+meas tran top_a avg v(xdut.xhpm.top) from=190u to=200u
 let ibhp_pin_a = (v(ibhp) - v(ibhp_s)) / 10k
 meas tran ibhp_pin_a_avg avg ibhp_pin_a from=190u to=200u
 
@@ -58,9 +61,9 @@ meas tran xo_held_b find v(xo) at=19u
 let idd_core = -i(vdd) - (v(ibhp) - v(ibhp_s)) / 10k - (v(iref) - v(iref_s)) / 10k
 meas tran idd_b avg idd_core from=190u to=200u
 meas tran idd_b_early avg idd_core from=170u to=180u
-meas tran xi_b find v(xi) at=200u
-meas tran xo_b find v(xo) at=200u
-meas tran top_b find v(xdut.xhpm.top) at=200u
+meas tran xi_b avg v(xi) from=190u to=200u
+meas tran xo_b avg v(xo) from=190u to=200u
+meas tran top_b avg v(xdut.xhpm.top) from=190u to=200u
 
 * settled currents and operating point
 let idd_a_ua = tran1.idd_a * 1e6

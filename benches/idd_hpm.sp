@@ -8,7 +8,7 @@ xpads xi xo 0 crystal_pads
 xshunt xi xo crystal_shunt
 xxtal xi xo crystal_arm preload={ipreload} release=1n
 
-* preload for about 260 mV at XI, near the settled HPM swing
+* preload, set by benches/idd_hpm.py to the settled motional current of the corner
 .param ipreload=0.32m
 
 .options method=trap reltol=1e-4

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from winxo import command, crystal, mode_change, search, spice  # noqa: E402
+from winxo import command, crystal, mode_change, modes, search, spice  # noqa: E402
 
 FORMATS = {
     "code": "d", "lpm_code": "d", "lpm_hold": "d", "lpm_window_cycles": "d", "hpm_window_cycles": "d",
@@ -21,12 +21,15 @@ def main():
     parser.add_argument("corner", nargs="?", default="tt")
     parser.add_argument("temp", nargs="?", default=None)
     parser.add_argument("--code", default=None, help="held code (default: the code that the search finds)")
+    parser.add_argument("--load-at-hp-fall", action="store_true",
+                        help="give the code by LOAD in the cycle of the HP fall, not in HPM")
     options = parser.parse_args()
     if options.code is not None and (not options.code.isdigit() or not 0 <= int(options.code) <= 31):
         sys.exit(f"mode-change bench: CODE must be an integer from 0 to 31, not {options.code!r}")
 
     started = time.monotonic()
-    context = spice.bench_context("mode_change", [options.corner, options.temp or ""])
+    tag = "_load_at_hp_fall" if options.load_at_hp_fall else ""
+    context = spice.bench_context("mode_change", [options.corner, options.temp or ""], tag)
     print(f"mode-change bench at {context.corner} ({context.temp:g} C, {context.vdd:g} V), schematic", flush=True)
 
     # Find the held code
@@ -40,21 +43,22 @@ def main():
         code = int(options.code)
         print(f"held code {code} from the command line")
 
-    # Take the settled HPM swing from the idd_hpm deck
-    hpm_xi, transimpedance, values = mode_change.hpm_swing(context)
-    print(f"idd_hpm: XI {values['xi_start_amplitude_mv']:.2f} mV after release, "
-          f"{values['xi_amplitude_mv']:.2f} mV after 50 us", flush=True)
+    # Start HPM at the settled swing that the model bench finds
+    arm_current, hpm_xi = modes.settled_hpm(context)
+    print(f"settled HPM: {arm_current * 1e3:.4f} mA in the arm, XI {hpm_xi * 1e3:.1f} mV", flush=True)
 
     # Run the whole sequence
     timeline = mode_change.Timeline()
+    if options.load_at_hp_fall:
+        print(f"LOAD of code {code} in the cycle of the HP fall", flush=True)
     print(f"whole circuit at code {code}: HP low at {timeline.hp_low * 1e6:.1f} us, "
           f"LPM from about {timeline.lpm_entry * 1e6:.0f} us, HP high at {timeline.hp_high * 1e6:.1f} us, "
           f"end at {timeline.stop * 1e6:.1f} us", flush=True)
-    figures = mode_change.run(context, code, hpm_xi, transimpedance, timeline)
+    figures = mode_change.run(context, code, arm_current, timeline, load_at_hp_fall=options.load_at_hp_fall)
 
     # Print the figures
     figures["code"] = code
-    figures["idd_hpm_xi_mv"] = hpm_xi * 1e3
+    figures["settled_hpm_xi_mv"] = hpm_xi * 1e3
     # Predict the LPM margin from the block sweep, compressed to the swing in the window
     if result is not None:
         swing = figures["lpm_window_xi_mv"] * 1e-3

@@ -87,7 +87,7 @@ def synthetic_record(timeline, lpm_rate, hpm_rate):
         0.04 * np.exp(hpm_rate * (time - back)),
     )
     xi = 0.5 + amplitude * np.sin(OMEGA * time)
-    state = np.select([time < 1e-8, time < quench, time < entry, time < back], [0, 4, 5, 10], 4)
+    state = np.select([time < 1e-8, time < quench, time < entry, time < back], [5, 4, 5, 10], 4)
     return {
         "time": time,
         "v(xi)": xi,
@@ -130,6 +130,11 @@ def test_measure_run_on_known_record():
         "the mode quench lasted 2.0 cycles",
     ]
     assert "xo reaches 1.449 V, above VDD + 0.3 V" in mode_change.failures(figures, 12, 1.1)
+
+    # TOP more than 0.3 V below XI or XO at one change, and just inside at the other
+    figures.update(top_margin_to_lpm_v=-0.29, top_margin_to_hpm_v=-0.31)
+    assert mode_change.failures(figures, 12, 1.2)[-1] == "TOP falls 0.310 V below XI or XO (top_margin_to_hpm_v)"
+    assert len(mode_change.failures(figures, 12, 1.2)) == 3
 
 
 def test_measure_run_catches_wrong_code_and_dying_hpm():
@@ -174,6 +179,9 @@ def test_logic_sequence_through_cosim(tmp_path):
     hpe_on, hpe_off = mode_change.edges(table["time"], table["v(hpe)"] > context.vdd / 2)
     print(f"quench {quench_on * 1e6} to {quench_off * 1e6} us, LPE up {lpe_on * 1e6}, HPE up {hpe_on * 1e6}")
 
+    # Reset holds the quench state with the bank connected until the first clock edge takes HPM
+    assert quench_on[0] < 5e-9 and hpe_on[0] < 5e-9 and quench_off[0] == pytest.approx(1e-9, abs=5e-9)
+    quench_on, quench_off, hpe_on = quench_on[1:], quench_off[1:], hpe_on[1:]
     assert quench_on == pytest.approx([11e-6], abs=20e-9)
     assert quench_off - quench_on == pytest.approx([mode_change.MODE_QUENCH_CYCLES * 1e-6], abs=20e-9)
     assert lpe_on == pytest.approx(quench_off, abs=20e-9)

@@ -1,21 +1,17 @@
 """Mode changes of the whole circuit with the search logic"""
 
 import math
-import re
 import resource
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-from . import circuit, crystal, measure, search, spice, wake
-
-IDD_HPM = spice.ROOT / "benches" / "idd_hpm.sp"
-PRELOAD = re.compile(r"^\s*\.param\s+ipreload\s*=\s*(\S+)\s*$", re.IGNORECASE)
+from . import circuit, crystal, measure, search, wake
 
 MODE_QUENCH_CYCLES = search.LOGIC["MODE_QUENCH_CYCLES"]
 PLATES = ["xdut.xbank.plate_i", "xdut.xbank.plate_o"]
 NODES = ["xi", "xo"] + PLATES
+TOP = "xdut.xhpm.top"
 HEADROOM = 0.3
 BLOCK_CYCLES = 4
 
@@ -56,32 +52,28 @@ class Timeline:
     def stop(self):
         return self.hp_high + self.hpm_settle + self.hpm_window + search.CLOCK_PERIOD / 2
 
+    @property
+    def windows(self):
+        """Spans of the two changes, HPM to LPM and LPM to HPM, for the TOP margin."""
+        return {"to_lpm": (self.hp_low, self.lpm_entry + 5e-6), "to_hpm": (self.hp_high, self.stop)}
+
     def hp_source(self, vdd):
         edge = 0.1e-9
         return (f"pwl(0 {vdd} {self.hp_low:.9g} {vdd} {self.hp_low + edge:.9g} 0"
                 f" {self.hp_high:.9g} 0 {self.hp_high + edge:.9g} {vdd})")
 
-
-def hpm_swing(context):
-    """Settled HPM amplitude on XI, and XI volts a motional amp, from the idd_hpm deck."""
-    lines = IDD_HPM.read_text().splitlines()
-    preload = [PRELOAD.match(line) for line in lines]
-    preload = [match.group(1) for match in preload if match]
-    if len(preload) != 1:
-        raise spice.SpiceError(f"{IDD_HPM.name} sets no single ipreload")
-    current = crystal.spice_number(preload[0])
-
-    values = context.run("idd_hpm", spice.plain_deck(IDD_HPM), ["xi_amplitude_mv", "xi_start_amplitude_mv"])
-    amplitude = values["xi_amplitude_mv"] * 1e-3
-    transimpedance = values["xi_start_amplitude_mv"] * 1e-3 / current
-    return amplitude, transimpedance, values
+    def load_at_hp_fall(self, vdd):
+        """LOAD for the clock cycle in which the logic samples HP low."""
+        edge = 0.1e-9
+        end = self.hp_low + search.CLOCK_PERIOD
+        return f"pwl(0 0 {self.hp_low:.9g} 0 {self.hp_low + edge:.9g} {vdd} {end:.9g} {vdd} {end + edge:.9g} 0)"
 
 
 def transient_lines(timeline, vdd, options):
     """Trapezoidal run of the whole sequence, saving only the nodes that are judged."""
     period = 1 / crystal.FS
     threshold = vdd / 2
-    saved = [f"v({node})" for node in NODES] + ["l.xxtal.lm#branch"]
+    saved = [f"v({node})" for node in NODES + [TOP]] + ["l.xxtal.lm#branch"]
     saved += [f"v({wake.output_net(name)})" for name in CODE_BITS + list(STATE_BITS)]
     code_word = " + ".join(f"(v({name}) gt {threshold:.4g}) * {2 ** (4 - index)}"
                            for index, name in enumerate(CODE_BITS))
@@ -104,6 +96,12 @@ def transient_lines(timeline, vdd, options):
         lines += [f"meas tran {name}_max_v max v({node})", f"meas tran {name}_min_v min v({node})",
                   f"print {name}_max_v {name}_min_v"]
 
+    # Watch TOP, the well of gm_hpm's PMOS, against the higher crystal node at each change
+    lines.append(f"let top_margin = v({TOP}) - (v(xi) gt v(xo)) * v(xi) - (v(xo) ge v(xi)) * v(xo)")
+    for change, (start, stop) in timeline.windows.items():
+        lines += [f"meas tran top_margin_{change}_v min top_margin from={start:.9g} to={stop:.9g}",
+                  f"print top_margin_{change}_v"]
+
     # Write the table on the output grid, packing the logic outputs into two columns
     lines += [
         "linearize",
@@ -116,7 +114,11 @@ def transient_lines(timeline, vdd, options):
 
 
 def extreme_names():
-    return [f"{node.split('.')[-1]}_{end}_v" for node in NODES for end in ("max", "min")]
+    return [f"{node.split('.')[-1]}_{end}_v" for node in NODES for end in ("max", "min")] + top_margin_names()
+
+
+def top_margin_names():
+    return [f"top_margin_{change}_v" for change in Timeline().windows]
 
 
 def envelope(time, value, cycles=BLOCK_CYCLES, frequency=crystal.FS, events=()):
@@ -185,13 +187,17 @@ def amplitude_at(centres, amplitudes, start, stop):
 
 
 def measure_run(table, timeline, vdd):
-    """Figures of the mode-change record."""
+    """Figures of the mode-change record.
+
+    Edges before the crystal's release belong to the logic's reset, which is the quench state.
+    """
     time = table["time"]
     state = table["state_word"].round().astype(int)
     flags = {name: (state & weight) > 0 for name, weight in STATE_BITS.items()}
-    quench_on, quench_off = edges(time, flags["quench"])
-    lpe_on, _ = edges(time, flags["lpe"])
-    hpe_on, hpe_off = edges(time, flags["hpe"])
+    after_reset = lambda found: found[found > timeline.release]
+    quench_on, quench_off = map(after_reset, edges(time, flags["quench"]))
+    lpe_on, _ = map(after_reset, edges(time, flags["lpe"]))
+    hpe_on, hpe_off = map(after_reset, edges(time, flags["hpe"]))
     if quench_on.size != 1 or quench_off.size != 1 or lpe_on.size != 1 or hpe_off.size != 1:
         raise measure.MeasureError(
             f"logic edges not as expected: QUENCH up {quench_on.size} and down {quench_off.size} times,"
@@ -266,6 +272,9 @@ def failures(figures, code, vdd):
         found.append(f"the mode quench lasted {figures['mode_quench_cycles']:.1f} cycles")
     if figures["hpm_end_xi_mv"] < 0.9 * figures["hpm_before_change_xi_mv"] and figures["hpm_ratio"] <= 1:
         found.append("the HPM swing neither recovered nor grew after the return")
+    for name in top_margin_names():
+        if name in figures and figures[name] < -HEADROOM:
+            found.append(f"TOP falls {-figures[name]:.3f} V below XI or XO ({name})")
     return found
 
 
@@ -291,15 +300,16 @@ def plot(path, table, vdd):
     pyplot.close(figure)
 
 
-def run(context, code, hpm_xi, transimpedance, timeline=None, options="reltol=1e-4 abstol=1e-14 vntol=1e-8"):
-    """The whole sequence on transistors; returns its figures, with the CPU time of the run."""
+def run(context, code, arm_current, timeline=None, options="reltol=1e-4 abstol=1e-14 vntol=1e-8", load_at_hp_fall=False):
+    """The whole sequence on transistors from a preloaded arm current; returns its figures, with the
+    CPU time of the run. With load_at_hp_fall LOAD comes in the cycle of the HP fall, and not in HPM."""
     timeline = timeline or Timeline()
-    arm_current = hpm_xi / transimpedance
     voltages = wake.operating_point(context, code, arm_current, "hpm", "mode_change_op")
     image = wake.compile_logic(context)
 
     body = circuit.supplies() + circuit.top() + wake.crystal_with_preload(arm_current, timeline.release)
-    body += wake.logic_lines(image, code, context.vdd, hp=timeline.hp_source(context.vdd))
+    load = timeline.load_at_hp_fall(context.vdd) if load_at_hp_fall else None
+    body += wake.logic_lines(image, code, context.vdd, hp=timeline.hp_source(context.vdd), load=load)
     body += [f".ic v({node})={value:.9g}" for node, value in sorted(voltages.items())]
     body += transient_lines(timeline, context.vdd, options)
 

@@ -1,14 +1,16 @@
 """Node capacitances of each mode, and the HPM swing and port noise"""
 
 import math
+import re
 
-from . import circuit, crystal, decks, measure, model, search, start
+from . import circuit, crystal, decks, measure, model, search, spice, start
 
 VECTORS = ["v(xi)", "v(xo)", f"i({decks.DRIVE_XI})", f"i({decks.DRIVE_XO})"]
 LPM_CODES = (0, 31)
 HPM_FIRST_DRIVE = 0.3
 HPM_DRIVE_STEP = 1.5
 HPM_DRIVES = 5
+PRELOAD = re.compile(r"^\s*\.param\s+ipreload\s*=\s*\S+\s*$", re.IGNORECASE)
 
 
 def admittance_lines(vdd, codes, prefix):
@@ -92,6 +94,22 @@ def hpm_swing(context, transimpedance):
         except measure.MeasureError:
             amplitude = amplitude * HPM_DRIVE_STEP if rn >= crystal.RM else amplitude / HPM_DRIVE_STEP
     return steady_swing(points)
+
+
+def settled_hpm(context):
+    """Settled HPM motional current and XI amplitude at this corner, found as the model bench finds them."""
+    nodes, gm = mode_admittances(context, "hpm")[0]
+    return hpm_swing(context, model.xi_per_motional_current(gm, *nodes.admittances(crystal.FS)))
+
+
+def preloaded_deck(path, current):
+    """Body of a plain HPM deck for Context.run, with its one ipreload parameter set to current."""
+    lines = spice.plain_deck(path).splitlines()
+    found = [index for index, line in enumerate(lines) if PRELOAD.match(line)]
+    if len(found) != 1:
+        raise spice.SpiceError(f"{path} sets ipreload {len(found)} times, not once")
+    lines[found[0]] = f".param ipreload={current:.6g}"
+    return "\n".join(lines)
 
 
 def run_model(context):
