@@ -164,15 +164,18 @@ def drive_point(context, code, current, mode="lpm", cycles=32, fit_cycles=12, po
     return xi_amplitude, -(voltage / flowing).real
 
 
-def rn_large_signal(context, code, transimpedance, amplitudes=DRIVES, mode="lpm", cycles=32, fit_cycles=12):
+def rn_large_signal(context, code, transimpedance, amplitudes=DRIVES, mode="lpm", cycles=32, fit_cycles=12, points=100):
     """Rn against XI amplitude, from a sinusoidal motional current at fs.
 
-    transimpedance is |V(XI)| / I of the motional current at this code, from the sweep.
+    transimpedance is |V(XI)| / I of the motional current at this code, from the sweep. At tt
+    and code 13, T/100 gave Rn within 1% of T/200 (200.1 against 201.9 ohm at 10 mV) in 60% of
+    the time.
     """
     result = {}
     for amplitude in amplitudes:
         name = f"rn_large_{mode}_{code}_{round(amplitude * 1000)}mv"
-        xi_amplitude, rn = drive_point(context, code, amplitude / transimpedance, mode, cycles, fit_cycles, name=name)
+        xi_amplitude, rn = drive_point(context, code, amplitude / transimpedance, mode, cycles, fit_cycles, points,
+                                       name=name)
         result[xi_amplitude] = rn
     return result
 
@@ -183,17 +186,37 @@ def quench_rn(context):
     return rn[31]
 
 
-def detector_trips(context, xi_amplitude, transimpedance, code=31, strobes=2, strobe_period=4e-6):
-    """DET after a few strobes with XI driven at an amplitude, in the search state."""
-    current = xi_amplitude / transimpedance
+def detector_lines(levels, xi_amplitude, vdd):
+    """The DAC's reference and the detector with its latch and logic load, XI driven at fs.
+
+    The rest of the core reaches the detector only through XI, so a sine on XI through 100 ohm
+    stands for it, and the run is a fraction of one with the whole top.
+    """
+    lines = circuit.supplies() + circuit.static_controls(levels) + [
+        "xdac iref vb vbp code0 code1 code2 code3 code4 lpe vdd 0 bias_dac",
+        "xpeak xi vthp vthn vbp det_en pk rp tp tn vdd 0 peak_det",
+        "xlatch pk rp tp tn det_clk det vdd 0 strongarm_latch",
+        "xdetbuf det_l det vddl 0 sg13g2_buf_1",
+        f"vxi xi_s 0 dc {vdd / 2:.4g} sin({vdd / 2:.4g} {xi_amplitude:.6g} {crystal.FS:.9g})",
+        "rxi xi_s xi 100",
+        ".nodeset v(xlatch.held)=0 v(xlatch.held_n)={vdd}",
+    ]
+    return lines + circuit.shunt_lines(arm=False)
+
+
+def detector_trips(context, xi_amplitude, code=31, strobes=1, strobe_period=4e-6, step=2e-9):
+    """DET after a strobe with XI driven at an amplitude, in the search state.
+
+    At tt the detector's output difference 0.1 us before the strobe at 3.5 us is within 0.3% of
+    its value after 7.4 us, and a 2 ns step moves it by 0.1% against 1 ns.
+    """
     levels = circuit.code_levels(code, "search")
     levels["det_clk"] = f"pulse(0 {context.vdd} {strobe_period - 0.5e-6:.6g} 1n 1n 200n {strobe_period:.6g})"
     stop = strobes * strobe_period
-    body = circuit.static_bench(levels) + [
-        drive_line(current),
+    body = detector_lines(levels, xi_amplitude, context.vdd) + [
         ".options method=gear reltol=1e-4",
         ".control",
-        f"tran 1n {stop:.6g}",
+        f"tran {step:.6g} {stop:.6g}",
         f"meas tran det_level find v(det) at={stop - 0.1e-6:.6g}",
         ".endc",
     ]
@@ -203,8 +226,7 @@ def detector_trips(context, xi_amplitude, transimpedance, code=31, strobes=2, st
 
 def trip_amplitude(context, code=31, low=5e-3, high=0.2, steps=4):
     """XI amplitude at which the detector trips, by bisection on a log scale."""
-    _, transimpedance = rn_sweep(context, "search", [code])
-    trips = lambda amplitude: detector_trips(context, amplitude, transimpedance[code], code)
+    trips = lambda amplitude: detector_trips(context, amplitude, code)
     if trips(low):
         raise measure.MeasureError(f"detector trips at {low * 1e3:.1f} mV, below the search range")
     if not trips(high):

@@ -5,9 +5,10 @@ import math
 from . import circuit, crystal, measure
 
 RELEASE_AT = 1e-6
-AFTER_RELEASE = 12e-6
+AFTER_RELEASE = 8e-6
 FIT_FROM = 4e-6
 STEPS_PER_PERIOD = 100
+OPTIONS = ".options method=trap reltol=1e-4"
 
 
 def release_lines(code, vdd):
@@ -34,7 +35,7 @@ def release_level(context, code, growth_rate):
     stop = RELEASE_AT + AFTER_RELEASE
     body = circuit.static_bench(release_lines(code, context.vdd), circuit.crystal_network(arm=True), quenched=True)
     body += [
-        ".options method=trap reltol=1e-4",
+        OPTIONS,
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
