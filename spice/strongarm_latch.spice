@@ -5,21 +5,29 @@
 Xtail tail DET_CLK VSS VSS sg13_lv_nmos w=0.3u l=3u  ; a few uA, keeps the input pairs in weak inversion
 
 * input pairs
-Xsignal_a drain_a PK tail VSS sg13_lv_nmos w=40u l=1u    ; 40 um2 in weak inversion, sets most of the offset
-Xsignal_b drain_b RP tail VSS sg13_lv_nmos w=40u l=1u
-Xthreshold_a drain_a TN tail VSS sg13_lv_nmos w=40u l=1u ; equal gain keeps the threshold linear
-Xthreshold_b drain_b TP tail VSS sg13_lv_nmos w=40u l=1u
-Cwire_tail tail VSS 1f        ; est. wire
-Cwire_drain_a drain_a VSS 1f  ; est. wire
-Cwire_drain_b drain_b VSS 1f  ; est. wire
+* Each input device is four 10u/1u units, 40 um2 in all, placed as a common-centroid quad.
+Xsignal_a1 drain_a PK tail VSS sg13_lv_nmos w=10u l=1u   ; 40 um2 in weak inversion, sets most of the offset
+Xsignal_a2 drain_a PK tail VSS sg13_lv_nmos w=10u l=1u
+Xsignal_a3 drain_a PK tail VSS sg13_lv_nmos w=10u l=1u
+Xsignal_a4 drain_a PK tail VSS sg13_lv_nmos w=10u l=1u
+Xsignal_b1 drain_b RP tail VSS sg13_lv_nmos w=10u l=1u
+Xsignal_b2 drain_b RP tail VSS sg13_lv_nmos w=10u l=1u
+Xsignal_b3 drain_b RP tail VSS sg13_lv_nmos w=10u l=1u
+Xsignal_b4 drain_b RP tail VSS sg13_lv_nmos w=10u l=1u
+Xthreshold_a1 drain_a TN tail VSS sg13_lv_nmos w=10u l=1u ; equal gain keeps the threshold linear
+Xthreshold_a2 drain_a TN tail VSS sg13_lv_nmos w=10u l=1u
+Xthreshold_a3 drain_a TN tail VSS sg13_lv_nmos w=10u l=1u
+Xthreshold_a4 drain_a TN tail VSS sg13_lv_nmos w=10u l=1u
+Xthreshold_b1 drain_b TP tail VSS sg13_lv_nmos w=10u l=1u
+Xthreshold_b2 drain_b TP tail VSS sg13_lv_nmos w=10u l=1u
+Xthreshold_b3 drain_b TP tail VSS sg13_lv_nmos w=10u l=1u
+Xthreshold_b4 drain_b TP tail VSS sg13_lv_nmos w=10u l=1u
 
 * regeneration
 Xcross_na out_a out_b drain_a VSS sg13_lv_nmos w=8u l=1u ; 8 um2, second offset term
 Xcross_nb out_b out_a drain_b VSS sg13_lv_nmos w=8u l=1u
 Xcross_pa out_a out_b VDD VDD sg13_lv_pmos w=4u l=1u
 Xcross_pb out_b out_a VDD VDD sg13_lv_pmos w=4u l=1u
-Cwire_out_a out_a VSS 1f      ; est. wire
-Cwire_out_b out_b VSS 1f      ; est. wire
 
 * precharge while DET_CLK is low
 Xprecharge_da drain_a DET_CLK VDD VDD sg13_lv_pmos w=1u l=0.13u
