@@ -98,7 +98,7 @@ test-rtl: build/xo_search.vvp
 test-python: deps plot-deps
 	$(PYTHON) -m pytest -v tests
 
-LAYOUTS := gm_lpm bias_dac peak_det
+LAYOUTS := gm_lpm bias_dac peak_det strongarm_latch
 
 gds: $(KLAYOUT_DEPS)
 	for cell in $(LAYOUTS); do $(KLAYOUT_PYTHON) layout/$$cell.py || exit 1; done

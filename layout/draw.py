@@ -107,7 +107,9 @@ class Canvas:
         view.load_layer_props(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
         view.max_hier()
         view.zoom_fit()
-        view.save_image(png, 800, max(200, round(800 * extent.height() / extent.width())))
+        # Keep the longer side at 800 pixels
+        scale = 800 / max(extent.width(), extent.height())
+        view.save_image(png, max(200, round(scale * extent.width())), max(200, round(scale * extent.height())))
         print("%s: wrote %s" % (self.name, png))
 
 
