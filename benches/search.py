@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Search bench"""
 
+import resource
 import sys
 from pathlib import Path
 
@@ -23,6 +24,10 @@ def main():
         print("note: no code meets 200 ohm, so codes_above_min has no reference and is not printed")
     else:
         print(f"codes_above_min = {code - result['lowest']}")
+
+    # CPU time of the bench and its ngspice runs
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
 
 
 if __name__ == "__main__":
