@@ -83,9 +83,9 @@ logic:
 flow:
 	$(PYTHON) scripts/flow.py
 
-# Model at every corner with gm_lpm extracted, and its envelope tables for the logic bench, about 10 minutes
+# Model at every corner with the LPM blocks extracted, and its envelope tables for the logic bench, about 10 minutes
 model: deps gds
-	signoff extract signoff/gm_lpm.toml gm_lpm
+	for cell in $(LAYOUTS); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 	$(PYTHON) scripts/model.py
 
 test: test-rtl test-python
