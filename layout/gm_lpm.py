@@ -18,7 +18,6 @@ NMOS_ROW = [
     ("quench_invert_p", "pmos", "0.5u", "0.13u", "quench_bar", "QUENCH", "VDD"),
     ("quench_p", "pmos", "1.5u", "0.13u", "quench_mid", "quench_bar", "XO"),
     ("quench_n", "nmos", "1.5u", "0.13u", "XO", "QUENCH", "quench_mid"),
-    ("quench_pull", "nmos", "0.15u", "10u", "VSS", "QUENCH", "XO"),
     ("input3", "nmos", "2u", "0.13u", "XO", "gate3", "source3"),
     ("enable3", "nmos", "2u", "0.13u", "source3", "LPE", "tail3"),
     ("input2", "nmos", "2u", "0.5u", "drain2", "drain1", "source2"),
@@ -27,6 +26,9 @@ NMOS_ROW = [
     ("enable1", "nmos", "1u", "0.13u", "source1", "LPE", "tail1"),
 ]
 LOAD_SWITCH = ("1u", "0.13u")
+# Space left after a device, where the quench pull-down stood before it moved to gm_hpm, so that the
+# stage devices and their tracks keep their place clear of the XO track
+ROW_SPACE = {"quench_n": 10.44}
 
 # Wiring pitch and widths
 PITCH = 0.9
@@ -125,7 +127,7 @@ for name, kind, w, l, left_net, gate_net, right_net in NMOS_ROW:
             cursor += 0.05
     device.place(round(cursor, 2), ROW_Y)
     row[name] = (device, left_net, gate_net, right_net)
-    cursor = device.active().right + 1.2
+    cursor = device.active().right + 1.2 + ROW_SPACE.get(name, 0.0)
 
 # Wire sources and drains down, gates up
 LOWER_TRACK = {

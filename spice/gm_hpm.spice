@@ -27,6 +27,16 @@ xsettled_n1 SETTLED HPE_B VSS VSS sg13_lv_nmos w=1u l=0.13u
 xsettled_n2 SETTLED OFF VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xenable_n HPE_B SETTLED VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4  ; 50 ohm, AC ground for the bypass gate
 
+* crystal node pull-down
+* It pulls XO and, through the quench switch, XI to VSS only in the search's step quench (QUENCH
+* high, HPE low). The mode quench keeps the HPM level, because pulling the nodes to VSS within a few
+* microseconds while the HPM swing was still 0.4 V took XI to -0.34 V at slow_cold.
+xpull_p1 PULL_MID HPE VDD VDD sg13_lv_pmos w=0.3u l=0.13u      ; NOR of HPE and QUENCH_B
+xpull_p2 PULL QUENCH_B PULL_MID VDD sg13_lv_pmos w=0.3u l=0.13u
+xpull_n1 PULL HPE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xpull_n2 PULL QUENCH_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xquench_pull XO PULL VSS VSS sg13_lv_nmos w=0.15u l=10u          ; about 1 uA
+
 * bias pin switch
 * With the gm off the pin is opened and clamped to VSS, so the bench sink carries nothing, and the mirror
 * gate is parked at VDD. The clamp gives the opened pin a DC level rather than leaving it to

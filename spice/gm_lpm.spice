@@ -39,11 +39,10 @@ xtail3 tail3 VB VSS VSS sg13_lv_nmos w=10u l=2u ng=10      ; ten units, twice st
 * quench switch
 * The rppd resistor sets most of the quench resistance, because the transmission gate alone spans
 * 1 to 29 kohm over the corners and DC levels. With both gm off only leakage would set the crystal
-* nodes' level, near mid-rail at slow_cold where the gate is weakest, so a weak pull-down holds them
-* low while the switch is closed.
+* nodes' level, near mid-rail at slow_cold where the gate is weakest, so a weak pull-down in gm_hpm
+* holds them low during the search's step quench.
 xquench_r XI quench_mid VSS rppd w=1u l=9u                 ; 2.4 kohm, near 1/(w C) of the crystal nodes
 xquench_n quench_mid QUENCH XO VSS sg13_lv_nmos w=1.5u l=0.13u   ; carries the levels below 0.6 V
 xquench_p quench_mid quench_bar XO VDD sg13_lv_pmos w=1.5u l=0.13u ; 2.2 kohm at the LPM level
-xquench_pull XO QUENCH VSS VSS sg13_lv_nmos w=0.15u l=10u  ; about 1 uA, a few mV against gm_hpm
 
 .ends gm_lpm

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first cut was built, with its cause and the fix that was made.
+Each entry is a failure met while the design was built, with its cause and the fix that was made.
 
 ## gm_lpm
 
@@ -50,6 +50,8 @@ The design keeps the third attempt with stage 3's input at 2u/0.13u, which fits 
 
 **XO overshot when LPM took over.** When HPE fell, the footer opened at once, but the header's gate was HPE_B, which also drives the 19 pF bypass gate and rises through a 2 um PMOS in about 20 ns. The rising bypass gate lifted TOP above VDD, and the still-closed header and the inverter's PMOS passed it to XO, which peaked 65 ns after LPM entry at 1.513 V at tt and 1.399 V at slow_cold, above VDD + 0.3 V (the mode-change bench). The header now has an inverter of its own and opens within a nanosecond, and a 2 um park device takes TOP's kick to VDD. Switching the controls at LPM entry with the crystal swinging now gives XO at most 0.97 V at tt and 0.95 V at slow_cold, and TOP at most 1.45 V.
 
+**TOP fell below XO when HPM was entered.** The bypass gate HPE_B fell in about a nanosecond through the 12 um pull-down, and the 19 pF bypass capacitor took TOP, the well of the inverter's PMOS, from 1.2 V to 14 mV at tt. TOP stayed 0.505 V below the higher crystal node for several nanoseconds, which forward-biases the PMOS drain junction on every LPM-to-HPM change (a static-level entry transient at tt with the crystal removed). The bypass gate now falls through a current-limited 1u/0.5u device while the park device holds TOP at VDD, and a NOR of OFF and HPE_B (SETTLED) lets TOP go and turns the strong pull-down on only once the gate is near VSS. The same transient gives TOP at least 0.08 V above both nodes at tt, 0.05 V at slow_cold and 0.15 V at fast_hot, and the mode-change runs print the margin at each change.
+
 ## peak_det and strongarm_latch
 
 **The hold latch added about 12 mV of hysteresis.** A NAND set-reset latch driven straight from the StrongARM outputs loaded the two sides unequally, depending on the state it held. Identical inverters now buffer both StrongARM outputs into a NOR latch, and the hysteresis is below 0.75 mV.
@@ -59,6 +61,12 @@ The design keeps the third attempt with stage 3's input at 2u/0.13u, which fits 
 **A 4 to 1 pair ratio compressed the threshold.** With the threshold pair a quarter of the signal pair, 33 mV on TP - TN acted like 1.5 mV on PK - RP instead of about 8 mV, because the small pair ran in weak inversion with a large input difference. The two pairs are now equal, and the bench threshold is 11 mV.
 
 **The detector's follower current was half its design value.** The follower bias copies the DAC's reference diode, which was drawn as nine units rather than the two units that the copy assumed, so each follower ran near 50 nA. The copy is now four of the reference's nine units.
+
+## Search logic
+
+**LOAD skipped the mode quench.** The logic took LOAD before HP, so LOAD in the cycle where HP fell raised LPE one cycle later, and LOAD during the mode quench cut it short. A reset in HPM did the same, because the reset state turned both gm off and opened the bank. The bank then opened on a full HPM swing, and at tt XI peaked at 1.556 V and the bottom plates fell to -0.436 V. LOAD with HP low in the reset state, in HPM or in the mode quench now runs the whole mode quench before HOLD, and reset is the quench state (HPE and QUENCH high), from which the logic leaves through the mode quench. The logic testbench checks LOAD in the cycle of the HP fall, LOAD during the mode quench and reset while HPM runs against its reference sequencer.
+
+**The wake bench could no longer load HOLD from reset.** With the fix above, LOAD after reset runs the 320-cycle mode quench, longer than the 300 crystal cycles of the wake run. The wake bench now compiles the logic with its registers started in HOLD at the searched code, as the analog nodes start from their operating point, and applies neither reset nor LOAD.
 
 ## Layout
 
@@ -80,4 +88,9 @@ The design keeps the third attempt with stage 3's input at 2u/0.13u, which fits 
 
 **The logic's input bridge doubled its clock.** The adc_bridge turned levels between 0.3 and 0.7 of VDD into X, and Icarus takes both 0 to X and X to 1 as rising edges, so every counter of the logic under d_cosim ran at twice the clock and the 320-cycle mode quench lasted 160 us. The bridge now has one threshold at VDD / 2.
 
-**The quench state's operating point failed at slow_cold.** In the quench state LPE is low, so the gm_lpm tail drains, the stage sources and the DAC sum have no DC path, and XI and XO are held only by the quench switch and its pull-down. The first sign-off run on the extracted core could not find that operating point in three of the eight slow_cold mismatch samples, and the search bench stopped there. The quench-state decks now start XI, XO and the quench switch's middle node at VSS, and every static deck shunts each node with 1e10 ohm (100 pA at a volt). With 1e12 ohm one release deck still failed; with 1e10 ohm every search and wake deck of the four corners and eight samples found its operating point without gmin or source stepping.
+**The quench state's operating point failed at slow_cold.** In the quench state LPE is low, so the gm_lpm tail drains, the stage sources and the DAC sum have no DC path, and XI and XO are held only by the quench switch and its pull-down. The first sign-off run on the extracted core could not find that operating point in three of the eight slow_cold mismatch samples, and the search bench stopped there. The quench-state decks now start XI, XO and the quench switch's middle node at VSS, and every static deck shunts each node with 1e10 ohm (100 pA at a volt). With 1e12 ohm one release deck still failed; with 1e10 ohm every search and wake deck of the four corners and eight samples found its operating point without gmin or source stepping. Decks that hold the crystal arm later lost the global shunt (below).
+
+**The global shunt loaded the crystal arm.** `.options rshunt=1e10` in the static decks also shunted the arm's inner node between Cm and Lm, which swings hundreds of volts, and acted as about 2.6 kohm in series with the arm. The release transient of the search bench runs with the arm, so the start level read about 18% low (3.41 against 4.15 uV at XI at tt). Decks that hold the arm now shunt only the core's floating nodes (the tail drains and the DAC sum in LPM, and in the HPM decks also the stage sources, the DAC branches, the detector's mirror and the latch tail). A test runs the preloaded crystal alone under the release deck's options and shunts and gets the envelope ratio of Rm alone.
+
+**Two runs failed with the shunts on named nodes only.** The detector run at tt sample 5 stopped on a timestep at the threshold input during the strobe, and no_arm_hpm at slow_cold and 1.32 V lost its operating point, because the DAC branches and the detector's mirror float in HPM. Decks without the arm keep the global shunt, and the HPM decks shunt the branches and the mirror too. Both runs then converge.
+
