@@ -204,11 +204,12 @@ def detector_lines(levels, xi_amplitude, vdd):
     return lines + circuit.shunt_lines(arm=False)
 
 
-def detector_trips(context, xi_amplitude, code=31, strobes=1, strobe_period=4e-6, step=2e-9):
+def detector_trips(context, xi_amplitude, code=31, strobes=1, strobe_period=3e-6, step=2e-9):
     """DET after a strobe with XI driven at an amplitude, in the search state.
 
-    At tt the detector's output difference 0.1 us before the strobe at 3.5 us is within 0.3% of
-    its value after 7.4 us, and a 2 ns step moves it by 0.1% against 1 ns.
+    At tt the detector's output difference 0.1 us before the strobe at 2.5 us is within 1.2% of
+    its value after 7.4 us, which moves the trip by less than the bisection's last interval, and a
+    2 ns step moves it by 0.1% against 1 ns.
     """
     levels = circuit.code_levels(code, "search")
     levels["det_clk"] = f"pulse(0 {context.vdd} {strobe_period - 0.5e-6:.6g} 1n 1n 200n {strobe_period:.6g})"

@@ -4,9 +4,11 @@ import math
 
 from . import circuit, crystal, measure
 
-RELEASE_AT = 1e-6
-AFTER_RELEASE = 8e-6
-FIT_FROM = 4e-6
+# At tt and code 13 a fit from 2 to 5 us after the release gave the start within 0.2% of one from
+# 4 to 8 us after it
+RELEASE_AT = 0.5e-6
+AFTER_RELEASE = 5e-6
+FIT_FROM = 2e-6
 STEPS_PER_PERIOD = 100
 OPTIONS = ".options method=trap reltol=1e-4"
 

@@ -52,6 +52,8 @@ The design keeps the third attempt with stage 3's input at 2u/0.13u, which fits 
 
 **TOP fell below XO when HPM was entered.** The bypass gate HPE_B fell in about a nanosecond through the 12 um pull-down, and the 19 pF bypass capacitor took TOP, the well of the inverter's PMOS, from 1.2 V to 14 mV at tt. TOP stayed 0.505 V below the higher crystal node for several nanoseconds, which forward-biases the PMOS drain junction on every LPM-to-HPM change (a static-level entry transient at tt with the crystal removed). The bypass gate now falls through a current-limited 1u/0.5u device while the park device holds TOP at VDD, and a NOR of OFF and HPE_B (SETTLED) lets TOP go and turns the strong pull-down on only once the gate is near VSS. The same transient gives TOP at least 0.08 V above both nodes at tt, 0.05 V at slow_cold and 0.15 V at fast_hot, and the mode-change runs print the margin at each change.
 
+**The mode quench pulled the crystal nodes to VSS under the full HPM swing.** Once the mode-change runs started from the settled HPM swing (404 mV on XI at slow_cold, against 253 mV before), the quench's pull-down on XO took the DC level of both nodes from about 0.36 V to VSS within a few microseconds, while the swing decayed over some 60 us. XI reached -0.343 V at slow_cold, below -0.3 V, and -0.279 V at tt (`make mode-change`, commit cfe0752, schematic). The pull-down moved from gm_lpm to gm_hpm, where a NOR of HPE and the inverted QUENCH turns it on only in the search's step quench, so the mode quench keeps the HPM level. gm_lpm's drawn row keeps the pull-down's place empty so that its other devices and tracks stay where they were.
+
 ## peak_det and strongarm_latch
 
 **The hold latch added about 12 mV of hysteresis.** A NAND set-reset latch driven straight from the StrongARM outputs loaded the two sides unequally, depending on the state it held. Identical inverters now buffer both StrongARM outputs into a NOR latch, and the hysteresis is below 0.75 mV.
