@@ -434,6 +434,14 @@ def logic_states(path=RTL):
     missing = {"hpe", "lpe", "quench", "det_en", "det_clk", "hold"} - outputs.keys()
     if missing:
         raise DatasheetError(f"{path}: no decode of {', '.join(sorted(missing))}")
+
+    # Take the reset state's levels from the reset branch
+    reset = re.search(r"if\s*\(\s*!rst_n\s*\)\s*begin(.*?)\bend\b", text, re.DOTALL)
+    if not reset:
+        raise DatasheetError(f"{path}: no reset branch")
+    for name in re.findall(r"^\s*(\w+)\s*<=\s*1'b1\s*;", reset.group(1), re.MULTILINE):
+        if name in outputs:
+            outputs[name].add(states[0])
     parameters = {name: int(value) for name, value in re.findall(r"parameter\s+int\s+(\w+)\s*=\s*(\d+)", text)}
     return states, outputs, parameters
 
@@ -757,15 +765,17 @@ def read_source(path=MODE_CHANGE_SOURCE):
 # Document
 
 STATE_WORDS = {
-    "Init": ("RST_N low", "1", "both gm off"),
+    "Init": ("RST_N low", "while RST_N is low, then 1", "both gm off, quench switch closed"),
     "HighPower": ("HP = 1 from any state, or LOAD with HP = 1", "while HP = 1", "HPM: gm_hpm on"),
-    "ModeQuench": ("HP falls", "{MODE_QUENCH_CYCLES}", "gm_hpm off, quench switch closed"),
-    "StepQuench": ("START with HP = 0, a mode quench without a valid code, or DET = 1 at a step",
+    "ModeQuench": ("HP falls, the first cycle after reset with HP = 0, or LOAD with HP = 0 in Init, HighPower or "
+                   "ModeQuench", "{MODE_QUENCH_CYCLES}", "gm_hpm off, quench switch closed"),
+    "StepQuench": ("START with HP = 0 in an LPM state, a mode quench without a valid code, or DET = 1 at a step",
                    "{QUENCH_CYCLES}", "both gm off, quench switch closed, detector on"),
     "Dwell": ("end of a step quench", "{DWELL_CYCLES}", "gm_lpm on at the step's code, detector on"),
     "Strobe": ("end of the dwell", "1", "DET_CLK high, the latch decides"),
     "Decide": ("after the strobe", "1", "DET read"),
-    "Hold": ("DET = 0 at a step (code + 2), a mode quench with a valid code, LOAD with HP = 0, or a FAULT (code 31)",
+    "Hold": ("DET = 0 at a step (code + 2), a mode quench with a valid code, LOAD with HP = 0 in an LPM state, or a "
+             "FAULT (code 31)",
              "until HP, START or LOAD", "LPM: gm_lpm on at the held code"),
 }
 
@@ -914,6 +924,11 @@ class Datasheet:
             current = "not measured"
             if state == "HighPower" and hpm_current is not None:
                 current = f"{with_unit(hpm_current, hpm_unit)} (schematic)"
+                total = [run.figures["idd_total_ua"] for run in self.runs
+                         if run.bench == "idd_hpm" and run.corner == "tt" and run.sample is None
+                         and "idd_total_ua" in run.figures]
+                if total:
+                    current += f", {with_unit(total[-1], 'uA')} with the IBHP pin current"
             if state == "Hold" and lpm_current is not None:
                 current = f"{with_unit(lpm_current, lpm_unit)} (gm_lpm extracted)"
             bank = state in outputs["hpe"]
@@ -929,9 +944,11 @@ class Datasheet:
             "enables. HP = 1 gives HPM at once. When HP falls, the logic damps the crystal through the quench switch "
             f"for {parameters['MODE_QUENCH_CYCLES']} cycles with the bank still connected, then opens the bank and "
             "enables gm_lpm at the held code, so the crystal keeps running through the change. If no code is held "
-            "yet, it searches first. START clears the held code and searches again, and LOAD takes LOAD_CODE "
-            "straight to HOLD. HOLD and FAULT are outputs of the logic, and FAULT is raised when the crystal does "
-            "not start at code 31 or the detector holds DET = 1 down to code 0.\n\n"
+            "yet, it searches first. START clears the held code and searches again. LOAD takes LOAD_CODE to HOLD, "
+            "at once in an LPM state and through the whole mode quench where the bank may carry the HPM swing "
+            "(after reset, in HPM or in the mode quench). Reset is the quench state, with the bank connected and "
+            "both gm off, because it can arrive while HPM runs. HOLD and FAULT are outputs of the logic, and FAULT is "
+            "raised when the crystal does not start at code 31 or the detector holds DET = 1 down to code 0.\n\n"
             "The table gives each state of the logic with the enables that it drives (from rtl/xo_search.sv), what "
             "runs in the core, its supply current at tt in this run and the load on each crystal node. Cycles are "
             "clock cycles.\n\n"
