@@ -250,3 +250,76 @@ def test_loop_gain_post_script_fails_without_its_table(tmp_path):
     result = subprocess.run([sys.executable, str(LOOP_GAIN), str(tmp_path)], capture_output=True, text=True)
     assert result.returncode != 0
     assert "loop gain" in result.stderr
+
+
+# Trip bisection on a detector with a known threshold
+@pytest.mark.parametrize("threshold", [0.012, 0.035, 0.15])
+def test_bisection_brackets_the_trip(threshold):
+    asked = []
+    def trips(amplitude):
+        asked.append(amplitude)
+        return amplitude >= threshold
+    found = search.bisect_trip(trips, 5e-3, 0.2, 4)
+    print(f"threshold {threshold * 1e3:.1f} mV: {found * 1e3:.2f} mV after {len(asked)} runs")
+    assert found == pytest.approx(threshold, rel=0.13)
+    assert len(asked) == 4
+
+
+@pytest.mark.parametrize("threshold, message", [(1e-3, "trips at 5.0 mV"), (0.5, "does not trip at 200 mV")])
+def test_bisection_outside_the_range_fails(threshold, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        search.bisect_trip(lambda amplitude: amplitude >= threshold, 5e-3, 0.2, 4)
+
+
+# Stepped large-signal drive
+def stepped_record(steps, period_points=100):
+    """A drive record with a known Rn and XI amplitude at each step of currents."""
+    omega = 2 * math.pi * crystal.FS
+    period = 1 / crystal.FS
+    time = np.arange(0, 24 * period * len(steps), period / period_points)
+    vd = np.zeros_like(time)
+    xi = np.zeros_like(time)
+    for index, (current, rn, amplitude) in enumerate(steps):
+        part = (time >= 24 * period * index) & (time < 24 * period * (index + 1))
+        # A reactance of 3 kohm with -Rn in series, and XI a quarter turn away
+        vd[part] = current * (-rn * np.sin(omega * time[part]) + 3000 * np.cos(omega * time[part]))
+        xi[part] = amplitude * np.cos(omega * time[part]) + 0.6
+    return {"time": time, "vd": vd, "v(xi)": xi}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stepped_drive_rn_in_each_step(order):
+    steps = [(2e-6, 210.0, 0.01), (6e-6, 110.0, 0.03), (2e-5, 18.0, 0.1), (4e-5, -6.0, 0.2)][::order]
+    table = stepped_record(steps)
+    period = 1 / crystal.FS
+    ends = [24 * period * (index + 1) - period / 100 for index in range(len(steps))]
+    found = search.stepped_rn(table, [current for current, _, _ in steps], ends, 12 * period)
+    print({f"{amplitude * 1e3:.1f} mV": f"{rn:.2f} ohm" for amplitude, rn in found.items()})
+    for (_, rn, amplitude), (xi, measured) in zip(steps, found.items()):
+        assert xi == pytest.approx(amplitude, rel=1e-3)
+        assert measured == pytest.approx(rn, abs=0.5)
+
+
+def test_stepped_drive_without_its_record_fails():
+    table = stepped_record([(2e-6, 210.0, 0.01)])
+    with pytest.raises(measure.MeasureError):
+        search.stepped_rn(table, [2e-6, 6e-6], [1.5e-6, 5e-6], 12 / crystal.FS)
+
+
+def test_stepped_drive_line_amplitudes_and_charge(tmp_path):
+    # Into 1 ohm: each step's amplitude, and a charge that swings about zero in every step
+    period = 1 / crystal.FS
+    currents = [1e-3, 3e-3, 1e-2]
+    bounds = [0.0, 8 * period, 16 * period]
+    line = search.stepped_drive_line(currents, bounds).replace("bdrive xo xi", "bdrive 0 out")
+    run_deck(tmp_path, [line, "rload out 0 1", ".control", f"tran {period / 200:.6g} {24 * period:.9g}",
+                        "set wr_singlescale", "set wr_vecnames", "linearize", "wrdata drive.txt v(out)", ".endc"])
+    table = measure.read_table(tmp_path / "drive.txt", ["time", "v(out)"])
+    time, current = table["time"], table["v(out)"]
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+    for amplitude, start in zip(currents, bounds):
+        part = (time >= start + period) & (time <= start + 8 * period)
+        assert measure.window_amplitude(time[part], current[part], crystal.FS) == pytest.approx(amplitude, rel=1e-3)
+        offset = charge[part].mean() * 2 * math.pi * crystal.FS / amplitude
+        print(f"step of {amplitude * 1e3:.0f} mA: mean charge {offset:.2e} of its swing")
+        assert abs(offset) < 0.01

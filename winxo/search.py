@@ -164,19 +164,68 @@ def drive_point(context, code, current, mode="lpm", cycles=32, fit_cycles=12, po
     return xi_amplitude, -(voltage / flowing).real
 
 
-def rn_large_signal(context, code, transimpedance, amplitudes=DRIVES, mode="lpm", cycles=32, fit_cycles=12, points=100):
-    """Rn against XI amplitude, from a sinusoidal motional current at fs.
+def stepped_drive_line(currents, bounds):
+    """Motional current from XO into XI at fs, its amplitude stepping to currents[k] at bounds[k].
 
-    transimpedance is |V(XI)| / I of the motional current at this code, from the sweep. At tt
-    and code 13, T/100 gave Rn within 1% of T/200 (200.1 against 201.9 ohm at 10 mV) in 60% of
-    the time.
+    Each step falls on a zero of the sine, and its first half period runs at the mean of the old
+    and the new amplitude, which leaves no net charge on the nodes (see drive_line).
     """
+    half = 0.5 / crystal.FS
+    expression = f"{currents[-1]:.6g}"
+    for index in reversed(range(len(currents))):
+        before = currents[index - 1] if index else 0.0
+        level = f"(time < {bounds[index] + half:.9g} ? {(before + currents[index]) / 2:.6g} : {currents[index]:.6g})"
+        expression = level if index == len(currents) - 1 else f"(time < {bounds[index + 1]:.9g} ? {level} : {expression})"
+    return f"bdrive xo xi i = {expression} * sin({2 * math.pi * crystal.FS:.9g} * time)"
+
+
+def rn_large_signal(context, code, transimpedance, amplitudes=DRIVES, mode="lpm", first_cycles=32, cycles=24,
+                    fit_cycles=12, points=100):
+    """Rn against XI amplitude, from a motional current at fs stepping through the amplitudes in one run.
+
+    transimpedance is |V(XI)| / I of the motional current at this code, from the sweep. Each
+    amplitude is fitted over its last fit_cycles cycles, after the first has settled for
+    first_cycles - fit_cycles cycles from the operating point and each later one for
+    cycles - fit_cycles from the one before. At tt and code 13, T/100 gave Rn within 1% of T/200
+    in 60% of the time, and the stepped run gave 208.7, 110.8, 17.8 and -5.7 ohm at 10, 30, 100 and
+    200 mV against 208.7, 111.8, 17.8 and -5.8 ohm from four runs that each start at the operating
+    point, in 27 s against 40 s.
+    """
+    period = 1 / crystal.FS
+    currents = [amplitude / transimpedance for amplitude in sorted(amplitudes)]
+    bounds = [0.0] + [(first_cycles + cycles * index) * period for index in range(len(currents) - 1)]
+    stop = bounds[-1] + cycles * period if len(currents) > 1 else first_cycles * period
+    step = period / points
+    body = circuit.static_bench(circuit.code_levels(code, mode))
+    body += [
+        stepped_drive_line(currents, bounds),
+        ".options method=trap reltol=1e-4",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {step:.6g} {stop:.9g} {(first_cycles - fit_cycles) * period:.9g} {step:.6g}",
+        "let vd = v(xi) - v(xo)",
+        "wrdata drive.txt vd v(xi)",
+        ".endc",
+    ]
+    context.run(f"rn_large_{mode}_{code}", "\n".join(body))
+    table = measure.read_table(context.folder / "drive.txt", ["time", "vd", "v(xi)"])
+    return stepped_rn(table, currents, bounds[1:] + [stop], fit_cycles * period)
+
+
+def stepped_rn(table, currents, ends, span):
+    """Rn of each step of a stepped drive, keyed by its XI amplitude, from the span before each end."""
     result = {}
-    for amplitude in amplitudes:
-        name = f"rn_large_{mode}_{code}_{round(amplitude * 1000)}mv"
-        xi_amplitude, rn = drive_point(context, code, amplitude / transimpedance, mode, cycles, fit_cycles, points,
-                                       name=name)
-        result[xi_amplitude] = rn
+    for current, end in zip(currents, ends):
+        keep = (table["time"] >= end - span * (1 + 1e-6)) & (table["time"] <= end * (1 + 1e-9))
+        if keep.sum() < 16:
+            raise measure.MeasureError(f"no record of the drive step ending at {end * 1e6:.3f} us")
+        time = table["time"][keep]
+        voltage = measure.phasor(time, table["vd"][keep], crystal.FS)
+        flowing = measure.phasor(time, current * numpy.sin(2 * math.pi * crystal.FS * time), crystal.FS)
+        xi_amplitude = abs(measure.phasor(time, table["v(xi)"][keep], crystal.FS))
+        # The source current runs from XO into XI
+        result[xi_amplitude] = -(voltage / flowing).real
     return result
 
 
@@ -227,17 +276,26 @@ def detector_trips(context, xi_amplitude, code=31, strobes=1, strobe_period=3e-6
 
 def trip_amplitude(context, code=31, low=5e-3, high=0.2, steps=4):
     """XI amplitude at which the detector trips, by bisection on a log scale."""
-    trips = lambda amplitude: detector_trips(context, amplitude, code)
-    if trips(low):
-        raise measure.MeasureError(f"detector trips at {low * 1e3:.1f} mV, below the search range")
-    if not trips(high):
-        raise measure.MeasureError(f"detector does not trip at {high * 1e3:.0f} mV")
+    return bisect_trip(lambda amplitude: detector_trips(context, amplitude, code), low, high, steps)
+
+
+def bisect_trip(trips, low, high, steps):
+    """Bisect on a log scale between low and high, where trips(amplitude) tells whether the detector trips.
+
+    An end of the range is run only when the bisection never left it, so that a detector that trips
+    at the lower end, or not at the upper end, still stops the search.
+    """
+    bottom, top = low, high
     for _ in range(steps):
         middle = math.sqrt(low * high)
         if trips(middle):
             high = middle
         else:
             low = middle
+    if low == bottom and trips(bottom):
+        raise measure.MeasureError(f"detector trips at {bottom * 1e3:.1f} mV, below the search range")
+    if high == top and not trips(top):
+        raise measure.MeasureError(f"detector does not trip at {top * 1e3:.0f} mV")
     return math.sqrt(low * high)
 
 
