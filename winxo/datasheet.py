@@ -700,7 +700,9 @@ def plot_mode_change(table, vdd, path):
             if colour:
                 for axis in axes:
                     axis.axvspan(time[begin], time[end], color=colour, alpha=0.08, linewidth=0)
-            axes[0].text((time[begin] + time[end]) / 2, vdd * 1.02, name, ha="center", fontsize=8)
+            # Label only spans of a microsecond or more, which leaves out the reset state's quench
+            if time[end] - time[begin] >= 1.0:
+                axes[0].text((time[begin] + time[end]) / 2, vdd * 1.02, name, ha="center", fontsize=8)
     axes[0].set_ylim(top=vdd * 1.12)
     for axis in axes:
         axis.grid(linewidth=0.3)
