@@ -20,19 +20,19 @@ op
 let idd_op_ua = (-i(vdd) - (v(ibhp) - v(ibhp_s)) / 10k - (v(iref) - v(iref_s)) / 10k) * 1e6
 print idd_op_ua
 
-echo "idd_hpm: 800 cycles in HPM from a preloaded crystal"
-tran 1n 50u 0 1n
+echo "idd_hpm: 320 cycles in HPM from a crystal preloaded at its settled swing"
+tran 1n 20u 0 1n
 
 * average over the last 50 cycles
 let idd_total = -i(vdd)
 let ibhp_pin = (v(ibhp) - v(ibhp_s)) / 10k
 let iref_pin = (v(iref) - v(iref_s)) / 10k
 let idd_core = idd_total - ibhp_pin - iref_pin
-meas tran idd_core_avg avg idd_core from=46.875u to=50u
-meas tran idd_total_avg avg idd_total from=46.875u to=50u
-meas tran reference_avg avg ibhp_pin from=46.875u to=50u
-meas tran xi_max max v(xi) from=46.875u to=50u
-meas tran xi_min min v(xi) from=46.875u to=50u
+meas tran idd_core_avg avg idd_core from=16.875u to=20u
+meas tran idd_total_avg avg idd_total from=16.875u to=20u
+meas tran reference_avg avg ibhp_pin from=16.875u to=20u
+meas tran xi_max max v(xi) from=16.875u to=20u
+meas tran xi_min min v(xi) from=16.875u to=20u
 meas tran xi_first_max max v(xi) from=2u to=5.125u
 meas tran xi_first_min min v(xi) from=2u to=5.125u
 let idd_ua = idd_core_avg * 1e6

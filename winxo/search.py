@@ -32,6 +32,11 @@ def logic_parameters(path=RTL):
 
 
 LOGIC = logic_parameters()
+
+# Every operating point of the AC sweeps went to gmin stepping after the 100 direct iterations, so
+# the sweeps start there. At tt this cut the stage sweep from 22.4 to 19.1 s and moved no table
+# entry by more than 0.13%.
+SWEEP_OPTIONS = ".options noopiter"
 QUENCH_TIME = LOGIC["QUENCH_CYCLES"] * CLOCK_PERIOD
 DWELL_TIME = LOGIC["DWELL_CYCLES"] * CLOCK_PERIOD
 
@@ -55,7 +60,7 @@ def rn_sweep(context, mode="lpm", codes=range(32)):
     """Small-signal Rn at fs and the XI transimpedance against code, from AC runs."""
     codes = list(codes)
     body = circuit.static_bench(circuit.code_levels(codes[0], mode))
-    body += [decks.TEST_SOURCE, ".control", "set wr_singlescale", "set wr_vecnames"]
+    body += [SWEEP_OPTIONS, decks.TEST_SOURCE, ".control", "set wr_singlescale", "set wr_vecnames"]
     for code in codes:
         body += code_alters(code, context.vdd) + decks.impedance_lines(f"rn_{mode}_{code}.txt")
     body += ["op"] + [f"let {name}_mv = v(xdut.xlpm.{name}) * 1000" for name in TAIL_DRAINS]
@@ -88,7 +93,7 @@ def stage_lines(vdd, codes, admittance_codes):
 def stage_sweep(context, codes=range(32), admittance_codes=ADMITTANCE_CODES):
     """Model parameters of gm_lpm at each code, from AC runs at fs in LPM with the loop opened."""
     codes = list(codes)
-    body = circuit.static_bench(circuit.code_levels(codes[0], "lpm"), crystal_lines=[])
+    body = circuit.static_bench(circuit.code_levels(codes[0], "lpm"), crystal_lines=[]) + [SWEEP_OPTIONS]
     body += decks.opened_loop_lines([(name, INNER_NODES[name]) for name in ("drain1", "drain2")])
     body += stage_lines(context.vdd, codes, admittance_codes)
     context.run("stage_sweep", "\n".join(body))

@@ -4,10 +4,10 @@ import math
 
 from . import circuit, crystal, measure
 
-# At tt and code 13 a fit from 2 to 5 us after the release gave the start within 0.2% of one from
+# At tt and code 13 a fit from 2 to 4 us after the release gave the start within 0.2% of one from
 # 4 to 8 us after it
-RELEASE_AT = 0.5e-6
-AFTER_RELEASE = 5e-6
+RELEASE_AT = 0.3e-6
+AFTER_RELEASE = 4e-6
 FIT_FROM = 2e-6
 STEPS_PER_PERIOD = 100
 OPTIONS = ".options method=trap reltol=1e-4"
