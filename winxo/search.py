@@ -184,7 +184,7 @@ def stepped_drive_line(currents, bounds):
     return f"bdrive xo xi i = {expression} * sin({2 * math.pi * crystal.FS:.9g} * time)"
 
 
-def rn_large_signal(context, code, transimpedance, amplitudes=DRIVES, mode="lpm", first_cycles=32, cycles=24,
+def rn_large_signal(context, code, transimpedance, amplitudes=DRIVES, mode="lpm", first_cycles=26, cycles=24,
                     fit_cycles=12, points=100):
     """Rn against XI amplitude, from a motional current at fs stepping through the amplitudes in one run.
 
@@ -192,9 +192,9 @@ def rn_large_signal(context, code, transimpedance, amplitudes=DRIVES, mode="lpm"
     amplitude is fitted over its last fit_cycles cycles, after the first has settled for
     first_cycles - fit_cycles cycles from the operating point and each later one for
     cycles - fit_cycles from the one before. At tt and code 13, T/100 gave Rn within 1% of T/200
-    in 60% of the time, and the stepped run gave 208.7, 110.8, 17.8 and -5.7 ohm at 10, 30, 100 and
-    200 mV against 208.7, 111.8, 17.8 and -5.8 ohm from four runs that each start at the operating
-    point, in 27 s against 40 s.
+    in 60% of the time, and the stepped run gave 208.3, 111.0, 17.8 and -5.7 ohm at 10, 30, 100 and
+    200 mV against 208.7, 111.8, 17.8 and -5.8 ohm from four runs of 32 cycles that each start at
+    the operating point, in 22 s against 40 s.
     """
     period = 1 / crystal.FS
     currents = [amplitude / transimpedance for amplitude in sorted(amplitudes)]

@@ -5,11 +5,11 @@ import math
 from . import circuit, crystal, measure
 
 # At tt and code 13 a fit from 2 to 4 us after the release gave the start within 0.2% of one from
-# 4 to 8 us after it
+# 4 to 8 us after it, and T/50 within 0.03% of T/100 in half the time
 RELEASE_AT = 0.3e-6
 AFTER_RELEASE = 4e-6
 FIT_FROM = 2e-6
-STEPS_PER_PERIOD = 100
+STEPS_PER_PERIOD = 50
 OPTIONS = ".options method=trap reltol=1e-4"
 
 
