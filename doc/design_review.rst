@@ -8,10 +8,13 @@ limit was eased. A second reading of the revised plan added cases S1 to S3. The 
 cut was then reviewed on its netlists and benches, with short runs outside CI, which
 gave findings R12 to R19.
 
+The release was reviewed in turn on its netlists, benches, logic and layout, with
+independent runs outside CI, which gave findings R20 to R24.
+
 The last column says what shows the fix today and on which run. "CI" is the sign-off
-run of ``.ci/run`` on a clean clone (both configurations, gm_lpm extracted, the other
-blocks on the schematic). A run named by its make target was made once outside CI and
-its result is recorded here.
+run of ``.ci/run`` on a clean clone (every configuration, gm_lpm, bias_dac, peak_det and
+strongarm_latch extracted, the HPM blocks on the schematic). A run named by its make
+target was made once outside CI and its result is recorded here.
 
 Review of the plan
 ------------------
@@ -303,3 +306,72 @@ Review of the first cut
      - The 1e13 ohm shunt of R13.
      - ``make crossings``: every row met at the five crossings (see the README).
        Project row ``no_arm_hpm_cold_high_supply``.
+
+Review of the release
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and its state
+   * - R20
+     - The logic took LOAD before HP, so LOAD in the cycle of the HP fall, or during the
+       mode quench, opened the bank on a full HPM swing, and so did a reset in HPM: at tt
+       XI peaked at 1.556 V and the bottom plates fell to -0.436 V.
+     - serious
+     - LOAD with HP low in the reset state, in HPM or in the mode quench takes the code
+       and runs the whole mode quench before HOLD. Reset is the quench state (HPE 1,
+       QUENCH 1, LPE 0), and the logic leaves it through the mode quench. The wake bench
+       now starts the logic in HOLD, because LOAD after reset quenches.
+     - ``make logic`` and CI: the cases "LOAD in the cycle of the HP fall", "LOAD during
+       the mode quench" and "reset while HPM runs" pass against the reference sequencer,
+       which also checks the reset state's levels on every case (93 cases, 0 failures).
+       ``make mode-change-load`` at tt and slow_cold (commit 9576ad0): XI -0.109 to
+       1.088 V and -0.152 to 1.064 V, plates -0.225 to 1.087 V, every node within -0.3 V
+       and VDD + 0.3 V.
+   * - R21
+     - The mode-change runs started HPM at 0.63 to 0.84 of the settled swing, so the node
+       ranges, the LPM start and the quench were shown from a smaller swing.
+     - moderate
+     - Every HPM start (mode change, ``idd_hpm`` and ``hpm_power_up``) is preloaded with
+       the settled motional current that the model bench's driven runs give at that
+       corner. ``idd_hpm`` and ``hpm_power_up`` became command benches for that.
+     - ``make mode-change`` at tt, slow_cold and fast_hot (commit 9576ad0), from 0.468,
+       0.519 and 0.389 mA (382, 404 and 334 mV on XI): the table in the README. The first
+       runs from the settled swing (commit cfe0752) took XI to -0.343 V at slow_cold as the
+       mode quench pulled the nodes to VSS, which was fixed (design failures, gm_hpm).
+       CI: ``idd_hpm`` at tt from the settled swing.
+   * - R22
+     - Entering HPM, the bypass gate edge pulled TOP, the PMOS well, 0.498 V below XO at tt
+       and 0.595 V at fast_hot.
+     - moderate
+     - The bypass gate falls through a current-limited device while the park device holds
+       TOP at VDD, and a NOR of OFF and the gate releases TOP and turns the strong
+       pull-down on once the gate is low.
+     - ``make mode-change`` prints the lowest TOP - max(XI, XO) around each change:
+       -0.002, 0.005 and 0.000 V from HPM to LPM and 0.072, -0.051 and 0.152 V from LPM to
+       HPM at tt, slow_cold and fast_hot (commit 9576ad0).
+   * - R23
+     - A global ``rshunt`` loaded the crystal arm's inner node like about 2.6 kohm in
+       series, so the release deck read the start level 18% low.
+     - moderate
+     - Decks that hold the arm shunt only the core's floating nodes by name. Decks without
+       the arm keep the global shunt, which their operating points need.
+     - ``make test``: the preloaded crystal alone under the release deck's options and
+       shunts gives the envelope ratio of Rm alone (0.99292 against 0.99296), and with a
+       global shunt about -2640 ohm. CI (commit 9fb4735, every LPM block extracted): start
+       level 4.26, 2.67, 5.41 and 6.67 uV on XI at tt, slow_cold, slow_hot and fast_hot
+       (2.65 to 6.76 uV over the samples), Rb 216.0, 275.0, 221.1 and 217.4 ohm, each in its
+       window in every sample.
+   * - R24
+     - The datasheet named the folder of its run on the machine that made it.
+     - low
+     - The datasheet names its run by command, commit and date.
+     - ``make test``: the datasheet test on a made-up run checks the first line for the
+       command, the commit and the date, and for no folder.
+

@@ -23,7 +23,7 @@ RTL = ROOT / "rtl" / "xo_search.sv"
 TOP = ROOT / "spice" / "winxo.spice"
 REFERENCES = ROOT / "benches" / "references.inc"
 PENDING = ROOT / "signoff" / "pending"
-LAYOUT_PICTURE = ROOT / "layout" / "gm_lpm.png"
+LAYOUT_CELLS = ["gm_lpm", "bias_dac", "peak_det", "strongarm_latch"]
 MODE_CHANGE_PICTURE = ROOT / "doc" / "plots" / "mode_change_tt.png"
 MODE_CHANGE_SOURCE = ROOT / "doc" / "plots" / "mode_change_tt.txt"
 
@@ -293,7 +293,7 @@ def source_text(row, values, extracted=()):
     for value in values:
         word = NETLIST_WORDS.get(value.netlist, value.netlist)
         if word == "schematic" and extracted:
-            word = f"schematic, {' and '.join(extracted)} extracted"
+            word = f"schematic, {listing(extracted)} extracted"
         if word and word not in netlists:
             netlists.append(word)
     bench, _, figure = row["figure"].partition(".")
@@ -504,6 +504,12 @@ def design_commit(run_folder, inputs):
     commit = git("log", "-1", "--format=%h", "--", *files)
     return (commit, "the last commit that changed the run's hashed inputs, which match the working copy") if commit \
         else (None, "the inputs are not in the history")
+
+
+def listing(names):
+    """Names joined as in a sentence (a, b and c)."""
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1] if names else ""
 
 
 def relative(path, start):
@@ -851,9 +857,9 @@ class Datasheet:
     def netlist_sentence(self):
         if not self.extracted:
             return "In that run every block is a schematic with estimated wire loads."
-        verb = "is its" if len(self.extracted) == 1 else "are their"
-        return (f"In that run {' and '.join(self.extracted)} {verb} extracted layout and the other blocks are "
-                "schematics with estimated wire loads.")
+        verb = "is its extracted layout" if len(self.extracted) == 1 else "are their extracted layouts"
+        return (f"In that run {listing(self.extracted)} {verb}, and the other blocks are schematics with estimated "
+                "wire loads.")
 
     def typical(self, figure):
         row = figure_of(self.rows, figure)
@@ -886,8 +892,9 @@ class Datasheet:
         ]
         if self.extracted and any("on the schematic" in entry.get("Status", "") for entry in self.status.values()):
             parts[-1] += (f"Note that the sign-off table says \"on the schematic\" for a run in which any block is a "
-                          f"schematic, although {' and '.join(self.extracted)} was simulated from its extracted layout "
-                          "in every bench of the run.\n")
+                          f"schematic, although {listing(self.extracted)} "
+                          f"{'was' if len(self.extracted) == 1 else 'were'} simulated from the extracted layout in "
+                          "every bench of the run.\n")
             parts[-1] = parts[-1].replace(" run.\nNote", " run. Note")
         for title, own in (("Rows of the specification", False), ("Rows of the project", True)):
             lines = []
@@ -932,7 +939,7 @@ class Datasheet:
                 if total:
                     current += f", {with_unit(total[-1], 'uA')} with the IBHP pin current"
             if state == "Hold" and lpm_current is not None:
-                current = f"{with_unit(lpm_current, lpm_unit)} (gm_lpm extracted)"
+                current = f"{with_unit(lpm_current, lpm_unit)} ({listing(self.extracted) or 'no block'} extracted)"
             bank = state in outputs["hpe"]
             mode = "hpm" if bank else "lpm"
             load = "bank, 6 pF cap_cmim" if bank else "bank open"
@@ -1052,7 +1059,7 @@ class Datasheet:
                          f"model bench on the extracted netlist) is {text} over the corners.")
             missing = [mode.upper() for mode in ("hpm", "lpm") if not loads[mode]]
             if missing:
-                parts[-1] += f" The load capacitance in {' and '.join(missing)} was not measured in this run."
+                parts[-1] += f" The load capacitance in {listing(missing)} was not measured in this run."
             parts[-1] += "\n"
         else:
             parts.append("The load capacitance of each mode was not measured in this run, because it holds no model "
@@ -1215,9 +1222,10 @@ class Datasheet:
             parts.append(
                 f"![Mode change at tt]({relative(MODE_CHANGE_PICTURE, self.output)})\n\n"
                 "The whole core on the schematic at tt goes from HPM to LPM at the held code and back, with the search "
-                "logic through d_cosim. The shaded spans are the mode quench and LPM. This run is not part of the "
-                f"sign-off run, because it takes about 35 minutes of CPU time. It comes from `{source.get('command', 'an unnamed command')}` "
-                f"(run folder {source.get('folder', 'not recorded')}), finished {source.get('finished', 'at an unrecorded time')}, "
+                "logic through d_cosim. HPM starts at the settled motional current that the model bench finds. The "
+                "shaded spans are the mode quench and LPM. This run is not part of the sign-off run, because it takes "
+                f"about 45 minutes of CPU time. It comes from `{source.get('command', 'an unnamed command')}`, "
+                f"finished {source.get('finished', 'at an unrecorded time')}, "
                 f"and {source.get('blocks', 'its blocks were not matched with spice/')}. "
                 "The README (Mode changes) gives its figures at tt, slow_cold and fast_hot.\n"
             )
@@ -1242,13 +1250,17 @@ class Datasheet:
 
     def layout(self):
         text = "## Layout\n\n"
-        text += f"![gm_lpm layout]({relative(LAYOUT_PICTURE, self.output)})\n\n"
-        text += ("gm_lpm, the three-stage core with its loads, tails, quench and mode switches, is the block that is "
-                 "drawn (layout/gm_lpm.py, `make core`). The README (Layout) gives its size and the checks that it passes.")
+        for cell in LAYOUT_CELLS:
+            text += f"![{cell} layout]({relative(ROOT / 'layout' / f'{cell}.png', self.output)})\n\n"
+        text += (f"The LPM blocks ({listing(LAYOUT_CELLS)}) are drawn by their own scripts in layout/ (`make gds`), "
+                 "and each passes the kit's DRC and LVS in its own sign-off configuration. The README (Layout) gives "
+                 "their sizes and the matching of each.")
         return text + "\n"
 
     def open_items(self):
         lines = pending_lines()
+        if not lines:
+            return "## Not yet met\n\nThe pending list of the sign-off configuration is empty.\n"
         return (
             "## Not yet met\n\n"
             "These rows and parts stand in the pending list of the sign-off configuration, quoted as listed there:\n\n"

@@ -1,6 +1,6 @@
 # Winxo
 
-Winxo is a dual-mode 16 MHz crystal-oscillator core for IHP SG13G2. It is the reference clock and the sleep clock of a Bluetooth Low Energy radio. In high-performance mode (HPM) a one-stage Pierce gm drives the crystal with 6 pF of cap_cmim load on each node. In low-power mode (LPM) the load bank is disconnected and a three-stage common-source gm with rhigh loads keeps the crystal running on a few microamps, because negative resistance grows with the inverse square of the load capacitance. At start-up a search logic trims the LPM bias: it steps a five-bit bias DAC down from full code while an amplitude detector sees the crystal start within a fixed dwell, then adds two codes of guard. The three-stage core is drawn, and every LPM row is judged on its extracted netlist. Every device is sg13_lv, from 1.08 to 1.32 V over -20 to 70 C.
+Winxo is a dual-mode 16 MHz crystal-oscillator core for IHP SG13G2. It is the reference clock and the sleep clock of a Bluetooth Low Energy radio. In high-performance mode (HPM) a one-stage Pierce gm drives the crystal with 6 pF of cap_cmim load on each node. In low-power mode (LPM) the load bank is disconnected and a three-stage common-source gm with rhigh loads keeps the crystal running on a few microamps, because negative resistance grows with the inverse square of the load capacitance. At start-up a search logic trims the LPM bias: it steps a five-bit bias DAC down from full code while an amplitude detector sees the crystal start within a fixed dwell, then adds two codes of guard. The LPM path is drawn (gm_lpm, bias_dac, peak_det and strongarm_latch), and every LPM row is judged on their extracted netlists. Every device is sg13_lv, from 1.08 to 1.32 V over -20 to 70 C.
 
 ```
                  IBHP                                          VTHP VTHN
@@ -22,64 +22,89 @@ Winxo is a dual-mode 16 MHz crystal-oscillator core for IHP SG13G2. It is the re
 
 ## Results
 
-The figures come from the sign-off run that `.ci/run` made on a clean clone of commit 92b2789 (SIGNOFF PASS for gm_lpm and SIGNOFF PASS for winxo, 1322 s in all on 8 cores; the run of commit 6d96e5d, whose circuits are the same, gave the same values), except the schematic column, which is one `signoff sim signoff/winxo.toml search wake model rn_hpm idd_hpm no_arm_hpm no_arm_lpm --corner tt --schematic --samples 0` of the same circuits. In the sign-off run gm_lpm is its extracted layout and the other blocks are schematics with estimated wire loads. The typical corner is tt at 1.2 V and 27 C. The worst value is over the four corners of the limits (tt, slow_cold, slow_hot and fast_hot), with eight mismatch samples each where the row asks for them.
+The figures come from the sign-off run that `.ci/run` made on a clean clone of commit 9fb4735 (SIGNOFF PASS for all five configurations, 865 s of wall time and 5631 s of CPU time on 8 cores), except the schematic column, which is one `signoff sim signoff/winxo.toml search wake model rn_hpm idd_hpm no_arm_hpm no_arm_lpm --corner tt --schematic --samples 0` of the same commit. In the sign-off run gm_lpm, bias_dac, peak_det and strongarm_latch are their extracted layouts, and gm_hpm and load_bank are schematics with estimated wire loads. The typical corner is tt at 1.2 V and 27 C. The worst value is over the four corners of the limits (tt, slow_cold, slow_hot and fast_hot), with eight mismatch samples each where the row asks for them.
 
 | Figure | Limit | Schematic, tt | Extracted, tt | Worst of the corners | Bench |
 |---|---|---|---|---|---|
-| Low-power Rn at the searched code, every corner and sample | at least 200 ohm | 310.4 ohm (code 15) | 301.0 ohm (code 15) | 237.3 ohm (slow_hot, sample 3) | search |
-| Searched code above the lowest code meeting 200 ohm, model | at most 3 | 2 | 2 | 2 | search |
-| Whole circuit, envelope ratio over 300 cycles | at least 1 | 1.0125 | 1.0159 | 1.0099 (slow_cold) | wake |
+| Low-power Rn at the searched code, every corner and sample | at least 200 ohm | 320.9 ohm (code 15) | 272.1 ohm (code 14) | 224.9 ohm (fast_hot, sample 1) | search |
+| Searched code above the lowest code meeting 200 ohm, model | at most 3 | 2 | 1 | 2 (slow_cold) | search |
+| Whole circuit, envelope ratio over 300 cycles | at least 1 | 1.0091 | 1.0258 | 1.0081 (slow_cold) | wake |
 | Whole circuit, code held | 1 | 1 | 1 | 1 | wake |
-| High-performance Rn | at least 250 ohm | 509.2 ohm | not drawn | 496.7 ohm (fast_hot) | rn_hpm |
-| Low-power supply current at tt | at most 6 uA | 3.09 uA | 3.09 uA | stated at tt (4.94 uA at fast_hot) | wake |
-| High-performance supply current at tt | at most 50 uA | 25.1 uA | not drawn | stated at tt | idd_hpm |
+| High-performance Rn | at least 250 ohm | 509.3 ohm | not drawn | 496.4 ohm (fast_hot) | rn_hpm |
+| Low-power supply current at tt | at most 6 uA | 3.08 uA | 2.88 uA | stated at tt (4.74 uA at fast_hot) | wake |
+| High-performance supply current at tt, without and with the 5 uA IBHP pin current | at most 50 uA | 25.07 uA, 30.07 uA | not drawn | stated at tt | idd_hpm |
 | Ring ratio without the arm, LPM at code 31 | at most 0.5 | 2.2e-06 | 0 | 4.9e-04 (slow_hot) | no_arm_lpm |
 | Ring ratio without the arm, HPM | at most 0.5 | 0 | not drawn | 0 | no_arm_hpm |
-| Mode-to-mode pulling, model | at most 250 ppm | 156.7 ppm | 156.5 ppm | 164.0 ppm (slow_cold) | model |
-| Model against transistors, Rn at the searched code | at most 15% | 0.019% | 0.021% | 0.033% (slow_cold) | search |
+| Mode-to-mode pulling, model | at most 250 ppm | 156.7 ppm | 156.2 ppm | 163.8 ppm (slow_cold) | model |
+| Model against transistors, Rn at the searched code | at most 15% | 0.016% | 0.035% | 0.035% (tt) | search |
 | Logic bench failures | 0 | | | 0 | logic |
 | Outputs unknown after reset | 0 | | | 0 | logic |
-| Setup and hold slack of the routed logic, slow and fast corners | at least 0 ns | | | 797.15 ns, 0.09 ns | flow |
+| Setup and hold slack of the routed logic, slow and fast corners | at least 0 ns | | | 797.48 ns, 0.09 ns | flow |
 | Routing violations | 0 | | | 0 | flow |
 | Phase noise at 1 kHz, HPM, estimate from .noise (stretch) | at most -125 dBc/Hz | -140.7 dBc/Hz | -140.7 dBc/Hz | -138.9 dBc/Hz (fast_hot) | model |
-| Low-power supply current at tt (stretch) | at most 3 uA | 3.09 uA | 3.09 uA | missed | wake |
+| Low-power supply current at tt (stretch) | at most 3 uA | 3.08 uA, missed | 2.88 uA | met at tt | wake |
 | Rb inside its window (project row) | 1 | 1 | 1 | 1 | search |
-| c200 (project rows) | 4 to 28 | 13 | 13 | 9 (slow_cold) to 24 (slow_hot) | search |
+| c200 (project rows) | 4 to 28 | 13 | 13 | 8 (slow_cold) to 24 (slow_hot) | search |
+| DAC smallest code step (bias_dac) | at least 0.25 of the mean step | | | 0.469 (slow_cold, sample 7) | dac_steps |
+| Detector gain PK - RP per mV of XI (peak_det) | at least 0.15 | | | 0.228 (slow_hot, sample 2) | peak_gain |
+| Latch wrong decisions at 10 mV overdrive (strongarm_latch) | 0 | | | 0 | latch_strobe |
+| Rn of the drawn gm_lpm alone at full code | at least 200 ohm | | | 340.3 ohm (slow_hot, sample 2) | rn_core |
 
-The logic and the flow simulate no process corner, so their figures stand in the last column. The search bench runs the model's search on each corner's and sample's own parameters and prints the start level that it measures on transistors (2.18 to 5.69 uV at XI), the pass boundary Rb that follows from it with the 5632-cycle dwell (210.7 to 275.1 ohm), and the window (Rn(c200 - 2), Rn(c200 + 2)] in which Rb must lie. The searched code is two codes above c200 at every nominal corner, and one to three over the samples. Rn at the searched code spans 237.3 ohm (slow_hot, sample 3) to 392.5 ohm (slow_cold, sample 4). The LPM current is 3.09 uA at tt (code 15), 2.15 uA at slow_cold (code 12), 4.52 uA at slow_hot (code 25) and 4.94 uA at fast_hot (code 22), so it stays below the 6 uA that the specification states at tt at every corner. The stretch row of 3 uA is missed by 0.09 uA at tt after three recorded attempts (Design failures, gm_lpm). The HPM current is measured from a preload of 0.32 mA in the arm (about 270 mV on XI). One `signoff sim signoff/winxo.toml idd_hpm --corner tt --at ipreload=0.47m` of commit a51f1f3, whose HPM circuits are the same, started it at the settled swing (386 mV on XI) and gave 25.07 uA against 25.14 uA, so the preload does not understate it.
+The logic and the flow simulate no process corner, so their figures stand in the last column, and the drawn blocks' own rows are judged on their extracted netlists only. The search bench runs the model's search on each corner's and sample's own parameters and prints the start level that it measures on transistors (2.65 to 6.76 uV at XI), the pass boundary Rb that follows from it with the 5632-cycle dwell (187.3 to 317.6 ohm), and the window (Rn(c200 - 2), Rn(c200 + 2)] in which Rb must lie, which it does in every sample. The searched code is one or two codes above c200 at the nominal corners, and one to four over the samples (four at slow_hot sample 1, which the search_margin row, stated at the nominal corners, does not judge). Rn at the searched code spans 224.9 ohm (fast_hot, sample 1) to 471.0 ohm (slow_cold, sample 4). The LPM current is 2.88 uA at tt (code 14), 2.14 uA at slow_cold (code 12), 4.52 uA at slow_hot (code 25) and 4.74 uA at fast_hot (code 21), below the 6 uA that the specification states at tt at every corner. The HPM current is measured from the settled motional current that the model bench finds (0.468 mA at tt, 381 mV on XI).
+
+The extracted detector trips at 28.2 mV on XI at tt, against 44.7 mV on the schematic, because the drawn latch's decision point and the extracted follower gain differ from the schematic's. The search absorbs the detector's offset, so the boundary Rb moves from 245.3 to 216.0 ohm, the searched code at tt from 15 to 14, and the LPM current at tt from 3.08 to 2.88 uA. The 3 uA stretch row is therefore met on the extracted netlists at tt, with 0.12 uA to spare, and still missed by 0.08 uA on the schematic. Over the samples the trip spans 17.8 mV (fast_hot, sample 1) to 56.3 mV (slow_hot, sample 4).
+
+A search run takes 80 to 112 s of CPU time in the sign-off run (`cpu_s` in its log, 36 runs sharing 8 cores). Before its detector runs were cut to the detector alone with one strobe, its four large-signal drives to one stepped drive and its release to T/50, one `make search CORNER=tt` of commit 6a47421 took 171 s on an idle machine.
 
 ### Layout
 
+Each LPM block is drawn by its own klayout.db script in `layout/` from the kit's PCells, with explicit placement and wires, and `make gds` draws all four. Each passes the kit's DRC with no error and matches its schematic in LVS in the sign-off run, and its extracted netlist is what the core's rows simulate. The wires between the blocks keep their estimated loads in `spice/winxo.spice` until the top is assembled.
+
+| Block | Size | Area | Extracted wiring | Matching |
+|---|---|---|---|---|
+| gm_lpm | 132.9 x 79.9 um | 10,622 um2 | 178 fF | twenty tail units in one row in one orientation with a dummy at each end, each stage's units spread along it, the three rhigh loads side by side |
+| bias_dac | 67.1 x 23.8 um | 1,594 um2 | 105 fF | the fourteen reference units and the 31 branch units in one row of PMOS units, mirrored about the single unit of branch 0, with a dummy at each end |
+| peak_det | 154.7 x 78.6 um | 12,166 um2 | 244 fF | peak and replica followers in ABBA order with their sinks in the same order, the threshold pair beside them, the four hold capacitors side by side |
+| strongarm_latch | 29.9 x 59.8 um | 1,785 um2 | 138 fF | the four input devices as 10u units in two rows (ACBDCADB and its mirror), the cross-coupled pairs and the rest mirrored about the centre line |
+
 ![gm_lpm layout](layout/gm_lpm.png)
 
-gm_lpm is drawn by `layout/gm_lpm.py` from the kit's PCells in 132.9 by 79.9 um (10,622 um2, of which the MIM capacitors take about 45%). The twenty tail fingers sit in one row in one orientation with a dummy at each end, and each stage's units are spread along it. The three rhigh loads stand side by side. The layout passes the kit's DRC and LVS in the sign-off run, and its extracted wiring adds 182 fF, 3.9 fF of it on XI and 5.5 fF on XO.
+![bias_dac layout](layout/bias_dac.png)
+
+![peak_det layout](layout/peak_det.png)
+
+<img src="layout/strongarm_latch.png" alt="strongarm_latch layout" width="300">
 
 ### Mode changes
 
-`make mode-change CORNER=...` runs the whole core on the schematic with the search logic through d_cosim: HPM settled at the searched code, HP low, the 320-cycle mode quench with the bank connected, LPM at the held code, then HP high again. One run takes about 35 minutes of CPU time.
+`make mode-change CORNER=...` runs the whole core on the schematic with the search logic through d_cosim: HPM at the searched code, started at the settled motional current that the model bench finds at that corner, HP low, the 320-cycle mode quench with the bank connected, LPM at the held code, then HP high again. `make mode-change-load CORNER=...` runs the same sequence with the code given by LOAD in the clock cycle in which HP falls, rather than in HPM. Each run prints the node extremes over every time point, and the lowest TOP (the well of gm_hpm's PMOS) less the higher of XI and XO around each change. One run takes about 45 minutes of CPU time.
 
 | | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Held code | 15, HOLD 1 | 12, HOLD 1 | 22, HOLD 1 |
-| XI in HPM before the change | 269 mV | 253 mV | 279 mV |
-| Smallest XI, HPM to LPM | 21.1 mV | 27.0 mV | 16.4 mV |
-| XI when LPM starts | 47.5 mV | 61.7 mV | 36.3 mV |
-| LPM growth after the change (1280 cycles) | 1.0248, 35 ohm | 0.9973, -3.8 ohm | 1.0657, 90 ohm |
-| LPM margin expected from the block sweep at that swing | 43 ohm | -5.8 ohm | 90 ohm |
-| Smallest XI, LPM to HPM | 24.9 mV | 29.7 mV | 21.3 mV |
-| HPM growth after the return (639 cycles) | 1.1747, 455 ohm | 1.1733, 451 ohm | 1.1718, 448 ohm |
-| XI, lowest and highest | -0.201 to 1.046 V | -0.205 to 0.949 V | -0.168 to 1.078 V |
-| XO, lowest and highest | -0.190 to 1.088 V | -0.187 to 1.059 V | -0.161 to 1.145 V |
-| Plate of XI, lowest and highest | -0.059 to 1.045 V | -0.073 to 0.948 V | -0.046 to 1.075 V |
-| Plate of XO, lowest and highest | -0.007 to 1.086 V | -0.011 to 1.058 V | -0.008 to 1.141 V |
+| Held code | 14, HOLD 1 | 11, HOLD 1 | 21, HOLD 1 |
+| Settled motional current, XI in HPM | 0.468 mA, 382 mV | 0.519 mA, 404 mV | 0.389 mA, 334 mV |
+| Smallest XI, HPM to LPM | 36.8 mV | 78.4 mV | 25.7 mV |
+| XI when LPM starts | 80.6 mV | 169.5 mV | 52.9 mV |
+| LPM envelope after the change (1280 cycles) | 0.9931, -9.7 ohm | 0.9702, -42.6 ohm | 1.0307, 42.6 ohm |
+| LPM margin expected from the block sweep at that swing | -5.6 ohm | -44.3 ohm | 49.4 ohm |
+| Smallest XI, LPM to HPM | 40.0 mV | 77.7 mV | 29.3 mV |
+| HPM growth after the return (639 cycles) | 1.1677, 438 ohm | 1.1352, 358 ohm | 1.1693, 442 ohm |
+| XI, lowest and highest | -0.109 to 1.088 V | -0.152 to 1.064 V | -0.098 to 1.101 V |
+| XO, lowest and highest | -0.062 to 1.095 V | -0.053 to 1.080 V | -0.041 to 1.168 V |
+| Plate of XI, lowest and highest | -0.075 to 1.087 V | -0.093 to 1.063 V | -0.077 to 1.098 V |
+| Plate of XO, lowest and highest | -0.043 to 1.094 V | -0.225 to 1.079 V | -0.228 to 1.164 V |
 | Allowed range | -0.3 to 1.50 V | -0.3 to 1.38 V | -0.3 to 1.62 V |
-| CPU time | 35 min | 35 min | 34 min |
+| Lowest TOP - max(XI, XO), HPM to LPM | -0.002 V | 0.005 V | -0.000 V |
+| Lowest TOP - max(XI, XO), LPM to HPM | 0.072 V | -0.051 V | 0.152 V |
+| CPU time | 44 min | 45 min | 44 min |
 
-Every node stays within its range at the three corners, and the logic holds its code through LPM. The quench damps the crystal with both gm off and the bank connected, so the swing is smallest at the end of the quench, about a tenth of the HPM swing. At tt and fast_hot the LPM envelope grows after the change. At slow_cold LPM starts at 61.7 mV, just above its steady swing at code 12, where the block sweep expects -5.8 ohm, so the envelope settles slowly towards that swing (0.9973 over 1280 cycles) and the crystal keeps running. These runs were made on the circuits of commit 6d96e5d, three at once beside other runs.
+Every node stays within its range at the three corners, TOP never falls more than 0.051 V below a crystal node, and the logic holds its code through LPM with no failure printed. The quench damps the crystal with both gm off and the bank connected, so the swing is smallest at the end of the quench. The mode quench keeps the crystal nodes at the HPM level, where the quench switch is weaker than at VSS, so at slow_cold LPM starts at 169.5 mV, above its steady swing at code 11. The envelope then settles towards that swing (0.9702 over 1280 cycles, against -44.3 ohm expected from the block sweep) and the crystal keeps running. At tt LPM starts just above its steady swing and at fast_hot it grows.
+
+With LOAD in the cycle of the HP fall, the logic takes the code and runs the whole mode quench. At tt and slow_cold every figure of that run is within 0.1% of the table above (XI -0.109 to 1.088 V at tt and -0.152 to 1.064 V at slow_cold, plates within -0.225 V), so LOAD can no longer open the bank on the HPM swing. These five runs were made on the circuits of commit 9576ad0, all at once on 8 cores.
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench (search, rn_core, rn_hpm, no_arm_lpm and no_arm_hpm, gm_lpm extracted) once at five crossings of the ranges. Every row was met at every crossing. The first run, on an earlier design, could not simulate no_arm_hpm at ss, -20 C and 1.32 V, whose HPM operating point failed. The HPM bench now converges there, and that case is a row of its own in the sign-off run. The table is from a run on the circuits of commit 6d96e5d.
+`make crossings` runs each block's shortest bench (search, rn_core, rn_hpm, no_arm_lpm and no_arm_hpm, gm_lpm extracted) once at five crossings of the ranges. Every row was met at every crossing. The first run, on an earlier design, could not simulate no_arm_hpm at ss, -20 C and 1.32 V, whose HPM operating point failed. The HPM bench now converges there, and that case is a row of its own in the sign-off run. The table is from a run on the circuits of commit 6d96e5d, and `make crossings` has not been repeated since the DAC, the detector and the latch were drawn and the quench pull-down moved to gm_hpm.
 
 | Crossing | c200, searched code | Rn at the searched code | Rb | rn_core | rn_hpm | no_arm_lpm | no_arm_hpm |
 |---|---|---|---|---|---|---|---|
@@ -100,11 +125,12 @@ make test        # the logic's short test and the measurement tests
 
 `make wake CORNER=ff` runs another corner (tt, ss, ff or a corner name of the limits, with `TEMP=` to pick the hot or cold slow corner). Run by hand, the command benches simulate the schematics of `spice/`. `make rn MODE=lpm CODE=9 CORNER=ss TEMP=70` prints the negative resistance near 16 MHz, small-signal and at drives of 10, 30, 100 and 200 mV on XI. `make search CORNER=tt` runs the search bench alone. An unknown MODE, CODE or CORNER stops with a message.
 
-`make core` draws gm_lpm to `build/gds/gm_lpm.gds` and signs it off alone (DRC, LVS and rn_core on the extracted netlist, about 15 s). The longer runs below are make targets, and their last results are recorded above and in the design review.
+`make gds` draws the four LPM blocks to `build/gds/`, and `make core` signs gm_lpm off alone (DRC, LVS and rn_core on the extracted netlist, about 15 s). The longer runs below are make targets, and their last results are recorded above and in the design review.
 
 | Target | What it runs |
 |---|---|
-| `make mode-change CORNER=...` | HPM to LPM and back on transistors, about 35 minutes |
+| `make mode-change CORNER=...` | HPM to LPM and back on transistors, about 45 minutes |
+| `make mode-change-load CORNER=...` | the same with the code given by LOAD in the cycle of the HP fall |
 | `make crossings` | each block's shortest bench at five crossings of the ranges |
 | `make hpm-power-up` | HPM power-up at slow_cold from two starting states |
 | `make preload-sweep` | the wake bench with the preload at 0.85 and 1.15 of its value |
@@ -112,12 +138,22 @@ make test        # the logic's short test and the measurement tests
 | `make code-step CORNER=slow_cold` | stage currents at each strobe of a search against their DC values |
 | `make logic` | the search logic's self-checking testbench and reset test |
 | `make flow` | the stock OpenROAD flow on the search logic |
-| `make model` | the model at the four corners with gm_lpm extracted, and its envelope tables for the logic bench, about 7 minutes on 3 cores |
+| `make model` | the model at the four corners with the four LPM blocks extracted, and its envelope tables for the logic bench, about 6 minutes on 3 cores |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last sign-off run, which it makes first when there is none |
 
 ## Sign-off
 
-The project is judged by `signoff`, a tool that the project needs and does not contain. `.ci/run` installs the Python packages, builds the logic, runs `make test`, draws the layout and then runs `signoff run` on each configuration in `signoff/`: `winxo.toml` (kind models, every row of the core, gm_lpm extracted) and `gm_lpm.toml` (kind analog, DRC, LVS and rn_core on the drawn core). Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the run ends SIGNOFF OPEN. The project adds its own rows: `search_boundary` (Rb inside its window), `dac_headroom` and `dac_floor` (c200 within the DAC range) and `no_arm_hpm_cold_high_supply` (a crossing kept as a row). Four planted faults are checked: a wrong-polarity park in gm_hpm (caught by rn_hpm), a load bank sized from a tenth of the cap_cmim density (caught by the pulling row of the model bench), a layout short from gate3 to XO (caught by LVS) and a guard step in the search logic that wraps past code 31 (caught by the logic bench).
+The project is judged by `signoff`, a tool that the project needs and does not contain. Only a last line of SIGNOFF PASS is signed off. `.ci/run` installs the Python packages, builds the logic, runs `make test`, draws the layouts, prints `signoff/pending` and then runs `signoff run` on each configuration in `signoff/`, and it ends by printing its wall time and CPU time.
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| `winxo.toml` | models | every row of the core, with gm_lpm, bias_dac, peak_det and strongarm_latch extracted and the HPM blocks on the schematic |
+| `gm_lpm.toml` | analog | DRC, LVS and `rn_core`, Rn of the drawn core alone at full code |
+| `bias_dac.toml` | analog | DRC, LVS and `min_step`, the DAC's smallest code step into the gm_lpm tails, at least 0.25 of the mean step |
+| `peak_det.toml` | analog | DRC, LVS and `peak_gain`, PK - RP per mV of XI amplitude at 16 MHz, at least 0.15 |
+| `strongarm_latch.toml` | analog | DRC, LVS and `wrong_decisions`, none in eight strobes at 10 mV of overdrive of each sign |
+
+While rows stand in `signoff/pending`, the run ends SIGNOFF OPEN. The project adds its own rows to the core: `search_boundary` (Rb inside its window), `dac_headroom` and `dac_floor` (c200 within the DAC range) and `no_arm_hpm_cold_high_supply` (a crossing kept as a row). The drawn blocks' own rows run at the four corners with eight mismatch samples each. A longer run of the DAC's row outside CI (`signoff sim signoff/bias_dac.toml dac_steps --corner slow_cold --samples 100`, commit 9fb4735) gave a smallest step of 0.81 of the mean step on average (sigma 0.12) and one sample of the hundred at 0.238, below the row's 0.25, so about 1% of parts would miss the row while every step stays positive and the DAC monotonic. Five planted faults are checked: a wrong-polarity park in gm_hpm (caught by rn_hpm), a load bank sized from a tenth of the cap_cmim density (caught by the pulling row of the model bench), a layout short from gate3 to XO in gm_lpm and a DAC unit drawn in the wrong branch (both caught by LVS), and a guard step in the search logic that wraps past code 31 (caught by the logic bench).
 
 ## Ports
 
@@ -137,9 +173,9 @@ The search logic (`rtl/xo_search.sv`) takes CLK, RST_N, HP, START, LOAD, LOAD_CO
 
 ## Search and modes
 
-After reset the logic follows HP. In LPM without a valid code it sets CODE to 31, and for each step it quenches the crystal for 1024 clock cycles with gm_lpm off, releases it at the code, waits 5632 cycles and strobes the detector. While DET is 1 it steps CODE down. At the first code where DET is 0 it holds that code plus two (at most 31). DET = 0 at code 31 or DET = 1 at code 0 raises FAULT and holds code 31. START clears the valid code and searches again, and LOAD takes LOAD_CODE straight to HOLD.
+After reset the logic follows HP. In LPM without a valid code it sets CODE to 31, and for each step it quenches the crystal for 1024 clock cycles with gm_lpm off, releases it at the code, waits 5632 cycles and strobes the detector. While DET is 1 it steps CODE down. At the first code where DET is 0 it holds that code plus two (at most 31). DET = 0 at code 31 or DET = 1 at code 0 raises FAULT and holds code 31. START clears the valid code and searches again. LOAD takes LOAD_CODE to HOLD, at once in an LPM state, and through the whole mode quench after reset, in HPM or during the mode quench, where the bank may still carry the HPM swing. Reset is the quench state (HPE and QUENCH high, LPE low), because it can arrive while HPM runs, and the logic leaves it through the mode quench.
 
-Going from HPM to LPM with a valid code, the logic closes the quench switch for 320 cycles with the bank still connected and gm_hpm off (gm_hpm runs only while HPE is high and QUENCH low), then opens the bank and enables gm_lpm at the held code, so the crystal keeps running. Going from LPM to HPM it switches at once. An HP request during a search abandons it, and the search runs again on the next LPM entry.
+Going from HPM to LPM with a valid code, the logic closes the quench switch for 320 cycles with the bank still connected and gm_hpm off (gm_hpm runs only while HPE is high and QUENCH low), then opens the bank and enables gm_lpm at the held code, so the crystal keeps running. The mode quench leaves the crystal nodes at their HPM level, and only the search's step quench pulls them to VSS. Entering HPM, gm_hpm lowers its bypass gate slowly while TOP, the well of its PMOS, is held at VDD, so that no PMOS drain junction is forward-biased. Going from LPM to HPM it switches at once. An HP request during a search abandons it, and the search runs again on the next LPM entry.
 
 ## Model
 
@@ -159,45 +195,45 @@ A large swing compresses gm_eff. The tails fix each stage's mean current, so sta
 
 ### Parameters
 
-The search bench measures every parameter at its own corner and sample, with gm_lpm extracted.
+The search bench measures every parameter at its own corner and sample, with the LPM blocks extracted.
 
 | Run | What it gives |
 |---|---|
 | Stage sweep, one AC deck at 16 MHz in LPM with XI and XO reached through 1 F | At every code XI is driven with XO held, which gives the stage gains from the node voltages of drain1, drain2 and gate3, and y11 and y21. At codes 0, 8, 16, 24 and 31 XO is driven with XI held (y12, y22), and a current is injected into drain1 and into drain2 (each drain node's R and C). These are interpolated between those codes. |
-| Drives at c200 (10, 30, 100 and 200 mV on XI) | the compression |
-| Release transient and .noise at c200 | the start level, the larger of the motional current that the release leaves and that which the port noise leaves over the growth |
-| Detector runs at code 31 | the trip amplitude on XI |
+| One stepped drive at c200 (10, 30, 100 and 200 mV on XI, each fitted over its last 12 cycles) | the compression |
+| Release transient (fitted from 2 to 5 us after the release) and .noise at c200 | the start level, the larger of the motional current that the release leaves and that which the port noise leaves over the growth |
+| Detector runs at code 31, the DAC's reference, peak_det, the latch and its logic load alone with a sine on XI, one strobe each, bisected four times | the trip amplitude on XI |
 | Quench sweep | the damping of the quench switch |
 
 The search runs as an envelope at the crystal's true Q, as the logic does. From code 31 each step quenches what the last dwell left, releases at the code from the start level or from what the quench left, whichever is larger, grows at (Rn(code, A) - Rm) / 2 Lm for the 5632-cycle dwell and strobes against the trip. The model holds the first failing code plus two, and the search bench reports that code (`searched_code`), the first failing code, the model's Rn at each code and its error against the transistors at the searched code. The wake and mode-change benches start from the model's code.
 
 The model bench takes the load capacitance of each mode from two AC admittance runs of the whole top at 16 MHz with the crystal removed, CL = C1 C2 / (C1 + C2) + C12, and the pulling from f = fs (1 + Cm / (2 (C0 + CL))). LPM is taken at codes 0 and 31, and the larger pulling is printed. The HPM phase noise is an estimate from .noise, because ngspice has no periodic noise analysis. The open-circuit noise across the arm's port in HPM and the 4kT Rm of the arm give the noise density S in series with the arm, and driven runs give the motional current I at which HPM's large-signal Rn falls to Rm. Leeson's formula then gives L(f) = S / (I R)^2 (1 + (fs / (2 Q f))^2), with R = Rm plus the loss that the HPM node conductances put in series with the arm and Q = w Lm / R. Flicker noise is left out, since .noise gives no upconversion. The kit's rhigh and rppd resistors make their thermal noise in .noise (within 0.3% of 4kTR in a test at tt), so the estimate includes them.
 
-`make model` runs both benches at the four nominal corners outside the sign-off and writes `tests/cases/logic/model_<corner>.txt` for the logic bench. A table gives the model's small-signal growth and start level at each code. The logic bench's envelope has no compression, so each table expects the code that the model's search gives on the table itself, and its comment lines give the model's own code as well. At tt, slow_cold and fast_hot the table's code is one below the model's own (14 against 15, 11 against 12, 21 against 22), because the compression lowers the growth of the model's first failing code (13 at tt) just enough that it misses the trip, while on the table, without compression, that code passes. At slow_hot both give 25.
+`make model` runs both benches at the four nominal corners outside the sign-off and writes `tests/cases/logic/model_<corner>.txt` for the logic bench. A table gives the model's small-signal growth and start level at each code. The logic bench's envelope has no compression, so each table expects the code that the model's search gives on the table itself, and its comment lines give the model's own code as well. At slow_cold, slow_hot and fast_hot the table's code is one below the model's own (11 against 12, 24 against 25, 20 against 21), because the compression lowers the growth of the model's first failing code just enough that it misses the trip, while on the table, without compression, that code passes. At tt both give 14.
 
 ### Model figures
 
-From the search and model benches of the sign-off run above (commit 92b2789), gm_lpm extracted and the other blocks on the schematic. `make model` on the same design gave the same codes and errors.
+From the search and model benches of the sign-off run above (commit 9fb4735), the four LPM blocks extracted and the HPM blocks on the schematic. `make model` on commit e692859, whose LPM circuits and model runs differ only in the search bench's run lengths, gave the same codes.
 
 | Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| c200 on transistors | 13 | 10 | 23 | 20 |
-| First failing code, model | 13 | 10 | 23 | 20 |
-| Searched code, model | 15 | 12 | 25 | 22 |
-| Rn at the searched code, transistors | 300.97 ohm | 377.90 ohm | 244.17 ohm | 262.79 ohm |
-| Rn at the searched code, model | 301.04 ohm | 378.02 ohm | 244.17 ohm | 262.83 ohm |
-| Model error | 0.021% | 0.033% | 0.000% | 0.012% |
-| Rb | 231.2 ohm | 273.6 ohm | 224.6 ohm | 220.9 ohm |
-| CL in HPM | 5.067 pF | 5.366 pF | 4.766 pF | 4.769 pF |
-| CL in LPM (code 0) | 2.074 pF | 2.074 pF | 2.074 pF | 2.077 pF |
-| Pulling | 156.5 ppm | 164.0 ppm | 148.1 ppm | 147.9 ppm |
-| HPM swing on XI | 381 mV | 404 mV | 410 mV | 332 mV |
-| Loaded Q | 61,400 | 61,900 | 59,100 | 59,100 |
+| c200 on transistors | 13 | 10 | 23 | 19 |
+| First failing code, model | 12 | 10 | 23 | 19 |
+| Searched code, model | 14 | 12 | 25 | 21 |
+| Rn at the searched code, transistors | 272.12 ohm | 390.96 ohm | 252.56 ohm | 253.55 ohm |
+| Rn at the searched code, model | 272.21 ohm | 391.07 ohm | 252.58 ohm | 253.58 ohm |
+| Model error | 0.035% | 0.028% | 0.006% | 0.011% |
+| Trip amplitude on XI | 28.2 mV | 35.5 mV | 44.7 mV | 44.7 mV |
+| Start level on XI | 4.26 uV | 2.67 uV | 5.41 uV | 6.67 uV |
+| Rb, and its window | 216.0 ohm in (156.2, 314.5] | 275.0 ohm in (147.4, 391.0] | 221.1 ohm in (178.9, 252.6] | 217.4 ohm in (165.4, 253.6] |
+| CL in HPM | 5.071 pF | 5.369 pF | 4.770 pF | 4.773 pF |
+| CL in LPM (worse of codes 0 and 31) | 2.078 pF | 2.077 pF | 2.078 pF | 2.080 pF |
+| Pulling | 156.2 ppm | 163.8 ppm | 147.8 ppm | 147.6 ppm |
+| HPM swing on XI, settled motional current | 381 mV, 0.468 mA | 403 mV, 0.518 mA | 409 mV, 0.478 mA | 332 mV, 0.389 mA |
+| Loaded Q | 61,400 | 61,900 | 59,200 | 59,100 |
 | Phase noise at 1 kHz, HPM, estimate | -140.7 dBc/Hz | -142.1 dBc/Hz | -140.6 dBc/Hz | -138.9 dBc/Hz |
 
-Over the eight mismatch samples of each corner (32 runs of the same sign-off run) the model holds one to three codes above c200 in every sample, Rn at the searched code is 237.3 ohm (slow_hot, sample 3) to 392.5 ohm (slow_cold, sample 4) on transistors, Rb lies in its window in every sample, and the model error is at most 0.067%. The model's small-signal Rn agrees so closely because its parameters come from the same netlist at 16 MHz. Its error lies in the interpolation of the node admittances between the measured codes, which reaches 0.3 ohm (about 1% of a small Rn) near codes 3 to 5 at tt.
-
-The stage sweep adds about 12 s to a search run (197 s at tt, 203 to 237 s at slow_cold with three runs at once, one `signoff sim` each), and the model bench takes 12 to 13 s a corner.
+At tt the model's first failing code is one below c200, because the extracted detector trips low (28.2 mV), so the model holds c200 + 1. Over the eight mismatch samples of each corner (32 runs of the same sign-off run) the model holds one to four codes above c200, Rb lies in its window in every sample, and the model error is at most 0.060% (tt, sample 8). The model's small-signal Rn agrees so closely because its parameters come from the same netlist at 16 MHz. Its error lies in the interpolation of the node admittances between the measured codes.
 
 ## Testing the search logic
 
@@ -208,7 +244,7 @@ The stage sweep adds about 12 s to a search run (197 s at tt, 203 to 237 s at sl
 | each table in `tests/cases/logic/` | a search from reset, HP back from HOLD, and HP during a dwell, each against the table's expect_code and expect_fault |
 | boundary tables | first failure at codes 31, 30, 29, 28, 1 and 0, and a crystal that starts at every code |
 | detector faults | DET stuck high and stuck low, then LOAD, START and HP after the FAULT |
-| mode changes | reset in HPM, HP during a dwell and during a step quench, HP to LPM with a valid code, START in HOLD, in a dwell, in HPM and in the mode quench, LOAD in a search, in HOLD and in HPM, and reset during a dwell |
+| mode changes | reset in HPM, HP during a dwell and during a step quench, HP to LPM with a valid code, START in HOLD, in a dwell, in HPM and in the mode quench, LOAD in a search, in HOLD, in HPM, in the cycle of the HP fall and during the mode quench, reset during a dwell and reset while HPM runs |
 | random tables | 48 tables from seed 20261222, each with a first failure from -1 to 31 and one of the mode-change events at a random step |
 
 The model writes one table a corner as `tests/cases/logic/model_<corner>.txt`, and every table there is run. A table gives `trip` (V), `quench_rate` (1/s), one line `code N growth G start S` for each code (growth of the XI envelope in 1/s, start level in V), and optionally `expect_code` and `expect_fault`. The testbench stops on a table that it can't read. It prints `failures` with every missed case listed by name. The reset test starts 64 copies of the logic and of its d_cosim wrapper with every level of HP, START, LOAD and DET and four values of LOAD_CODE, and counts every output bit that is X or Z in reset and for four cycles after it (`unknown_outputs`).
@@ -232,7 +268,7 @@ The model writes one table a corner as `tests/cases/logic/model_<corner>.txt`, a
 | `benches/` | ngspice decks, the crystal include and the command benches (search, wake, mode change) |
 | `winxo/` | the model, and measurement, search and bench code in Python |
 | `scripts/` | `make rn`, `make model` and the recorded sweeps |
-| `layout/` | the drawing script of gm_lpm and its picture |
+| `layout/` | the drawing scripts of the four LPM blocks, their shared helpers (`draw.py`) and their pictures |
 | `tests/` | the logic's testbenches and envelope tables, the measurement tests and the planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the five sign-off configurations, the locked limits and the pending list |
 | `doc/` | the design review table, the design failures met, and the datasheet with its plots |
