@@ -1,6 +1,6 @@
 # bias_dac layout
 
-from draw import LAYERS, Canvas, Device, db
+from draw import LAYERS, Canvas, db
 
 # Mirror array, one row of 0.5u/4u units with a dummy at each end
 # R is the reference diode, 0 to 4 the binary branches and D a dummy. The row is mirrored about
@@ -42,29 +42,6 @@ canvas = Canvas("bias_dac", WIDE_NETS, WIRE, WIDE)
 box, pcell, via, riser, column, label = canvas.box, canvas.pcell, canvas.via, canvas.riser, canvas.column, canvas.label
 
 
-class Turned(Device):
-    """A PCell instance turned a quarter clockwise, so that its gate runs across the row."""
-
-    def place(self, x, y):
-        self.transform = db.DTrans(3, False, x, y)
-        self.canvas.top.insert(db.DCellInstArray(self.cell.cell_index(), self.transform))
-        return self
-
-    def boxes(self, name):
-        found = set()
-        iterator = self.cell.begin_shapes_rec(self.canvas.layer(name))
-        while not iterator.at_end():
-            shape = iterator.shape()
-            if not shape.is_text():
-                found.add(shape.dbbox().transformed(db.DCplxTrans(self.transform) * iterator.dtrans()))
-            iterator.next()
-        return sorted(found, key=lambda item: (item.bottom, item.left))
-
-    def strips(self):
-        # Source at the bottom, drain on top
-        return [item for item in self.boxes("Metal1") if item.width() > 0.2]
-
-
 # Rows and channels, bottom to top
 ARRAY_PITCH = 1.2
 UNIT_TOP = 4.68
@@ -83,7 +60,8 @@ print("bias_dac: mirror array")
 units = []
 for index, kind in enumerate(ARRAY_ROW):
     x = index * ARRAY_PITCH
-    device = Turned(canvas, "pmos", w=UNIT[0], l=UNIT[1], ng="1").place(x, UNIT_TOP)
+    # Turn each unit a quarter clockwise, so that its gate runs across the row
+    device = canvas.device("pmos", w=UNIT[0], l=UNIT[1], ng="1").place(x, UNIT_TOP, turns=3)
     source, drain = device.strips()
     units.append((kind, device))
     box("Metal1", source.left, RAIL_Y + 0.3, source.right, source.top)
@@ -155,7 +133,7 @@ row = []
 cursor = 1.0
 nwell_left = cursor - 0.6
 for name, w, l, left_net, gate_net, right_net in PMOS_ROW:
-    device = Device(canvas, "pmos", w=w, l=l, ng="1")
+    device = canvas.device("pmos", w=w, l=l, ng="1")
     low = [side for side, net in enumerate((left_net, right_net)) if LOWER_NETS.index(net) <= 6]
     device.place(shift_clear(device, cursor, low), ROW_Y)
     row.append((device, [left_net, right_net], gate_net))
@@ -173,14 +151,14 @@ for entry in NMOS_ROW:
         # Tie the substrate on both sides of the output diode
         ptaps.append(cursor)
         cursor += 2.2
-        diode = Device(canvas, "nmos", w=DIODE[0], l=DIODE[1], ng=DIODE[2]).place(round(cursor, 2), ROW_Y)
+        diode = canvas.device("nmos", w=DIODE[0], l=DIODE[1], ng=DIODE[2]).place(round(cursor, 2), ROW_Y)
         row.append((diode, ["VSS", "VB", "VSS"], None))
         cursor = diode.active().right + 1.2
         ptaps.append(cursor)
         cursor += 2.2
         continue
     name, w, l, left_net, gate_net, right_net = entry
-    device = Device(canvas, "nmos", w=w, l=l, ng="1")
+    device = canvas.device("nmos", w=w, l=l, ng="1")
     low = [side for side, net in enumerate((left_net, right_net)) if LOWER_NETS.index(net) <= 6]
     device.place(shift_clear(device, cursor, low), ROW_Y)
     row.append((device, [left_net, right_net], gate_net))
@@ -216,7 +194,7 @@ box("Metal1", middle.left, middle.top - 0.1, middle.right, top_edge + 0.35)
 
 # Place the filter resistor in four segments, joined alternately at the top and the bottom
 print("bias_dac: filter")
-stripes = [Device(canvas, "rhigh", w=FILTER[0], l=FILTER[1]).place(FILTER_X + FILTER_PITCH * index, 0.0)
+stripes = [canvas.device("rhigh", w=FILTER[0], l=FILTER[1]).place(FILTER_X + FILTER_PITCH * index, 0.0)
            for index in range(FILTER[2])]
 
 

@@ -67,6 +67,12 @@ class Canvas:
     def device(self, kind, **params):
         return Device(self, kind, **params)
 
+    def capacitor(self, size, x, y):
+        """A square cmim of side size ("11.5u") with its corner at x, y; returns its outline."""
+        self.pcell("cmim", x, y, w=size, l=size)
+        side = float(size.rstrip("u"))
+        return db.DBox(x, y, x + side, y + side)
+
     def riser(self, x, y_from, y_to):
         self.box("Metal1", x - 0.08, y_from, x + 0.08, y_to)
         self.via(x, y_to, "Metal1", "Metal2")
@@ -119,11 +125,14 @@ class Device:
     def __init__(self, canvas, kind, **params):
         self.canvas = canvas
         self.cell = canvas.layout.create_cell(kind, "SG13_dev", params)
-        self.x, self.y = 0.0, 0.0
+        self.trans = db.DTrans()
+        self.turned = False
 
-    def place(self, x, y):
-        self.x, self.y = x, y
-        self.canvas.top.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(x, y)))
+    def place(self, x, y, turns=0):
+        """Place the device at x, y, turned by quarter turns counterclockwise."""
+        self.trans = db.DTrans(turns, False, x, y)
+        self.turned = turns % 2 == 1
+        self.canvas.top.insert(db.DCellInstArray(self.cell.cell_index(), self.trans))
         return self
 
     def boxes(self, name):
@@ -132,11 +141,16 @@ class Device:
         while not iterator.at_end():
             shape = iterator.shape()
             if not shape.is_text():
-                found.add(shape.dbbox().transformed(iterator.dtrans()).moved(self.x, self.y))
+                found.add(shape.dbbox().transformed(db.DCplxTrans(self.trans) * iterator.dtrans()))
             iterator.next()
+        if self.turned:
+            return sorted(found, key=lambda item: (item.bottom, item.left))
         return sorted(found, key=lambda item: (item.left, item.bottom))
 
     def strips(self):
+        # Source and drain strips, left to right, or bottom to top on a turned device
+        if self.turned:
+            return [item for item in self.boxes("Metal1") if item.width() > 0.2]
         return [item for item in self.boxes("Metal1") if item.height() > 0.2]
 
     def active(self):

@@ -1,6 +1,6 @@
 # gm_lpm layout
 
-from draw import Canvas, db
+from draw import Canvas
 
 # Device sizes, as in the schematic
 TAIL_UNIT = ("1u", "2u")
@@ -253,12 +253,6 @@ BYPASS_AT = {"bypass1": (53.2, 6.6), "bypass2": (53.2, 40.8), "bypass3": (87.0, 
 TOP_PLATE = 1.64
 
 
-def capacitor(size, x, y):
-    pcell("cmim", x, y, w=size, l=size)
-    side = float(size.rstrip("u"))
-    return db.DBox(x, y, x + side, y + side)
-
-
 def top_plate_tap(plate, x, y):
     # Take the top plate out to a Metal5 island and down to Metal2
     half = TOP_PLATE / 2
@@ -272,7 +266,7 @@ def top_plate_tap(plate, x, y):
 
 
 # Join the coupling capacitor below the stage 2 load
-couple = capacitor(COUPLE, *COUPLE_AT)
+couple = canvas.capacitor(COUPLE, *COUPLE_AT)
 gate3_x = couple.left + 0.4
 box("Metal5", gate3_x - 0.5, BOTTOM_TRACK["gate3"] - 0.5, gate3_x + 0.5, couple.bottom)
 via(gate3_x, BOTTOM_TRACK["gate3"], "Metal2", "Metal5")
@@ -280,7 +274,7 @@ canvas.track("gate3", BOTTOM_TRACK["gate3"], gate3_x)
 top_plate_tap(couple, couple.left + 6.4, BOTTOM_TRACK["drain2"])
 canvas.track("drain2", BOTTOM_TRACK["drain2"], couple.left + 6.4)
 
-bypass = {name: capacitor(BYPASS[name], *BYPASS_AT[name]) for name in BYPASS}
+bypass = {name: canvas.capacitor(BYPASS[name], *BYPASS_AT[name]) for name in BYPASS}
 
 # Join the bottom plates on Metal5 and take them down to the rail
 plates = [item.enlarged(0.6, 0.6) for item in bypass.values()]

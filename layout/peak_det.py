@@ -1,6 +1,6 @@
 # peak_det layout
 
-from draw import Canvas, db
+from draw import Canvas
 
 # Device sizes, as in the schematic
 FOLLOWER_UNIT = ("6u", "2u")
@@ -215,12 +215,6 @@ box("Metal3", COLUMN_X["sink_gate"] - WIRE / 2, SINK_GATE_Y, COLUMN_X["sink_gate
 print("peak_det: capacitors")
 
 
-def capacitor(size, x, y):
-    pcell("cmim", x, y, w=size, l=size)
-    side = float(size.rstrip("u"))
-    return db.DBox(x, y, x + side, y + side)
-
-
 def top_plate_tap(plate, x, y):
     # Take the top plate down to a Metal5 island and on to Metal2
     half = TOP_PLATE / 2
@@ -230,8 +224,8 @@ def top_plate_tap(plate, x, y):
     via(x, y, "Metal2", "Metal5")
 
 
-couple = capacitor(COUPLE, *COUPLE_AT["couple"])
-dummy = capacitor(COUPLE, *COUPLE_AT["dummy"])
+couple = canvas.capacitor(COUPLE, *COUPLE_AT["couple"])
+dummy = canvas.capacitor(COUPLE, *COUPLE_AT["dummy"])
 top_plate_tap(couple, couple.left + 9.0, GATE_TRACK["peak_gate"])
 canvas.track("peak_gate", GATE_TRACK["peak_gate"], couple.left + 9.0)
 top_plate_tap(dummy, dummy.left + 10.0, GATE_TRACK["replica_gate"])
@@ -246,7 +240,7 @@ canvas.track("XI", xi_y, xi_x + 2.0)
 # Hold capacitors side by side, bottom plates joined on Metal5
 holds = {}
 for index, net in enumerate(("PK", "RP", "TP", "TN")):
-    holds[net] = capacitor(HOLD, 0.6 + HOLD_PITCH * index, HOLD_Y)
+    holds[net] = canvas.capacitor(HOLD, 0.6 + HOLD_PITCH * index, HOLD_Y)
     top_plate_tap(holds[net], HOLD_TAP[net], UPPER[net])
     canvas.track(net, UPPER[net], HOLD_TAP[net])
 plates = [item.enlarged(0.6, 0.6) for item in holds.values()]
