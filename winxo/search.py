@@ -45,17 +45,6 @@ def code_alters(code, vdd):
     return [f"alter vcode{bit}_s dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(5)]
 
 
-def drive_line(current):
-    """Motional current from XO into XI at fs.
-
-    The first half period runs at half amplitude, which leaves no net charge on the
-    nodes. A plain sine would leave current / w, which only R_F can remove.
-    """
-    half = 0.5 / crystal.FS
-    return (f"bdrive xo xi i = {current:.6g} * sin({2 * math.pi * crystal.FS:.9g} * time)"
-            f" * (time < {half:.6g} ? 0.5 : 1)")
-
-
 def rn_sweep(context, mode="lpm", codes=range(32)):
     """Small-signal Rn at fs and the XI transimpedance against code, from AC runs."""
     codes = list(codes)
@@ -149,7 +138,7 @@ def drive_point(context, code, current, mode="lpm", cycles=32, fit_cycles=12, po
     step = 1 / crystal.FS / points
     body = circuit.static_bench(circuit.code_levels(code, mode))
     body += [
-        drive_line(current),
+        stepped_drive_line([current], [0.0]),
         ".options method=trap reltol=1e-4",
         ".control",
         "set wr_singlescale",
@@ -173,7 +162,8 @@ def stepped_drive_line(currents, bounds):
     """Motional current from XO into XI at fs, its amplitude stepping to currents[k] at bounds[k].
 
     Each step falls on a zero of the sine, and its first half period runs at the mean of the old
-    and the new amplitude, which leaves no net charge on the nodes (see drive_line).
+    and the new amplitude (half the first), which leaves no net charge on the nodes. A plain sine
+    would leave current / w, which only R_F can remove.
     """
     half = 0.5 / crystal.FS
     expression = f"{currents[-1]:.6g}"
