@@ -347,7 +347,10 @@ Review of the release
        0.519 and 0.389 mA (382, 404 and 334 mV on XI): the table in the README. The first
        runs from the settled swing (commit cfe0752) took XI to -0.343 V at slow_cold as the
        mode quench pulled the nodes to VSS, which was fixed (design failures, gm_hpm).
-       CI: ``idd_hpm`` at tt from the settled swing.
+       CI: ``idd_hpm`` at tt from the settled swing, 25.07 uA (30.07 uA with the IBHP pin
+       current). ``make hpm-power-up`` at slow_cold (commit 9fb4735), the crystal let go at
+       0.518 mA: both starting states settle to 24.04 uA within 0.2 nA, with 182 mV across
+       the mirror.
    * - R22
      - Entering HPM, the bypass gate edge pulled TOP, the PMOS well, 0.498 V below XO at tt
        and 0.595 V at fast_hot.
