@@ -22,7 +22,7 @@ Winxo is a dual-mode 16 MHz crystal-oscillator core for IHP SG13G2. It is the re
 
 ## Results
 
-The figures come from the sign-off run that `.ci/run` made on a clean clone of commit 9fb4735 (SIGNOFF PASS for all five configurations, 865 s of wall time and 5631 s of CPU time on 8 cores), except the schematic column, which is one `signoff sim signoff/winxo.toml search wake model rn_hpm idd_hpm no_arm_hpm no_arm_lpm --corner tt --schematic --samples 0` of the same commit. In the sign-off run gm_lpm, bias_dac, peak_det and strongarm_latch are their extracted layouts, and gm_hpm and load_bank are schematics with estimated wire loads. The typical corner is tt at 1.2 V and 27 C. The worst value is over the four corners of the limits (tt, slow_cold, slow_hot and fast_hot), with eight mismatch samples each where the row asks for them.
+The figures come from the sign-off run that `.ci/run` made on a clean clone of commit 9fb4735 (SIGNOFF PASS for all five configurations, 865 s of wall time and 5631 s of CPU time on 8 cores; the same run of commit cb5b839, whose later changes touch the layout helpers without changing a GDS, one drive helper and the documents, gave the same values in 818 s and 5319 s of CPU time), except the schematic column, which is one `signoff sim signoff/winxo.toml search wake model rn_hpm idd_hpm no_arm_hpm no_arm_lpm --corner tt --schematic --samples 0` of the same commit. In the sign-off run gm_lpm, bias_dac, peak_det and strongarm_latch are their extracted layouts, and gm_hpm and load_bank are schematics with estimated wire loads. The typical corner is tt at 1.2 V and 27 C. The worst value is over the four corners of the limits (tt, slow_cold, slow_hot and fast_hot), with eight mismatch samples each where the row asks for them.
 
 | Figure | Limit | Schematic, tt | Extracted, tt | Worst of the corners | Bench |
 |---|---|---|---|---|---|
