@@ -5,7 +5,11 @@
 module xo_search #(
     parameter int QUENCH_CYCLES      = 1024,
     parameter int DWELL_CYCLES       = 5632,
-    parameter int MODE_QUENCH_CYCLES = 320
+    parameter int MODE_QUENCH_CYCLES = 320,
+    parameter int HPM_START_CYCLES   = 4096,
+    parameter int STROBE_CYCLES      = 32,
+    parameter int SETTLE_CYCLES      = 16,
+    parameter int STOP_CYCLES        = 64
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -14,6 +18,7 @@ module xo_search #(
     input  logic       load,
     input  logic [4:0] load_code,
     input  logic       det,
+    input  logic       clk_stopped,
     output logic [4:0] code,
     output logic       hpe,
     output logic       lpe,
@@ -21,16 +26,20 @@ module xo_search #(
     output logic       det_en,
     output logic       det_clk,
     output logic       hold,
-    output logic       fault
+    output logic       fault,
+    output logic       clk_en,
+    output logic       clk_run,
+    output logic       clk_ok
 );
 
-  localparam int MaxCycles = (DWELL_CYCLES > QUENCH_CYCLES) ?
-      ((DWELL_CYCLES > MODE_QUENCH_CYCLES) ? DWELL_CYCLES : MODE_QUENCH_CYCLES) :
-      ((QUENCH_CYCLES > MODE_QUENCH_CYCLES) ? QUENCH_CYCLES : MODE_QUENCH_CYCLES);
+  localparam int MaxCycles = larger(larger(larger(QUENCH_CYCLES, DWELL_CYCLES),
+                                           larger(MODE_QUENCH_CYCLES, HPM_START_CYCLES)),
+                                    larger(STROBE_CYCLES, STOP_CYCLES));
   localparam int CountBits = $clog2(MaxCycles + 1);
+  localparam int SettleBits = $clog2(SETTLE_CYCLES + 1);
   localparam logic [4:0] FullCode = 5'd31;
 
-  typedef enum logic [2:0] {
+  typedef enum logic [3:0] {
     Init,
     HighPower,
     ModeQuench,
@@ -38,14 +47,29 @@ module xo_search #(
     Dwell,
     Strobe,
     Decide,
-    Hold
+    Hold,
+    ClockStop
   } state_t;
 
-  state_t               state, state_next;
-  logic [CountBits-1:0] count, count_next;
-  logic [4:0]           code_next;
-  logic                 valid, valid_next;
-  logic                 fault_next;
+  state_t                state, state_next;
+  logic [CountBits-1:0]  count, count_next;
+  logic [4:0]            code_next;
+  logic                  valid, valid_next;
+  logic                  fault_next;
+  logic                  clk_en_next, clk_run_next;
+  logic [SettleBits-1:0] settle, settle_next;
+  logic                  stopped_meta, stopped_seen;
+  logic                  waiting_next;
+
+  function automatic int larger(input int a, input int b);
+    return (a > b) ? a : b;
+  endfunction
+
+  // The search stops the crystal, so the clocks stop first
+  function automatic state_t search_entry(input logic clocks_on);
+    if (clocks_on) return ClockStop;
+    return StepQuench;
+  endfunction
 
   // Next state
   always_comb begin
@@ -54,6 +78,7 @@ module xo_search #(
     code_next  = code;
     valid_next = valid;
     fault_next = fault;
+    clk_en_next = clk_en;
 
     if (load) begin
       // Firmware override takes the code and holds it in the mode that HP selects. Where the bank
@@ -68,17 +93,38 @@ module xo_search #(
       // HP wins at once, and a search that it cuts short runs again on the next LPM entry
       if (start) valid_next = 1'b0;
       state_next = HighPower;
-    end else if (start && state != Init && state != HighPower && state != ModeQuench) begin
+    end else if (start && state != Init && state != HighPower && state != ModeQuench &&
+                 state != ClockStop) begin
       valid_next = 1'b0;
       fault_next = 1'b0;
       code_next  = FullCode;
-      state_next = StepQuench;
+      state_next = search_entry(clk_en);
     end else begin
       if (start) valid_next = 1'b0;
 
       case (state)
         // Damp the HPM swing with the bank still connected before LPM takes over
         Init, HighPower: state_next = ModeQuench;
+
+        // Wait for the crystal in HOLD, strobing the detector, and let the clocks run at the first
+        // DET = 1
+        Hold: begin
+          if (!clk_en && !fault) begin
+            if (count == CountBits'(STROBE_CYCLES - 1)) clk_en_next = det;
+            else count_next = count + 1'b1;
+          end
+        end
+
+        // Wait for the divider to end its period, or for a dead crystal's time-out
+        ClockStop: begin
+          if (stopped_seen || count == CountBits'(STOP_CYCLES - 1)) begin
+            clk_en_next = 1'b0;
+            code_next   = FullCode;
+            state_next  = StepQuench;
+          end else begin
+            count_next = count + 1'b1;
+          end
+        end
 
         ModeQuench: begin
           if (count == CountBits'(MODE_QUENCH_CYCLES - 1)) begin
@@ -87,7 +133,7 @@ module xo_search #(
             end else begin
               fault_next = 1'b0;
               code_next  = FullCode;
-              state_next = StepQuench;
+              state_next = search_entry(clk_en);
             end
           end else begin
             count_next = count + 1'b1;
@@ -123,11 +169,21 @@ module xo_search #(
           end
         end
 
-        Hold: state_next = Hold;
-
         default: state_next = Init;
       endcase
     end
+
+    // HPM has no detector bias, so its clocks start after the slowest start-up
+    if (state == HighPower && state_next == HighPower && !clk_en) begin
+      if (count == CountBits'(HPM_START_CYCLES - 1)) clk_en_next = !fault_next;
+      else count_next = count + 1'b1;
+    end
+
+    // The divider runs once the slicer has settled, and stops before the slicer does
+    settle_next  = !clk_en_next ? '0 :
+                   (settle == SettleBits'(SETTLE_CYCLES)) ? settle : settle + 1'b1;
+    clk_run_next = (settle_next == SettleBits'(SETTLE_CYCLES)) && (state_next != ClockStop);
+    waiting_next = (state_next == Hold) && !clk_en_next && !fault_next;
   end
 
   // Registers, outputs decoded from the next state so that none can glitch. Reset is the
@@ -145,6 +201,12 @@ module xo_search #(
       det_en  <= 1'b0;
       det_clk <= 1'b0;
       hold    <= 1'b0;
+      clk_en  <= 1'b0;
+      clk_run <= 1'b0;
+      clk_ok  <= 1'b0;
+      settle  <= '0;
+      stopped_meta <= 1'b1;
+      stopped_seen <= 1'b1;
     end else begin
       state   <= state_next;
       count   <= count_next;
@@ -152,13 +214,20 @@ module xo_search #(
       valid   <= valid_next;
       fault   <= fault_next;
       hpe     <= (state_next == HighPower) || (state_next == ModeQuench);
-      lpe     <= (state_next == Dwell) || (state_next == Strobe) ||
-                 (state_next == Decide) || (state_next == Hold);
       quench  <= (state_next == ModeQuench) || (state_next == StepQuench);
+      lpe     <= (state_next == Dwell) || (state_next == Strobe) ||
+                 (state_next == Decide) || (state_next == Hold) || (state_next == ClockStop);
       det_en  <= (state_next == StepQuench) || (state_next == Dwell) ||
-                 (state_next == Strobe) || (state_next == Decide);
-      det_clk <= (state_next == Strobe);
+                 (state_next == Strobe) || (state_next == Decide) || waiting_next;
+      det_clk <= (state_next == Strobe) ||
+                 (waiting_next && count_next == CountBits'(STROBE_CYCLES - 2));
       hold    <= (state_next == Hold);
+      clk_en  <= clk_en_next;
+      clk_run <= clk_run_next;
+      clk_ok  <= clk_run_next && !stopped_seen;
+      settle  <= settle_next;
+      stopped_meta <= clk_stopped;
+      stopped_seen <= stopped_meta;
     end
   end
 

@@ -784,7 +784,9 @@ STATE_WORDS = {
     "Decide": ("after the strobe", "1", "DET read"),
     "Hold": ("DET = 0 at a step (code + 2), a mode quench with a valid code, LOAD with HP = 0 in an LPM state, or a "
              "FAULT (code 31)",
-             "until HP, START or LOAD", "LPM: gm_lpm on at the held code"),
+             "until HP, START or LOAD", "LPM: gm_lpm on at the held code, detector on until the first DET = 1"),
+    "ClockStop": ("START, or a mode quench without a valid code, while CLK_EN is high",
+                  "until the divider stops, at most {STOP_CYCLES}", "LPM at code 31, CLK_OK low, the divider ends its period"),
 }
 
 PIN_WORDS = {

@@ -7,9 +7,9 @@ from . import circuit, crystal, decks, measure, search, spice
 
 # d_cosim vectors, first listed node on the top bit of the wrapper's ports
 LOGIC_INPUTS = ["clk", "rst_n", "hp", "start", "load", "load_code4", "load_code3", "load_code2", "load_code1",
-                "load_code0", "det"]
+                "load_code0", "det", "clk_stopped"]
 LOGIC_OUTPUTS = ["code4", "code3", "code2", "code1", "code0", "hpe", "lpe", "quench", "det_en", "det_clk", "hold",
-                 "fault"]
+                 "fault", "clk_en", "clk_run", "clk_ok"]
 SETTLE = 1e-6
 CYCLES = 300
 NODE = re.compile(r"^\s*(v\()?([A-Za-z0-9_.#]+)\)?\s*=\s*([-+0-9.eE]+)\s*$")
@@ -76,11 +76,13 @@ def logic_lines(image, code, vdd, hp="dc 0", held=False, load=None):
     ]
     for bit, level in zip((4, 3, 2, 1, 0), bits):
         lines.append(f"vload_code{bit} load_code{bit}_s 0 dc {vdd if level else 0}")
-    for name in LOGIC_INPUTS[:-1]:
+    lines.append("vclk_stopped clk_stopped_s 0 dc 0")
+    driven = [name for name in LOGIC_INPUTS if name != "det"]
+    for name in driven:
         lines += [f"r{name}_in {name}_s {name}_in 1k", f"c{name}_in {name}_in 0 10f"]
     lines += [
         "* logic",
-        f"alogic_in [{' '.join(name + '_in' for name in LOGIC_INPUTS[:-1])} det] "
+        f"alogic_in [{' '.join(name if name == 'det' else name + '_in' for name in LOGIC_INPUTS)}] "
         f"[{' '.join('d_' + name for name in LOGIC_INPUTS)}] logic_adc",
         # Use one threshold, because a level between two thresholds reaches Icarus as X, and 0 to X
         # to 1 is two rising edges, which ran every counter of the logic at twice the clock

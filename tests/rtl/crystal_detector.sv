@@ -13,6 +13,7 @@ module crystal_detector #(
     input  logic       quench,
     input  logic       det_en,
     input  logic       det_clk,
+    input  logic       hold,
     output logic       det
 );
 
@@ -46,13 +47,13 @@ module crystal_detector #(
   endfunction
 
   // Advance the envelope over the cycle that ends at this edge. The outputs read here are still
-  // those of that cycle. Quench and dwell cycles stand for SCALE cycles of the full-length
-  // search, while the strobe cycle and the one after it stay one cycle long.
+  // those of that cycle. Quench, dwell and HOLD cycles stand for SCALE cycles of the full-length
+  // search, while the search's strobe cycle and the one after it stay one cycle long.
   always @(posedge clk) begin
     real  span;
     logic driven;
 
-    span   = (det_clk || after_strobe) ? PERIOD : SCALE * PERIOD;
+    span   = ((det_clk || after_strobe) && !hold) ? PERIOD : SCALE * PERIOD;
     driven = (lpe || hpe) && !quench;
 
     // Release from a quench, or start-up from rest

@@ -14,6 +14,13 @@ module xo_search_bench;
   localparam int DwellShort = DwellFull / Scale;
   localparam int ModeQuenchShort = ModeQuenchFull / Scale;
 
+  // Clock enable counts: the HPM start is shortened, the others are cycle counts of their own
+  localparam int HpmStartFull = 4096;
+  localparam int HpmStartShort = HpmStartFull / Scale;
+  localparam int StrobeCycles = 4;
+  localparam int SettleCycles = 16;
+  localparam int StopCycles = 64;
+
   localparam real Period = 1e-6;
   localparam real LpmLevel = 0.24;
   localparam real HpmLevel = 0.27;
@@ -34,12 +41,38 @@ module xo_search_bench;
   logic       det;
   logic [4:0] code;
   logic       hpe, lpe, quench, det_en, det_clk, hold, fault;
+  logic       clk_stopped;
+  logic       clk_en, clk_run, clk_ok;
 
   xo_search #(
       .QUENCH_CYCLES(QuenchShort),
       .DWELL_CYCLES(DwellShort),
-      .MODE_QUENCH_CYCLES(ModeQuenchShort)
+      .MODE_QUENCH_CYCLES(ModeQuenchShort),
+      .HPM_START_CYCLES(HpmStartShort),
+      .STROBE_CYCLES(StrobeCycles),
+      .SETTLE_CYCLES(SettleCycles),
+      .STOP_CYCLES(StopCycles)
   ) dut (.*);
+
+  // Divider model: it acknowledges a stop some cycles after CLK_RUN falls, and starts some cycles
+  // after it rises. A dead one never acknowledges once it runs.
+  int   divider_stop_delay = 20;
+  int   divider_start_delay = 2;
+  logic divider_dead = 1'b0;
+  int   divider_timer = 0;
+
+  always @(negedge clk) begin
+    if (!rst_n) begin
+      clk_stopped   <= 1'b1;
+      divider_timer = 0;
+    end else if (clk_run == clk_stopped) begin
+      divider_timer++;
+      if (clk_run && divider_timer > divider_start_delay) clk_stopped <= 1'b0;
+      if (!clk_run && !divider_dead && divider_timer > divider_stop_delay) clk_stopped <= 1'b1;
+    end else begin
+      divider_timer = 0;
+    end
+  end
 
   crystal_detector #(
       .SCALE (real'(Scale)),
@@ -204,7 +237,8 @@ module xo_search_bench;
     Dwell,
     Strobe,
     Read,
-    Held
+    Held,
+    ClockStop
   } phase_t;
 
   localparam int Normal = 0;
@@ -223,24 +257,39 @@ module xo_search_bench;
   int         searches;
   int         search_code;
   int         search_fault;
+  logic       reference_clk_en;
+  logic       reference_run;
+  logic       reference_ok;
+  int         reference_settle;
+  logic       reference_seen;
+  logic       reference_meta;
+  logic       hold_pass;
+
+  // HOLD waits for the crystal with the detector on until the clocks run
+  function automatic logic waiting();
+    return phase == Held && !reference_clk_en && !reference_fault;
+  endfunction
 
   // Expected outputs of a phase
-  function automatic logic [11:0] expected_outputs();
+  function automatic logic [14:0] expected_outputs();
     return {
       reference_code,
       phase == Rest || phase == HighPower || phase == ModeQuench,
-      phase == Dwell || phase == Strobe || phase == Read || phase == Held,
+      phase == Dwell || phase == Strobe || phase == Read || phase == Held || phase == ClockStop,
       phase == Rest || phase == ModeQuench || phase == StepQuench,
-      phase == StepQuench || phase == Dwell || phase == Strobe || phase == Read,
-      phase == Strobe,
+      phase == StepQuench || phase == Dwell || phase == Strobe || phase == Read || waiting(),
+      phase == Strobe || (waiting() && elapsed % StrobeCycles == StrobeCycles - 2),
       phase == Held,
-      reference_fault
+      reference_fault,
+      reference_clk_en,
+      reference_run,
+      reference_ok
     };
   endfunction
 
   function automatic logic drives(input phase_t which);
     return which == HighPower || which == Dwell || which == Strobe || which == Read ||
-        which == Held;
+        which == Held || which == ClockStop;
   endfunction
 
   // Time that one cycle of a phase stands for at full length
@@ -263,7 +312,7 @@ module xo_search_bench;
     case (phase)
       Rest, ModeQuench, StepQuench: envelope = reference_envelope * $exp(quench_rate * time_spent);
       HighPower: envelope = HpmLevel;
-      Dwell, Strobe, Read, Held:
+      Dwell, Strobe, Read, Held, ClockStop:
       envelope = smaller(reference_envelope * $exp(growth[reference_code] * time_spent), LpmLevel);
     endcase
     return envelope;
@@ -308,19 +357,36 @@ module xo_search_bench;
     searches++;
   endtask
 
+  // A search stops the clocks first, where they run
+  task automatic begin_search();
+    if (reference_clk_en) begin
+      enter(ClockStop);
+      reference_code = 5'd31;
+    end else begin
+      begin_step(5'd31);
+    end
+  endtask
+
   // One clock edge with the inputs as sampled there
   task automatic reference_edge();
     phase_t previous = phase;
+    logic   seen = reference_seen;
     elapsed++;
+
+    // The detector's decision at a strobe in HOLD, from the envelope at the strobe
+    if (waiting() && elapsed % StrobeCycles == StrobeCycles - 2) hold_pass = envelope_after() >= trip;
 
     if (!rst_n) begin
       enter(Rest);
       reference_code  = 5'd31;
       reference_fault = 1'b0;
       reference_valid = 1'b0;
+      reference_clk_en = 1'b0;
     end else if (load) begin
       // Where the bank is connected, LOAD runs the whole mode quench before HOLD
-      if (hp) enter(HighPower);
+      if (hp) begin
+        if (phase != HighPower) enter(HighPower);
+      end
       else if (phase == Rest || phase == HighPower || phase == ModeQuench) enter(ModeQuench);
       else enter(Held);
       reference_code  = load_code;
@@ -329,10 +395,11 @@ module xo_search_bench;
     end else if (hp) begin
       if (start) reference_valid = 1'b0;
       if (phase != HighPower) enter(HighPower);
-    end else if (start && phase != Rest && phase != HighPower && phase != ModeQuench) begin
+    end else if (start && phase != Rest && phase != HighPower && phase != ModeQuench &&
+                 phase != ClockStop) begin
       reference_valid = 1'b0;
       reference_fault = 1'b0;
-      begin_step(5'd31);
+      begin_search();
     end else begin
       if (start) reference_valid = 1'b0;
       case (phase)
@@ -343,7 +410,7 @@ module xo_search_bench;
             enter(Held);
           end else begin
             reference_fault = 1'b0;
-            begin_step(5'd31);
+            begin_search();
           end
         end
         StepQuench: if (elapsed == QuenchShort) enter(Dwell);
@@ -361,9 +428,30 @@ module xo_search_bench;
             finish_search((reference_code >= 5'd29) ? 5'd31 : reference_code + 5'd2, 1'b0);
           end
         end
+        Held:
+        if (waiting() && elapsed % StrobeCycles == 0 && hold_pass) reference_clk_en = 1'b1;
+        ClockStop:
+        if (seen || elapsed == StopCycles) begin
+          reference_clk_en = 1'b0;
+          begin_step(5'd31);
+        end
         default: ;
       endcase
     end
+
+    // HPM starts its clocks after the slowest start-up
+    if (phase == HighPower && previous == HighPower && elapsed % HpmStartShort == 0 &&
+        !reference_clk_en && !reference_fault)
+      reference_clk_en = 1'b1;
+
+    // The divider runs once the slicer has settled, and not while it is asked to stop
+    if (reference_fault) reference_clk_en = 1'b0;
+    if (!reference_clk_en) reference_settle = 0;
+    else if (reference_settle < SettleCycles) reference_settle++;
+    reference_run  = reference_settle == SettleCycles && phase != ClockStop;
+    reference_ok   = reference_run && !seen;
+    reference_seen = !rst_n || reference_meta;
+    reference_meta = !rst_n || clk_stopped;
 
     if (phase != previous || elapsed == 0) release_crystal(previous);
   endtask
@@ -383,17 +471,15 @@ module xo_search_bench;
   // Compare every output in the middle of each cycle, where the inputs also change
   always @(negedge clk) begin
     if (checking) begin
-      logic [11:0] expected, actual;
+      logic [14:0] expected, actual;
       expected = expected_outputs();
-      actual = {code, hpe, lpe, quench, det_en, det_clk, hold, fault};
+      actual = {code, hpe, lpe, quench, det_en, det_clk, hold, fault, clk_en, clk_run, clk_ok};
       cycle++;
       if (actual !== expected) begin
         if (mismatches == 0)
           first_mismatch = $sformatf(
-              "cycle %0d in %s: code %0d hpe %b lpe %b quench %b det_en %b det_clk %b hold %b fault %b, expected %0d %b %b %b %b %b %b %b",
-              cycle, phase.name(), actual[11:7], actual[6], actual[5], actual[4], actual[3],
-              actual[2], actual[1], actual[0], expected[11:7], expected[6], expected[5],
-              expected[4], expected[3], expected[2], expected[1], expected[0]);
+              "cycle %0d in %s: code %0d hpe lpe quench det_en det_clk hold fault clk_en clk_run clk_ok %b, expected %0d %b",
+              cycle, phase.name(), actual[14:10], actual[9:0], expected[14:10], expected[9:0]);
         mismatches++;
       end
     end
@@ -450,6 +536,15 @@ module xo_search_bench;
     cycles(3);
   endtask
 
+  // Wait until the clocks are valid, within the case limit
+  task automatic wait_clocks();
+    int count = 0;
+    while (!reference_ok && count < CaseLimit) begin
+      cycles(1);
+      count++;
+    end
+  endtask
+
   // Let the detector work again
   task automatic repair_detector();
     crystal.mode  = Normal;
@@ -477,6 +572,16 @@ module xo_search_bench;
     searches = 0;
     search_code = -1;
     search_fault = -1;
+    reference_clk_en = 1'b0;
+    reference_run = 1'b0;
+    reference_ok = 1'b0;
+    reference_settle = 0;
+    reference_seen = 1'b1;
+    reference_meta = 1'b1;
+    hold_pass = 1'b0;
+    divider_stop_delay = 20;
+    divider_start_delay = 2;
+    divider_dead = 1'b0;
     cycle = 0;
     mismatches = 0;
     checking = 1'b1;
@@ -522,12 +627,17 @@ module xo_search_bench;
   localparam int LoadAtHpFall = 13;
   localparam int LoadInModeQuench = 14;
   localparam int ResetWhileHpm = 15;
-  localparam int Scenarios = 16;
+  localparam int StartWithClocks = 16;
+  localparam int DeadDivider = 17;
+  localparam int HpmFromPowerUp = 18;
+  localparam int HpWithClocks = 19;
+  localparam int StartInHpmWithClocks = 20;
+  localparam int Scenarios = 21;
 
   // Scenarios that begin with a FAULT, not drawn at random
-  localparam int LoadAfterFault = 16;
-  localparam int StartAfterFault = 17;
-  localparam int HpAfterFault = 18;
+  localparam int LoadAfterFault = 21;
+  localparam int StartAfterFault = 22;
+  localparam int HpAfterFault = 23;
 
   function automatic string scenario_name(input int scenario);
     case (scenario)
@@ -547,6 +657,11 @@ module xo_search_bench;
       LoadAtHpFall: return "load_at_hp_fall";
       LoadInModeQuench: return "load_in_mode_quench";
       ResetWhileHpm: return "reset_while_hpm";
+      StartWithClocks: return "start_with_clocks";
+      DeadDivider: return "dead_divider";
+      HpmFromPowerUp: return "hpm_from_power_up";
+      HpWithClocks: return "hp_with_clocks";
+      StartInHpmWithClocks: return "start_in_hpm_with_clocks";
       LoadAfterFault: return "load_after_fault";
       StartAfterFault: return "start_after_fault";
       HpAfterFault: return "hp_after_fault";
@@ -678,6 +793,53 @@ module xo_search_bench;
         hp = 1'b1;
         cycles(length);
         reset(1'b0);
+      end
+
+      StartWithClocks: begin
+        divider_stop_delay = offset % 40;
+        reset(1'b0);
+        settle();
+        wait_clocks();
+        cycles(length);
+        pulse_start();
+      end
+
+      DeadDivider: begin
+        divider_dead = 1'b1;
+        reset(1'b0);
+        settle();
+        wait_clocks();
+        cycles(length);
+        pulse_start();
+      end
+
+      HpmFromPowerUp: begin
+        reset(1'b1);
+        cycles(HpmStartShort + SettleCycles + length);
+        hp = 1'b0;
+      end
+
+      HpWithClocks: begin
+        reset(1'b0);
+        settle();
+        wait_clocks();
+        hp = 1'b1;
+        cycles(length);
+        hp = 1'b0;
+        settle();
+        cycles(2);
+        hp = 1'b1;
+        cycles(3);
+        hp = 1'b0;
+      end
+
+      StartInHpmWithClocks: begin
+        divider_stop_delay = offset % 40;
+        reset(1'b1);
+        cycles(HpmStartShort + SettleCycles + length);
+        pulse_start();
+        cycles(2);
+        hp = 1'b0;
       end
 
       LoadAfterFault: begin
@@ -847,6 +1009,20 @@ module xo_search_bench;
     run_case("LOAD in the cycle of the HP fall", Normal, LoadAtHpFall, 0, 0, 12, 5'd18);
     run_case("LOAD during the mode quench", Normal, LoadInModeQuench, 0, 3, 10, 5'd11);
     run_case("reset while HPM runs", Normal, ResetWhileHpm, 0, 0, 25, 5'd0);
+
+    // Clock outputs
+    $display("clock outputs");
+    run_case("HOLD entered below the trip, clocks at the first DET = 1, START while they run", Normal,
+             StartWithClocks, 0, 17, 30, 5'd0);
+    run_case("START with the divider acknowledging at once", Normal, StartWithClocks, 0, 0, 5, 5'd0);
+    run_case("START with a dead divider, clocks stopped after the time-out", Normal, DeadDivider, 0, 0,
+             12, 5'd0);
+    run_case("HPM from power-up, clocks after the start count", Normal, HpmFromPowerUp, 0, 0, 20,
+             5'd0);
+    run_case("HP fall before the HPM start count", Normal, ResetInHpm, 0, 0, HpmStartShort - 3, 5'd0);
+    run_case("clocks kept through both mode changes", Normal, HpWithClocks, 0, 0, 40, 5'd0);
+    run_case("START in HPM with the clocks on, stop after the mode quench", Normal,
+             StartInHpmWithClocks, 0, 33, 10, 5'd0);
 
     // Random tables and events
     $display("random tables, seed %0d", RandomSeed);

@@ -10,8 +10,8 @@ module xo_search_reset_tb;
 
   logic        clk = 1'b0;
   logic        rst_n;
-  logic [11:0] outputs[Combinations];
-  logic [11:0] packed_outputs[Combinations];
+  logic [14:0] outputs[Combinations];
+  logic [14:0] packed_outputs[Combinations];
 
   always #500 clk = ~clk;
 
@@ -28,6 +28,7 @@ module xo_search_reset_tb;
 
     logic [4:0] code;
     logic hpe, lpe, quench, det_en, det_clk, hold, fault;
+    logic clk_en, clk_run, clk_ok;
 
     xo_search dut (
         .clk      (clk),
@@ -37,6 +38,7 @@ module xo_search_reset_tb;
         .load     (Load),
         .load_code(LoadCode),
         .det      (Det),
+        .clk_stopped(Det),
         .code     (code),
         .hpe      (hpe),
         .lpe      (lpe),
@@ -44,25 +46,29 @@ module xo_search_reset_tb;
         .det_en   (det_en),
         .det_clk  (det_clk),
         .hold     (hold),
-        .fault    (fault)
+        .fault    (fault),
+        .clk_en   (clk_en),
+        .clk_run  (clk_run),
+        .clk_ok   (clk_ok)
     );
 
     xo_search_cosim wrapper (
-        .din ({clk, rst_n, Hp, Start, Load, LoadCode, Det}),
+        .din ({clk, rst_n, Hp, Start, Load, LoadCode, Det, Det}),
         .dout(packed_outputs[combination])
     );
 
-    assign outputs[combination] = {code, hpe, lpe, quench, det_en, det_clk, hold, fault};
+    assign outputs[combination] = {code, hpe, lpe, quench, det_en, det_clk, hold, fault, clk_en, clk_run,
+                                   clk_ok};
   end
 
   int unknown = 0;
   int checks = 0;
 
   // Count the bits of a value that are X or Z
-  function automatic int unknown_bits(input logic [11:0] value);
+  function automatic int unknown_bits(input logic [14:0] value);
     int count;
     count = 0;
-    for (int index = 0; index < 12; index++)
+    for (int index = 0; index < 15; index++)
     if (value[index] === 1'bx || value[index] === 1'bz) count++;
     return count;
   endfunction
@@ -110,7 +116,7 @@ module xo_search_reset_tb;
       check("after reset");
     end
 
-    $display("%0d checks of 24 output bits each", checks);
+    $display("%0d checks of 30 output bits each", checks);
     $display("unknown_outputs = %0d", unknown);
     $finish;
   end

@@ -18,6 +18,8 @@ module xo_search_tb;
   logic       det;
   logic [4:0] code;
   logic       hpe, lpe, quench, det_en, det_clk, hold, fault;
+  logic       clk_en, clk_run, clk_ok;
+  logic       clk_stopped;
 
   // Detector model: 0 normal, 1 stuck high, 2 stuck low
   int         det_mode = 0;
@@ -34,6 +36,9 @@ module xo_search_tb;
   ) dut (.*);
 
   always #500 clk = ~clk;
+
+  // Divider that acknowledges a stop at the next edge
+  always @(posedge clk or negedge rst_n) clk_stopped <= !rst_n || !clk_run;
 
   // Latch the crystal's start-up on each strobe, as the StrongARM and SR latch do
   always @(posedge det_clk) begin
@@ -103,7 +108,12 @@ module xo_search_tb;
     check("mode quench before the search (R20)", hpe && quench && !lpe && !det_en);
     wait_hold(40 * StepCycles);
     check("holds first failing code + 2", hold && code == 5'd13 && !fault);
-    check("LPM on, HPM off in HOLD", lpe && !hpe && !quench && !det_en);
+    check("LPM on, HPM off in HOLD", lpe && !hpe && !quench);
+    check("detector on and clocks off until the crystal is seen (R26)", det_en && !clk_en && !clk_ok);
+    cycles(40);
+    check("clocks on at the first DET = 1 in HOLD (R26)", clk_en && !det_en && !clk_run);
+    cycles(16);
+    check("divider runs and CLK_OK once the slicer has settled", clk_run && clk_ok);
 
     $display("reset with HP = 1 (R4)");
     reset(1'b1);
