@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from winxo import datasheet  # noqa: E402
+from winxo import datasheet, datasheet_plots, measure  # noqa: E402
 
 
 def main():
@@ -20,11 +20,11 @@ def main():
     options = parser.parse_args()
     try:
         if options.mode_change:
-            datasheet.replot_mode_change(options.mode_change)
+            datasheet_plots.replot_mode_change(options.mode_change)
             return
         print(f"datasheet from {options.run}", flush=True)
-        datasheet.Datasheet(options.run, options.output).write()
-    except datasheet.DatasheetError as error:
+        datasheet.write(options.run, options.output)
+    except (datasheet.DatasheetError, measure.MeasureError) as error:
         sys.exit(f"datasheet: {error}")
 
 
