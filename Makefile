@@ -75,11 +75,11 @@ build/xo_search.vvp: rtl/xo_search.sv rtl/xo_search_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -s xo_search_cosim -o $@ $^
 
-# Self-checking testbench and reset test of the search logic, about 5 s
+# Self-checking testbench and reset test of the search logic and the divider testbench, about 10 s
 logic:
 	$(PYTHON) benches/logic.py
 
-# Stock OpenROAD flow on the search logic, a few minutes
+# Stock OpenROAD flow on the search logic and the divider, a few minutes
 flow:
 	$(PYTHON) scripts/flow.py
 

@@ -1,15 +1,15 @@
-# Search logic on the stock flow
+# Search logic and divider on the stock flow
 
 FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 WINXO_ROOT := $(patsubst %/,%,$(dir $(FLOW_DIR)))
 STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 
-export DESIGN_NAME = xo_search
-export DESIGN_NICKNAME = xo_search
+export DESIGN_NAME = xo_logic
+export DESIGN_NICKNAME = xo_logic
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(WINXO_ROOT)/rtl/xo_search.sv
-export SDC_FILE = $(FLOW_DIR)/xo_search.sdc
+export VERILOG_FILES = $(WINXO_ROOT)/rtl/xo_search.sv $(WINXO_ROOT)/rtl/xo_divider.sv $(WINXO_ROOT)/rtl/xo_logic.sv
+export SDC_FILE = $(FLOW_DIR)/xo_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # Slow and fast corners, both repaired
@@ -21,9 +21,11 @@ export FAST_LIB_FILES = $(STDCELL_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
 
-# Clock tree within the library's fanout limit of 8
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Clock tree within the library's fanout limit of 8. It is built of sg13g2_buf_2 and without delay
+# buffers that match the divider's synchronisers to the clock gate's latency, because each
+# sg13g2_buf_8 on PRE costs about 0.15 uA at tt and the paths between the two trees have 500 ns.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+  -distance_between_buffers 100 -buf_list sg13g2_buf_2 -no_insertion_delay
 
 # Tracks on the cell grid, and global routing with less capacity per layer
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl

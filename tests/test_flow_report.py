@@ -99,3 +99,90 @@ def test_design_size():
 def test_missing_report_file_fails(tmp_path):
     with pytest.raises(flow_report.FlowReportError):
         flow_report.read(tmp_path / "6_corner_slack.rpt")
+
+
+VCD = """$date today $end
+$timescale 1ps $end
+$scope module bench $end
+$var wire 1 ! clk $end
+$scope module divider $end
+$var wire 1 ! clk_pre $end
+$var reg 2 " count [1:0] $end
+$var reg 1 # stopped $end
+$var parameter 6 $ Last $end
+$scope module gate $end
+$var wire 1 % inner $end
+$upscope $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+$comment Show the parameter values. $end
+$dumpall
+b11110 $
+$end
+#1000
+$dumpvars
+0!
+b0 "
+1#
+0%
+$end
+#2000
+1!
+b1 "
+#3000
+0!
+b10 "
+#4000
+1!
+bx "
+#5000
+"""
+
+
+def test_toggle_rates_of_one_scope():
+    window, rates = flow_report.toggle_rates(VCD, "bench.divider")
+    assert window == 4.0
+    assert set(rates) == {"clk_pre", "count[1]", "count[0]", "stopped"}
+    assert rates["clk_pre"] == (3 / 4.0, 0.5)
+    assert rates["count[0]"] == (2.5 / 4.0, 0.25)
+    assert rates["count[1]"] == (1.5 / 4.0, 0.25)
+    assert rates["stopped"] == (0.0, 1.0)
+
+
+@pytest.mark.parametrize("text", [
+    VCD.replace("$timescale 1ps $end", ""),
+    VCD.replace("1ps", "3ps"),
+    VCD.replace("module divider", "module other"),
+    VCD.replace("#2000\n1!", "#2000\n2!"),
+    VCD.split("#1000")[0],
+])
+def test_unreadable_vcd_fails(text):
+    with pytest.raises(flow_report.FlowReportError):
+        flow_report.toggle_rates(text, "bench.divider")
+
+
+POWER = """instances {count}
+     Internal    Switching      Leakage        Total
+        Power        Power        Power        Power (Watts)
+----------------------------------------------------
+ 1.469077e-07 6.650363e-08 6.926902e-10 2.141040e-07 clkbuf_0_clk_pre
+ 1.277084e-07 0.000000e+00 5.573935e-10 1.282658e-07 divider.run_sync$_DFF_PN0_
+ 2.005216e-11 2.458857e-11 6.294885e-11 1.075896e-10 _533_
+"""
+
+
+def test_instance_power_sums_the_rows():
+    count, watts = flow_report.instance_power(POWER.format(count=3))
+    assert count == 3
+    assert watts == pytest.approx(2.141040e-07 + 1.282658e-07 + 1.075896e-10)
+
+
+@pytest.mark.parametrize("text", [
+    POWER.format(count=4),
+    POWER.format(count=3).replace("instances 3\n", ""),
+    POWER.format(count=3).replace("1.282658e-07", "-1.282658e-07"),
+])
+def test_incomplete_power_report_fails(text):
+    with pytest.raises(flow_report.FlowReportError):
+        flow_report.instance_power(text)

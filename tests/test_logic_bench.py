@@ -1,6 +1,8 @@
 """Search logic bench on tables with known answers"""
 
+import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,7 +14,7 @@ HAND = ROOT / "tests" / "cases" / "logic" / "hand_tt.txt"
 
 
 def run(tmp_path, *tables, reset_test=False):
-    arguments = [sys.executable, "benches/logic.py", "--only-tables", "--tables", *map(str, tables)]
+    arguments = [sys.executable, "benches/logic.py", "--only-tables", "--no-divider", "--tables", *map(str, tables)]
     if not reset_test:
         arguments.append("--no-reset-test")
     result = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True,
@@ -87,3 +89,33 @@ def test_missing_table_stops_the_bench(tmp_path):
     result = run(tmp_path, tmp_path / "absent.txt")
     assert result.returncode != 0
     assert "no table" in result.stderr
+
+
+def run_divider(root, tmp_path):
+    arguments = [sys.executable, "benches/logic.py", "--only-tables", "--no-reset-test", "--tables", str(HAND)]
+    result = subprocess.run(arguments, cwd=root, capture_output=True, text=True,
+                            env={"PATH": "/usr/local/bin:/usr/bin:/bin", "PDK_ROOT": os.environ.get("PDK_ROOT", ""),
+                                 "SIGNOFF_DIR": str(tmp_path / "run")})
+    print(result.stdout[-3000:], result.stderr[-2000:])
+    return result
+
+
+def test_divider_bench_passes(tmp_path):
+    result = run_divider(ROOT, tmp_path)
+    assert result.returncode == 0
+    assert values(result.stdout, "divider_failures") == [0]
+    assert values(result.stdout, "divider_periods")[0] >= 2000
+    assert values(result.stdout, "failures") == [0]
+
+
+def test_divider_stop_at_high_end_is_caught(tmp_path):
+    copy = tmp_path / "copy"
+    for folder in ("rtl", "benches", "tests/rtl"):
+        shutil.copytree(ROOT / folder, copy / folder)
+    patched = subprocess.run(["git", "apply", str(ROOT / "tests" / "faults" / "divider_stop_high.patch")], cwd=copy,
+                             capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stderr
+    result = run_divider(copy, tmp_path)
+    assert result.returncode == 0
+    assert values(result.stdout, "divider_failures")[0] > 0
+    assert "failed: stop_at_low_end" in result.stdout

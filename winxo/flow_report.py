@@ -83,3 +83,118 @@ def design_size(metrics_text):
             metrics["finish__design__instance__area__stdcell"])
     except (ValueError, KeyError, TypeError) as error:
         raise FlowReportError(f"final metrics without cell count or area: {error}") from error
+
+
+def toggle_rates(vcd_text, scope):
+    """Transitions per ns and duty of every bit of the variables declared in one VCD scope.
+
+    The scope is the dotted path of module instances (for example "xo_divider_tb.divider"). Each
+    bit is counted from the dump's first time stamp to its last, and its first value starts no
+    transition, as OpenSTA's read_vcd counts them. Returns the window in ns and a dictionary from
+    name, or name[bit] for a vector, to (density, duty).
+    """
+    path, variables, timescale = [], {}, None
+    words = iter(vcd_text.split())
+    for word in words:
+        if word == "$timescale":
+            parts = []
+            for part in words:
+                if part == "$end":
+                    break
+                parts.append(part)
+            match = re.fullmatch(r"(1|10|100)(s|ms|us|ns|ps|fs)", "".join(parts))
+            if not match:
+                raise FlowReportError(f"VCD time scale {' '.join(parts)} can't be read")
+            timescale = int(match[1]) * {"s": 1e9, "ms": 1e6, "us": 1e3, "ns": 1.0, "ps": 1e-3, "fs": 1e-6}[match[2]]
+        elif word == "$scope":
+            next(words)
+            path.append(next(words))
+        elif word == "$upscope":
+            path.pop()
+        elif word == "$var":
+            kind, width, code, name = next(words), int(next(words)), next(words), next(words)
+            rest = next(words)
+            if rest != "$end":
+                next(words)
+            if ".".join(path) == scope and kind in ("wire", "reg"):
+                names = [name] if width == 1 else [f"{name}[{bit}]" for bit in range(width - 1, -1, -1)]
+                variables.setdefault(code, []).append(names)
+        elif word == "$enddefinitions":
+            next(words)
+            break
+    if timescale is None:
+        raise FlowReportError("the VCD gives no time scale")
+    if not variables:
+        raise FlowReportError(f"the VCD declares no variable in scope {scope}")
+
+    # Value changes, bit by bit
+    state = {}
+    time = start = None
+    for word in words:
+        if word == "$comment":
+            for part in words:
+                if part == "$end":
+                    break
+            continue
+        if word.startswith("#"):
+            time = int(word[1:])
+            start = time if start is None else start
+            continue
+        if word.startswith("$"):
+            continue
+        if word[0] in "bB":
+            value, code = word[1:].lower(), next(words)
+        elif word[0] in "01xzXZ":
+            value, code = word[0].lower(), word[1:]
+        else:
+            raise FlowReportError(f"VCD value change {word} can't be read")
+        if code not in variables or time is None:
+            continue
+        for names in variables[code]:
+            padding = value[0] if value[0] in "xz" else "0"
+            bits = value.rjust(len(names), padding)[-len(names):]
+            for name, bit in zip(names, bits):
+                previous = state.get(name)
+                if previous is None:
+                    state[name] = [bit, time, 0, 0.0]
+                    continue
+                last, since, high, transitions = previous
+                if last == "1":
+                    high += time - since
+                if bit != last:
+                    transitions += 0.5 if "x" in (bit, last) or "z" in (bit, last) else 1.0
+                state[name] = [bit, time, high, transitions]
+    if start is None or time == start:
+        raise FlowReportError("the VCD spans no time")
+
+    window = (time - start) * timescale
+    rates = {}
+    for name, (last, since, high, transitions) in state.items():
+        if last == "1":
+            high += time - since
+        rates[name] = (transitions / window, high * timescale / window)
+    return window, rates
+
+
+def instance_power(text):
+    """Number of instances and their summed power in W from report_power -instances.
+
+    The report begins with the line "instances N" that the flow writes, and each row gives the
+    internal, switching, leakage and total power of one instance, then its name.
+    """
+    header = re.search(r"^instances (\d+)$", text, re.MULTILINE)
+    if not header:
+        raise FlowReportError("the power report gives no count of instances")
+    rows = re.findall(r"^\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", text, re.MULTILINE)
+    totals = []
+    for row in rows:
+        try:
+            values = [float(value) for value in row[:4]]
+        except ValueError:
+            continue
+        if any(value < 0 for value in values):
+            raise FlowReportError(f"negative power for {row[4]}")
+        totals.append(values[3])
+    if len(totals) != int(header[1]):
+        raise FlowReportError(f"the power report lists {len(totals)} instances of {header[1]}")
+    return len(totals), sum(totals)

@@ -136,8 +136,8 @@ make test        # the logic's short test and the measurement tests
 | `make preload-sweep` | the wake bench with the preload at 0.85 and 1.15 of its value |
 | `make drive-sweep CORNER=... CODE=...` | mean current and fundamental Gm of gm_lpm from 10 to 300 mV on XI |
 | `make code-step CORNER=slow_cold` | stage currents at each strobe of a search against their DC values |
-| `make logic` | the search logic's self-checking testbench and reset test |
-| `make flow` | the stock OpenROAD flow on the search logic |
+| `make logic` | the search logic's self-checking testbench and reset test, and the divider's testbench |
+| `make flow` | the stock OpenROAD flow on the search logic and the divider |
 | `make model` | the model at the four corners with the four LPM blocks extracted, and its envelope tables for the logic bench, about 6 minutes on 3 cores |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last sign-off run, which it makes first when there is none |
 
@@ -237,7 +237,7 @@ At tt the model's first failing code is one below c200, because the extracted de
 
 ## Testing the search logic
 
-`make logic` runs two Icarus testbenches in about 5 s. The self-checking testbench drives the logic from a behavioural crystal and detector. While LPE is high and QUENCH low, the XI envelope grows at the rate that the table gives for the present code, and while QUENCH is high it decays at the quench rate. At each release it restarts from the larger of the table's start level and what the quench left, and the detector latches DET on each DET_CLK edge as the envelope against the trip level. The counts are shortened 64 times (16, 88 and 5 cycles) and each quench or dwell cycle stands for 64 us of envelope, so the envelope at each strobe equals that of the full-length search. A reference sequencer in the testbench decides each strobe from its own envelope at full length and predicts every output on every cycle, and a case fails on the first output that differs (CODE, FAULT, HOLD, HPE, LPE, QUENCH, DET_EN and DET_CLK).
+`make logic` runs three Icarus testbenches in about 10 s. The self-checking testbench drives the logic from a behavioural crystal and detector. While LPE is high and QUENCH low, the XI envelope grows at the rate that the table gives for the present code, and while QUENCH is high it decays at the quench rate. At each release it restarts from the larger of the table's start level and what the quench left, and the detector latches DET on each DET_CLK edge as the envelope against the trip level. The counts are shortened 64 times (16, 88 and 5 cycles) and each quench or dwell cycle stands for 64 us of envelope, so the envelope at each strobe equals that of the full-length search. A reference sequencer in the testbench decides each strobe from its own envelope at full length and predicts every output on every cycle, and a case fails on the first output that differs (CODE, FAULT, HOLD, HPE, LPE, QUENCH, DET_EN and DET_CLK).
 
 | Cases | What they cover |
 |---|---|
@@ -249,22 +249,56 @@ At tt the model's first failing code is one below c200, because the extracted de
 
 The model writes one table a corner as `tests/cases/logic/model_<corner>.txt`, and every table there is run. A table gives `trip` (V), `quench_rate` (1/s), one line `code N growth G start S` for each code (growth of the XI envelope in 1/s, start level in V), and optionally `expect_code` and `expect_fault`. The testbench stops on a table that it can't read. It prints `failures` with every missed case listed by name. The reset test starts 64 copies of the logic and of its d_cosim wrapper with every level of HP, START, LOAD and DET and four values of LOAD_CODE, and counts every output bit that is X or Z in reset and for four cycles after it (`unknown_outputs`).
 
-`make flow` takes the logic through the stock OpenROAD flow on the kit (synthesis with slang, placement, clock tree and routing) in about 2 minutes, with the settings in `flow/`. The clock is the 1 MHz bench clock with 0.25 ns of uncertainty, inputs and outputs take a fifth of the period, and every delay is derated by 5%. Inputs are taken to change no earlier than 1 ns after the edge, because registers on the same clock drive them. Both library corners (slow at 1.08 V and 125 C, fast at 1.32 V and -40 C) are repaired, and hold is repaired after the clock tree is built. The script reads the worst setup and hold slack of each corner from OpenROAD's reports of the final database and the detailed router's violation count.
+## The 32.768 kHz divider
+
+The divider (`rtl/xo_divider.sv`) counts PRE, the prescaler's output, and makes CLK32K. Each CLK32K period is 61 PRE periods, 31 low and 30 high, and the prescaler divides CLK16 by 8 except in the last PRE period of a CLK32K period, which is divided by 9 when a 5-bit accumulator, stepped by 9 once a period, overflows. A period is therefore 488 or 489 CLK16 cycles, 489 in 9 of every 32, and 32 periods span exactly 15625 cycles. MC is set on the rising edge of PRE that starts the PRE period it selects. The count's top bit is CLK32K itself. RUN passes through two flip-flops on PRE, and the 12 counter flip-flops are clocked through the kit's clock gate (sg13g2_lgcp_1), so 15 flip-flops are used in all.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk_pre | input | PRE from the prescaler, about 2 MHz |
+| rst_n | input | the search logic's asynchronous reset |
+| run | input | CLK_RUN from the search logic, asynchronous to PRE |
+| mc | output | modulus to the prescaler, 1 for a period of 9 CLK16 cycles |
+| clk32k | output | the 32.768 kHz clock |
+| stopped | output | 1 while halted at the reset count, to CLK_STOPPED of the search logic |
+
+When RUN rises, STOPPED falls on the third PRE edge and a low half of 31 PRE periods starts there. When RUN falls, the divider runs to the end of the low half in progress (where CLK32K would rise), halts at the reset count with CLK32K and MC low, stops its gated clock and raises STOPPED. A stop takes at most 64 PRE periods, within the search logic's 64-cycle time-out. Reset gives the reset count with STOPPED high, and the gated clock stays off through the release of reset. The accumulator keeps its value through a stop, so the average frequency holds over stops. `rtl/xo_logic.sv` is the top of the logic with both blocks and no logic of its own.
+
+The divider's testbench (`tests/rtl/xo_divider_tb.sv`) runs the divider with the kit's model of the clock gate, a prescaler model that takes MC one CLK16 cycle after PRE rises, and a run clock 26 ppm off 1 MHz. It runs 2048 periods, stops at every one of the 61 PRE periods twice and restarts after each stop, then applies 300 resets at random times while RUN toggles at random. It prints `divider_periods`, `divider_checks` and `divider_failures`, with every failed check named.
+
+| Check | What it requires |
+|---|---|
+| period_length | every period 488 or 489 CLK16 cycles |
+| window_15625 | every 32 consecutive periods of one run 15625 cycles |
+| duty | each half within 8 cycles of half the period |
+| no_short_pulse | every high and low pulse not cut by reset at least 236 cycles |
+| stop_at_low_end | STOPPED rises 31 PRE periods after CLK32K fell, with CLK32K low, and only after RUN fell |
+| stop_late | no CLK32K rise from the third PRE edge after RUN fell |
+| stop_reached | STOPPED high within 70 PRE periods of RUN falling |
+| stopped_holds | CLK32K and MC low and the gated clock still while halted |
+| start_from_reset, restart | STOPPED falls on the third PRE edge after RUN rises or reset ends, then 31 PRE periods with MC low before CLK32K rises |
+| reset_state | STOPPED high, CLK32K and MC low in reset |
+| unknown_output | no X or Z on an output after any PRE edge |
+
+`make flow` takes the logic top (`xo_logic`, the search logic and the divider) through the stock OpenROAD flow on the kit (synthesis with slang, placement, clock tree and routing) in about 2 minutes, with the settings in `flow/`. The clock is the 1 MHz bench clock with 0.25 ns of uncertainty, inputs and outputs take a fifth of the period, and every delay is derated by 5%. Inputs are taken to change no earlier than 1 ns after the edge, because registers on the same clock drive them. PRE is constrained at 500 ns, high for 250 ns (the shortest period, divided by 8), with MC and CLK32K taking a fifth of it, and the two clocks are asynchronous groups. The clock tree is built of sg13g2_buf_2 without delay buffers, because every sg13g2_buf_8 on PRE costs about 0.15 uA at tt. Both library corners (slow at 1.08 V and 125 C, fast at 1.32 V and -40 C) are repaired, and hold is repaired after the clock tree is built. The script reads the worst setup and hold slack of each corner from OpenROAD's reports of the final database and the detailed router's violation count. It then runs the divider's testbench for four periods of steady running and reports `divider_current_ua`, the power of the divider's cells at tt (1.2 V, 25 C) from `report_power` on the final database with its parasitics, divided by 1.2 V. The VCD names RTL nets, which are no pins of the flattened netlist, so the toggle rate and duty of each register bit are measured from the VCD and set on the register's outputs with `set_power_activity`. The cells counted are the divider's registers and clock gate, the logic and buffers that they drive up to the next register or port, and the clock trees from clk_pre.
 
 | Figure | Slow | Fast |
 |---|---|---|
-| Setup slack | 797.15 ns | 798.70 ns |
-| Hold slack | 0.61 ns | 0.09 ns |
+| Setup slack | 398.58 ns | 399.27 ns |
+| Hold slack | 0.54 ns | 0.10 ns |
 | Routing violations | 0 | |
-| Standard cells, area without fillers | 338, 4859 um2 | |
+| Standard cells, area without fillers | 522, 7675 um2 | |
+| Divider current at tt | 2.59 uA (88 cells), above the 0.4 uA budget | |
+
+Of the divider's 3.10 uW, the 15 flip-flops take 1.89 uW (about 0.1 uA each, most of it the internal power of the clock pin), the six clock buffers 0.52 uW, 28 hold buffers 0.30 uW and the clock gate 0.08 uW.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, and the top `winxo` that wires them |
-| `rtl/` | the search logic and its d_cosim wrapper |
-| `flow/` | the OpenROAD flow's configuration, constraints and step scripts for the search logic |
+| `rtl/` | the search logic, its d_cosim wrapper, the divider and the logic top |
+| `flow/` | the OpenROAD flow's configuration, constraints and step scripts for the logic, and the divider's power script |
 | `benches/` | ngspice decks, the crystal include and the command benches (search, wake, mode change) |
 | `winxo/` | the model, and measurement, search and bench code in Python |
 | `scripts/` | `make rn`, `make model` and the recorded sweeps |
