@@ -21,11 +21,11 @@ export FAST_LIB_FILES = $(STDCELL_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
 
-# Clock tree within the library's fanout limit of 8. It is built of sg13g2_buf_2 and without delay
-# buffers that match the divider's synchronisers to the clock gate's latency, because each
-# sg13g2_buf_8 on PRE costs about 0.15 uA at tt and the paths between the two trees have 500 ns.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
-  -distance_between_buffers 100 -buf_list sg13g2_buf_2 -no_insertion_delay
+# Clock tree of the bench clock within the library's fanout limit of 8, built of sg13g2_buf_2 and
+# without delay buffers. PRE and the divider's gated clocks get no tree and no dummy loads,
+# because none of them has more than five sinks and a buffer on PRE costs about 0.06 uA at tt.
+export CTS_ARGS = -clk_nets clk -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+  -distance_between_buffers 100 -buf_list sg13g2_buf_2 -no_insertion_delay -dont_use_dummy_load
 
 # Tracks on the cell grid, and global routing with less capacity per layer
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl

@@ -34,6 +34,23 @@ foreach cell [get_cells divider.*] {
 }
 puts "activity set on [llength $registers] registers"
 
+# Set each clock gate's output to the edge rate of its gated clock in the VCD. OpenSTA would
+# derive the rate from the enable's probability as if it were independent of the clock, which
+# overstates the divider's gated clocks by 29% to 54%. The clock pins that a gate drives take
+# their rate from its output. PRE's own pins keep the rate of the constrained clock, 4 edges a
+# microsecond, within 0.1% of the VCD's.
+set gated_clocks {counter_gate counter_clk sync_gate sync_clk high_gate high_clk
+                  accumulator_gate accumulator_clk}
+foreach {gate clock} $gated_clocks {
+  if {![dict exists $activity $clock]} {
+    error "no activity for gated clock $clock"
+  }
+  lassign [dict get $activity $clock] density duty
+  set pin [get_pins divider.$gate/GCLK]
+  set_power_activity -pins $pin -density $density -duty $duty
+  puts "gated clock $clock: [format %.4e $density] transitions per ns, duty [format %.4f $duty]"
+}
+
 # Hold the inputs from the search logic at their levels in the VCD
 lassign [dict get $activity rst_n] density duty
 set_power_activity -input_ports rst_n -density $density -duty $duty

@@ -251,7 +251,19 @@ The model writes one table a corner as `tests/cases/logic/model_<corner>.txt`, a
 
 ## The 32.768 kHz divider
 
-The divider (`rtl/xo_divider.sv`) counts PRE, the prescaler's output, and makes CLK32K. Each CLK32K period is 61 PRE periods, 31 low and 30 high, and the prescaler divides CLK16 by 8 except in the last PRE period of a CLK32K period, which is divided by 9 when a 5-bit accumulator, stepped by 9 once a period, overflows. A period is therefore 488 or 489 CLK16 cycles, 489 in 9 of every 32, and 32 periods span exactly 15625 cycles. MC is set on the rising edge of PRE that starts the PRE period it selects. The count's top bit is CLK32K itself. RUN passes through two flip-flops on PRE, and the 12 counter flip-flops are clocked through the kit's clock gate (sg13g2_lgcp_1), so 15 flip-flops are used in all.
+The divider (`rtl/xo_divider.sv`) counts PRE, the prescaler's output, and makes CLK32K. Each CLK32K period is 61 PRE periods, 31 low and 30 high, and the prescaler divides CLK16 by 8 except in the last PRE period of a CLK32K period, which is divided by 9 when a 5-bit accumulator, stepped by 9 once a period, overflows. A period is therefore 488 or 489 CLK16 cycles, 489 in 9 of every 32, and 32 periods span exactly 15625 cycles. MC is set on the rising edge of PRE that starts the PRE period it selects.
+
+Most of the divider's 15 flip-flops are clocked at a fraction of PRE through the kit's clock gate (sg13g2_lgcp_1), because each flip-flop clocked at 2 MHz takes about 0.1 uA at tt. A CLK32K period is 16 segments of PRE periods, and only the two flip-flops that count the PRE period within a segment are clocked by PRE itself. Segments 0 to 6 and 8 to 14 are four PRE periods long, segment 7 ends the low half with three and segment 15 ends the high half with two, so every edge of CLK32K and MC falls on a segment clock or a sync clock edge.
+
+| Clock | Gated from | Ticks | Flip-flops |
+|---|---|---|---|
+| PRE | | every PRE edge | period within the segment (2) |
+| counter_clk | PRE | last PRE period of each segment, 16 a period | segment (2) |
+| high_clk | counter_clk | every fourth segment, 4 a period | high (2), whose top bit is CLK32K |
+| accumulator_clk | high_clk | end of segment 15, once a period | accumulator (5) |
+| sync_clk | PRE | segments 7 and 15 (5 edges a period), and every PRE edge while halted | RUN synchroniser (2), STOPPED, MC |
+
+The sync clock's edges in segment 7 fall on PRE edges 29, 30 and 31 of the period, so RUN is sampled at the end of a low half exactly as on a free-running clock. Its two edges in segment 15 set MC for the last PRE period when the accumulator overflows and clear it after.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -262,7 +274,7 @@ The divider (`rtl/xo_divider.sv`) counts PRE, the prescaler's output, and makes 
 | clk32k | output | the 32.768 kHz clock |
 | stopped | output | 1 while halted at the reset count, to CLK_STOPPED of the search logic |
 
-When RUN rises, STOPPED falls on the third PRE edge and a low half of 31 PRE periods starts there. When RUN falls, the divider runs to the end of the low half in progress (where CLK32K would rise), halts at the reset count with CLK32K and MC low, stops its gated clock and raises STOPPED. A stop takes at most 64 PRE periods, within the search logic's 64-cycle time-out. Reset gives the reset count with STOPPED high, and the gated clock stays off through the release of reset. The accumulator keeps its value through a stop, so the average frequency holds over stops. `rtl/xo_logic.sv` is the top of the logic with both blocks and no logic of its own.
+When RUN rises, STOPPED falls on the third PRE edge and a low half of 31 PRE periods starts there. When RUN falls, the divider runs to the end of the low half in progress (where CLK32K would rise), halts at the reset count with CLK32K and MC low, stops its gated clocks and raises STOPPED. A stop takes at most 64 PRE periods, within the search logic's 64-cycle time-out. Reset gives the reset count with STOPPED high, and the segment clock stays off through the release of reset. The accumulator keeps its value through a stop, so the average frequency holds over stops. `rtl/xo_logic.sv` is the top of the logic with both blocks and no logic of its own.
 
 The divider's testbench (`tests/rtl/xo_divider_tb.sv`) runs the divider with the kit's model of the clock gate, a prescaler model that takes MC one CLK16 cycle after PRE rises, and a run clock 26 ppm off 1 MHz. It runs 2048 periods, stops at every one of the 61 PRE periods twice and restarts after each stop, then applies 300 resets at random times while RUN toggles at random. It prints `divider_periods`, `divider_checks` and `divider_failures`, with every failed check named.
 
@@ -280,17 +292,17 @@ The divider's testbench (`tests/rtl/xo_divider_tb.sv`) runs the divider with the
 | reset_state | STOPPED high, CLK32K and MC low in reset |
 | unknown_output | no X or Z on an output after any PRE edge |
 
-`make flow` takes the logic top (`xo_logic`, the search logic and the divider) through the stock OpenROAD flow on the kit (synthesis with slang, placement, clock tree and routing) in about 2 minutes, with the settings in `flow/`. The clock is the 1 MHz bench clock with 0.25 ns of uncertainty, inputs and outputs take a fifth of the period, and every delay is derated by 5%. Inputs are taken to change no earlier than 1 ns after the edge, because registers on the same clock drive them. PRE is constrained at 500 ns, high for 250 ns (the shortest period, divided by 8), with MC and CLK32K taking a fifth of it, and the two clocks are asynchronous groups. The clock tree is built of sg13g2_buf_2 without delay buffers, because every sg13g2_buf_8 on PRE costs about 0.15 uA at tt. Both library corners (slow at 1.08 V and 125 C, fast at 1.32 V and -40 C) are repaired, and hold is repaired after the clock tree is built. The script reads the worst setup and hold slack of each corner from OpenROAD's reports of the final database and the detailed router's violation count. It then runs the divider's testbench for four periods of steady running and reports `divider_current_ua`, the power of the divider's cells at tt (1.2 V, 25 C) from `report_power` on the final database with its parasitics, divided by 1.2 V. The VCD names RTL nets, which are no pins of the flattened netlist, so the toggle rate and duty of each register bit are measured from the VCD and set on the register's outputs with `set_power_activity`. The cells counted are the divider's registers and clock gate, the logic and buffers that they drive up to the next register or port, and the clock trees from clk_pre.
+`make flow` takes the logic top (`xo_logic`, the search logic and the divider) through the stock OpenROAD flow on the kit (synthesis with slang, placement, clock tree and routing) in about 2 minutes, with the settings in `flow/`. The clock is the 1 MHz bench clock with 0.25 ns of uncertainty, inputs and outputs take a fifth of the period, and every delay is derated by 5%. Inputs are taken to change no earlier than 1 ns after the edge, because registers on the same clock drive them. PRE is constrained at 500 ns, high for 250 ns (the shortest period, divided by 8), with MC and CLK32K taking a fifth of it, and the two clocks are asynchronous groups. The bench clock's tree is built of sg13g2_buf_2 without delay buffers. PRE and the divider's gated clocks get no tree, because none of them has more than five sinks and a buffer on PRE costs about 0.06 uA at tt. Both library corners (slow at 1.08 V and 125 C, fast at 1.32 V and -40 C) are repaired, and hold is repaired after the clock tree is built. The script reads the worst setup and hold slack of each corner from OpenROAD's reports of the final database and the detailed router's violation count. It then runs the divider's testbench for four periods of steady running and reports `divider_current_ua`, the power of the divider's cells at tt (1.2 V, 25 C) from `report_power` on the final database with its parasitics, divided by 1.2 V. The VCD names RTL nets, which are no pins of the flattened netlist, so the toggle rate and duty of each register bit are measured from the VCD and set on the register's outputs with `set_power_activity`. The edge rate of each gated clock is measured in the same way and set on its clock gate's output, because OpenSTA would otherwise derive it from the probability of the enable and overstate it by 29% to 54%. The cells counted are the divider's registers and clock gates, the logic and buffers that they drive up to the next register or port, and the clock trees from clk_pre.
 
 | Figure | Slow | Fast |
 |---|---|---|
-| Setup slack | 398.58 ns | 399.27 ns |
-| Hold slack | 0.54 ns | 0.10 ns |
+| Setup slack | 398.42 ns | 399.20 ns |
+| Hold slack | 0.61 ns | 0.09 ns |
 | Routing violations | 0 | |
-| Standard cells, area without fillers | 522, 7675 um2 | |
-| Divider current at tt | 2.59 uA (88 cells), above the 0.4 uA budget | |
+| Standard cells, area without fillers | 495, 7390 um2 | |
+| Divider current at tt | 0.72 uA (75 cells), above the 0.4 uA budget | |
 
-Of the divider's 3.10 uW, the 15 flip-flops take 1.89 uW (about 0.1 uA each, most of it the internal power of the clock pin), the six clock buffers 0.52 uW, 28 hold buffers 0.30 uW and the clock gate 0.08 uW.
+Of the divider's 0.862 uW, the 15 flip-flops take 0.478 uW, the four clock gates 0.153 uW, 22 hold buffers 0.141 uW and the rest of the logic 0.088 uW. OpenSTA books about 63 fJ on a flip-flop's clock pin for each cycle of its clock. The flip-flops see 6.13 million clock cycles a second in all (two at 2.0 MHz, two at 524 kHz, two at 131 kHz, four at 164 kHz and five at 32.8 kHz), which gives 0.384 uW by hand against the 0.461 uW of internal power booked on them, most of the difference being the data changes of the two flip-flops on PRE. Those two flip-flops and the two clock gates on PRE take 0.433 uW, half of the total. The hold buffers sit on the short paths that the 0.25 ns of clock uncertainty catches, most of them from a flip-flop's output back to its own input, and three of them switch at the rate of PRE (0.10 uW).
 
 ## Layout of the repository
 
