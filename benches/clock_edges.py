@@ -16,7 +16,9 @@ PERIOD = 1 / FREQUENCY
 
 # Settled windows of benches/slicer.sp
 HPM_WINDOW = (1e-6, 2e-6)
-LPM_WINDOW = (13e-6, 15e-6)
+LPM_WINDOW = (12.5e-6, 14e-6)
+LPM_50MV_WINDOW = (15e-6, 16e-6)
+LPM_170MV_WINDOW = (17e-6, 18e-6)
 
 
 def rising_crossings(time, value, level):
@@ -77,17 +79,37 @@ def duty(time, clock, supply, window):
     return 100.0 * np.mean(high)
 
 
+def slowest_edge(time, clock, supply, start):
+    """Longest 10 to 90% rise or fall time of CLK16 after a time, in seconds."""
+    low, high = 0.1 * supply, 0.9 * supply
+    slowest = 0.0
+    for first, second in ((low, high), (high, low)):
+        rising = first < second
+        crossings_first = rising_crossings(time, clock if rising else -clock, first if rising else -first)
+        crossings_second = rising_crossings(time, clock if rising else -clock, second if rising else -second)
+        for start_time in crossings_first[crossings_first > start]:
+            later = crossings_second[crossings_second > start_time]
+            if later.size and later[0] - start_time < PERIOD / 2:
+                slowest = max(slowest, later[0] - start_time)
+    if slowest == 0.0:
+        raise measure.MeasureError("no whole edge of CLK16")
+    return slowest
+
+
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     print(f"clock_edges: reading {folder / 'slicer_edges.txt'}", flush=True)
     table = measure.read_table(folder / "slicer_edges.txt", ["time", "reference", "clock", "supply"])
     time, reference, clock = table["time"], table["reference"], table["clock"]
     supply = float(np.median(table["supply"]))
-    if time[-1] < LPM_WINDOW[1]:
-        raise measure.MeasureError(f"run ends at {time[-1] * 1e6:.2f} us, before the LPM window")
+    if time[-1] < LPM_170MV_WINDOW[1]:
+        raise measure.MeasureError(f"run ends at {time[-1] * 1e6:.2f} us, before the last LPM window")
     print(f"missed_edges = {missed_edges(time, reference, clock, supply)}")
     print(f"duty_hpm_pct = {duty(time, clock, supply, HPM_WINDOW):.2f}")
     print(f"duty_lpm_pct = {duty(time, clock, supply, LPM_WINDOW):.2f}")
+    print(f"duty_lpm_50mv_pct = {duty(time, clock, supply, LPM_50MV_WINDOW):.2f}")
+    print(f"duty_lpm_170mv_pct = {duty(time, clock, supply, LPM_170MV_WINDOW):.2f}")
+    print(f"edge_ns = {slowest_edge(time, clock, supply, HPM_WINDOW[0]) * 1e9:.2f}")
 
 
 if __name__ == "__main__":

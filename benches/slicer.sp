@@ -1,59 +1,86 @@
 Clock slicer through a mode change
 
-* supply, slicer alone on vdd
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supplies, with the DAC reference and the logic load apart
 vdd vdd 0 {vdd}
+vddc vddc 0 {vdd}
+vddr vddr 0 {vdd}
+vddl vddl 0 {vdd}
 ven clk_en 0 {vdd}
+
+* modes, LPM from 5 us to 18 us
+vhpe hpe 0 pwl(0 {vdd} 5u {vdd} 5.001u 0 18u 0 18.001u {vdd})
+vlpe lpe 0 pwl(0 0 5u 0 5.001u {vdd} 18u {vdd} 18.001u 0)
+vlpe_bar lpe_bar 0 pwl(0 {vdd} 5u {vdd} 5.001u 0 18u 0 18.001u {vdd})
+
+* VBP as bias_dac makes it, from a 200 nA sink through 10 kohm
+* The reference is cut and VBP parked at VDD while LPE is low. The gates of the DAC's 31 branch
+* units and the detector's six-unit copy load VBP as in the core.
+biref iref_s 0 i = 200n * tanh(v(iref_s) / 50m)
+xiref_r iref_s iref 0 rppd w=1u l=38u
+xcut iref lpe_bar reference vddr sg13_lv_pmos w=1u l=0.13u
+xreference reference vbp vddr vddr sg13_lv_pmos w=7u l=4u ng=14
+xfilter reference vbp 0 rhigh w=0.5u l=68u
+xpark vbp lpe vddr vddr sg13_lv_pmos w=0.3u l=0.13u
+xbranches vddr vbp vddr vddr sg13_lv_pmos w=18.5u l=4u ng=37
 
 * XI levels from operating points of winxo at tt, crystal at rest
 * HPM at code 0 gives 0.302 V on XI, LPM at code 14 gives 1.010 V.
 .param level_hpm=0.302 level_lpm=1.010 level_step=4u
 
-* HPE, low from 5 us to 15 us
-vhpe hpe 0 pwl(0 {vdd} 5u {vdd} 5.001u 0 15u 0 15.001u {vdd})
-
 * XI envelope
 * HPM at 380 mV until 2 us, quench to 15 mV, LPM level from 5 us, growth to 80 mV from 11 us,
-* back to HPM at 30 mV from 15 us.
+* 50 mV from 14 us, 170 mV from 16 us, back to HPM at 30 mV from 18 us.
 bamplitude amplitude 0 v = time < 2u ? 0.38 : time < 11u ? 0.015 + 0.365 * exp(-(time - 2u) / 0.5u)
-+ : time < 15u ? 0.08 - 0.065 * exp(-(time - 11u) / 0.3u) : 0.03 + 0.05 * exp(-(time - 15u) / 0.3u)
-blevel level 0 v = time < 5u ? level_hpm : time < 15u ? level_lpm - (level_lpm - level_hpm) * exp(-(time - 5u) / level_step)
-+ : level_hpm + (v(level_at_return) - level_hpm) * exp(-(time - 15u) / level_step)
-vlevel_at_return level_at_return 0 {level_lpm - (level_lpm - level_hpm) * exp(-10u / level_step)}
++ : time < 14u ? 0.08 - 0.065 * exp(-(time - 11u) / 0.3u) : time < 16u ? 0.05 + 0.03 * exp(-(time - 14u) / 0.3u)
++ : time < 18u ? 0.17 - 0.12 * exp(-(time - 16u) / 0.3u) : 0.03 + 0.14 * exp(-(time - 18u) / 0.3u)
+blevel level 0 v = time < 5u ? level_hpm : time < 18u ? level_lpm - (level_lpm - level_hpm) * exp(-(time - 5u) / level_step)
++ : level_hpm + (v(level_at_return) - level_hpm) * exp(-(time - 18u) / level_step)
+vlevel_at_return level_at_return 0 {level_lpm - (level_lpm - level_hpm) * exp(-13u / level_step)}
 bphase phase 0 v = sin(2 * 3.14159265358979 * 16meg * time)
 bxi xi_s 0 v = v(level) + v(amplitude) * v(phase)
 rxi xi_s xi 1k
 .include benches/crystal.inc
 xpads xi 0 0 crystal_pads
 
-xdut xi clk_en hpe clk16 vdd 0 clock_slicer
-cload clk16 0 10f
+* slicer, its clock into a kit buffer on its own supply and 6 fF of prescaler input
+xdut xi clk_en hpe vbp clk16 vdd vddc 0 clock_slicer
+xpin clk16_pin clk16 vddl 0 sg13g2_buf_1
+cprescaler clk16 0 6f
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save phase clk16 vdd vdd#branch
-echo "slicer: 320 crystal cycles through HPM, quench, LPM and back to HPM"
-tran 0.25n 20u 0 0.25n
+save phase clk16 vddc vdd#branch vddc#branch
+echo "slicer: 336 crystal cycles through HPM, quench, LPM at 15, 80, 50 and 170 mV and back to HPM"
+tran 0.25n 21u 0 0.25n
 
 * average currents over settled windows, each cleared first
 let idd_hpm = 0
 let idd_lpm = 0
+let iddc_hpm = 0
+let iddc_lpm = 0
 meas tran idd_hpm avg vdd#branch from=1u to=2u
-meas tran idd_lpm avg vdd#branch from=13u to=15u
-if idd_hpm = 0 or idd_lpm = 0
+meas tran idd_lpm avg vdd#branch from=12.5u to=14u
+meas tran iddc_hpm avg vddc#branch from=1u to=2u
+meas tran iddc_lpm avg vddc#branch from=12.5u to=14u
+if iddc_hpm = 0 or iddc_lpm = 0 or idd_lpm = 0
   echo "slicer: a current measurement failed"
   quit 1
 end
-let slicer_hpm_ua = -idd_hpm * 1e6
-let slicer_lpm_ua = -idd_lpm * 1e6
+let slicer_hpm_ua = -(idd_hpm + iddc_hpm) * 1e6
+let slicer_lpm_ua = -(idd_lpm + iddc_lpm) * 1e6
+let slicer_lpm_vdd_na = -idd_lpm * 1e9
 print slicer_hpm_ua
 print slicer_lpm_ua
+print slicer_lpm_vdd_na
 
 * edges for the post script
 let clock = v(clk16)
-let supply = v(vdd)
+let supply = v(vddc)
 let reference = v(phase)
 wrdata slicer_edges.txt reference clock supply
 .endc

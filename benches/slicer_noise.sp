@@ -1,14 +1,19 @@
 Clock slicer noise floor in HPM
 
-* supply, slicer enabled in HPM
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supplies, slicer enabled in HPM with VBP parked at VDD as bias_dac parks it
 vdd vdd 0 {vdd}
+vddc vddc 0 {vdd}
+vddl vddl 0 {vdd}
 ven clk_en 0 {vdd}
 vhpe hpe 0 {vdd}
 
 * XI held at the HPM level from operating points of winxo at tt
 vxi xi 0 dc 0.302 ac 1
-xdut xi clk_en hpe clk16 vdd 0 clock_slicer
-cload clk16 0 10f
+xdut xi clk_en hpe vdd clk16 vdd vddc 0 clock_slicer
+xpin clk16_pin clk16 vddl 0 sg13g2_buf_1
+cprescaler clk16 0 6f
 
 * one piece of the bias resistor into 1 Mohm, for its thermal noise
 vcheck check_s 0 dc 0.1 ac 1
