@@ -10,7 +10,7 @@ xen_invert_p en_b CLK_EN VDDC VDDC sg13_lv_pmos w=0.3u l=0.13u
 xunit unit VBP VDD VDD sg13_lv_pmos w=0.5u l=4u               ; same unit as the DAC's reference diode
 xunit_switch unit CLK_EN bias VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* HPM bias from rhigh, about 190 nA at tt
+* HPM bias from rhigh, about 240 nA at tt (120 nA at slow_cold)
 * VBP is parked at VDD in HPM, so the bias comes from a resistor into the same diode.
 xhpm_r VDDC hpm_top VSS rhigh w=0.5u l=1000u                     ; 2.7 Mohm
 xhpm_enable hpm_top en_b hpm_mid VDDC sg13_lv_pmos w=0.3u l=0.13u
@@ -19,10 +19,10 @@ xhpm_mode hpm_mid hold bias VDDC sg13_lv_pmos w=0.3u l=0.13u
 * handover from HPM to LPM
 * HPE pulls hold low at once, which turns the HPM bias on. When HPE falls, hold floats low and keeps
 * the HPM bias until VBP is valid, because only then does a second DAC unit charge hold to VDD. The
-* DAC's reference takes about 2 us to pull VBP down, and the slicer would have no bias in between.
+* DAC's reference takes about 0.6 us to pull VBP down, and the slicer would have no bias in between.
 xhold_unit hold VBP VDD VDD sg13_lv_pmos w=0.5u l=4u          ; draws no current once hold is at VDD
 xhold_reset hold HPE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xhold_cap hold VSS cap_cmim w=5u l=5u                          ; 37 fF, about 2 us at 14.3 nA
+xhold_cap hold VSS cap_cmim w=5u l=5u                          ; 37 fF, the HPM bias fades over about 3 us
 
 * tail diode
 xdiode bias bias VSS VSS sg13_lv_nmos w=1u l=4u               ; unit of every tail
@@ -37,7 +37,7 @@ xreplica_filter trip VSS cap_cmim w=8u l=8u                    ; 96 fF, filters 
 
 * input coupling and bias
 xcouple XI in cap_cmim w=3.7u l=3.7u                           ; 20 fF
-xbias_r1 trip bias_a VSS rhigh w=0.5u l=113u                   ; three 333 kohm pieces of one meander
+xbias_r1 trip bias_a VSS rhigh w=0.5u l=113u                   ; three 366 kohm pieces of one meander, 1.1 Mohm
 xbias_r2 bias_a bias_b VSS rhigh w=0.5u l=113u
 xbias_r3 bias_b in VSS rhigh w=0.5u l=113u
 
