@@ -39,14 +39,15 @@ amc [mc_d] [mc] mc_bridge
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* Shunt every node with 1 Tohm and tighten the truncation error. Without both, the run stops on a
+* time step too small at the first stage of a flip-flop while CLK rises. The shunts add well under
+* 1 nA to the supply current.
+option method=gear reltol=1e-4 trtol=1 rshunt=1e12
 set wr_singlescale
 set wr_vecnames
 save clk pre mc vdd#branch
-* Cap the step at 0.05 ns. With longer steps the run stops on a time step too small at the
-* first stage of a flip-flop while CLK rises.
 echo "prescaler: 16 MHz for 22 us, MC pattern 0 1 1 0 1 0 0 from reset released at 0.2 us"
-tran 0.1n 22u 0 0.05n
+tran 0.1n 22u 0 0.5n
 
 * write the edges' waveforms for the post script
 let clk_v = v(clk)
