@@ -12,7 +12,7 @@ SIGNOFF_FLAGS ?=
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),$(PYTHON))
 KLAYOUT_DEPS := $(if $(PYTHON_EXE),,build/.klayout)
 
-.PHONY: all deps plot-deps rn wake search mode-change drive-sweep code-step mode-change-load preload-sweep crossings hpm-power-up test test-python \
+.PHONY: all deps plot-deps rn wake search sleep-clock mode-change drive-sweep code-step mode-change-load preload-sweep crossings hpm-power-up test test-python \
 	test-rtl rtl logic flow model gds core signoff datasheet mode-change-plot clean
 
 all: test
@@ -66,14 +66,22 @@ crossings: deps gds
 code-step: deps
 	$(PYTHON) scripts/code_step.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP))
 
+# The whole circuit in LPM with the clocks running, drawn blocks extracted, about 20 minutes a corner
+sleep-clock: deps gds
+	for cell in $(LAYOUTS); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	$(PYTHON) benches/sleep_clock.py $(CORNER) $(TEMP) --extracted
+
 hpm-power-up:
 	signoff sim $(CONFIG) hpm_power_up --corner slow_cold
 
-rtl: build/xo_search.vvp
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-build/xo_search.vvp: rtl/xo_search.sv rtl/xo_search_cosim.sv
+rtl: build/xo_logic.vvp
+
+# The kit's cell models are libraries, from which Icarus takes the clock-gate cell alone
+build/xo_logic.vvp: rtl/xo_search.sv rtl/xo_divider.sv rtl/xo_logic.sv rtl/xo_logic_cosim.sv
 	mkdir -p build
-	iverilog -g2012 -Wall -s xo_search_cosim -o $@ $^
+	iverilog -g2012 -s xo_logic_cosim -o $@ $^ -l $(KIT_VERILOG)/sg13g2_stdcell.v -l $(KIT_VERILOG)/sg13g2_udp.v
 
 # Self-checking testbench and reset test of the search logic and the divider testbench, about 10 s
 logic:
@@ -90,7 +98,7 @@ model: deps gds
 
 test: test-rtl test-python
 
-test-rtl: build/xo_search.vvp
+test-rtl: build/xo_logic.vvp
 	iverilog -g2012 -Wall -o build/xo_search_tb.vvp rtl/xo_search.sv tests/rtl/xo_search_tb.sv
 	vvp -n build/xo_search_tb.vvp | tee build/xo_search_tb.log
 	grep -q "^[0-9]* passed, 0 failed" build/xo_search_tb.log

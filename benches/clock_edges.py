@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Missed edges and duty of the slicer's clock"""
+"""Missed edges and duty of the slicer's clock, and the prescaler's periods"""
 
 import os
 import sys
@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from winxo import command, measure  # noqa: E402
+from winxo import command, measure, prescaler  # noqa: E402
 
 FREQUENCY = 16e6
 PERIOD = 1 / FREQUENCY
@@ -99,7 +99,8 @@ def slowest_edge(time, clock, supply, start):
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     print(f"clock_edges: reading {folder / 'slicer_edges.txt'}", flush=True)
-    table = measure.read_table(folder / "slicer_edges.txt", ["time", "reference", "clock", "supply"])
+    table = measure.read_table(folder / "slicer_edges.txt",
+                               ["time", "reference", "clock", "supply", "pre_v", "mc_v", "prescaler_a"])
     time, reference, clock = table["time"], table["reference"], table["clock"]
     supply = float(np.median(table["supply"]))
     if time[-1] < LPM_170MV_WINDOW[1]:
@@ -110,6 +111,11 @@ def main():
     print(f"duty_lpm_50mv_pct = {duty(time, clock, supply, LPM_50MV_WINDOW):.2f}")
     print(f"duty_lpm_170mv_pct = {duty(time, clock, supply, LPM_170MV_WINDOW):.2f}")
     print(f"edge_ns = {slowest_edge(time, clock, supply, HPM_WINDOW[0]) * 1e9:.2f}")
+
+    # Prescaler periods on the slicer's own clock, after the first microsecond
+    found = prescaler.figures(time, clock, table["pre_v"], table["mc_v"], table["prescaler_a"], supply, 1e-6, 0.2e-6)
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -35,11 +35,19 @@ xdet_en_buf det_en det_en_a vddl 0 sg13g2_buf_2
 vdet_clk_s det_clk_s 0 dc 0
 rdet_clk_s det_clk_s det_clk_a 1k
 xdet_clk_buf det_clk det_clk_a vddl 0 sg13g2_buf_2
+vclk_en_s clk_en_s 0 dc 0
+rclk_en_s clk_en_s clk_en_a 1k
+xclk_en_buf clk_en clk_en_a vddl 0 sg13g2_buf_2
+vmc_s mc_s 0 dc 0
+rmc_s mc_s mc_a 1k
+xmc_buf mc mc_a vddl 0 sg13g2_buf_2
 
-* core and its logic load
+* core and its logic loads, clocks off unless a deck raises CLK_EN
 xdut xi xo ibhp iref vthp vthn hpe lpe quench code0 code1 code2 code3 code4
-+ det_en det_clk det vdd 0 winxo
++ det_en det_clk det clk_en mc clk16 pre vdd vddc 0 winxo
 xdet_load det_l det vddl 0 sg13g2_buf_1
+xpre_load pre_l pre vddl 0 sg13g2_buf_1
+xclk16_load clk16_l clk16 vddl 0 sg13g2_buf_1
 
 * The LPM stage sources, the tail drains, the DAC's sum and branches, the detector's mirror and
 * the idle latch's tail have no DC path in HPM, and the operating point failed at slow and cold (no_arm_hpm at 1.32 V, idd_hpm at

@@ -31,6 +31,7 @@ let threshold_n = @vvthn[dc]
 * The bench sinks follow the supply through their compliance, so IBHP and IREF ramp with it.
 alter @vdd[pwl] = [ 0 0 10u $&supply ]
 alter @vddl[pwl] = [ 0 0 10u $&supply ]
+alter @vddc[pwl] = [ 0 0 10u $&supply ]
 alter @vhpe_s[pwl] = [ 0 0 10u $&supply ]
 alter @vvthp[pwl] = [ 0 0 10u $&supply ]
 alter @vvthn[pwl] = [ 0 0 10u $&threshold_n ]

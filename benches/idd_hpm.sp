@@ -15,6 +15,10 @@ xxtal xi xo crystal_arm preload={ipreload} release=1n
 .control
 set num_threads=1
 
+* clocks on, as in HPM once the crystal runs
+let supply = @vdd[dc]
+alter vclk_en_s dc = $&supply
+
 * core current at the operating point, before the crystal is let go
 op
 let idd_op_ua = (-i(vdd) - (v(ibhp) - v(ibhp_s)) / 10k - (v(iref) - v(iref_s)) / 10k) * 1e6
@@ -28,7 +32,9 @@ let idd_total = -i(vdd)
 let ibhp_pin = (v(ibhp) - v(ibhp_s)) / 10k
 let iref_pin = (v(iref) - v(iref_s)) / 10k
 let idd_core = idd_total - ibhp_pin - iref_pin
+let idd_clock = -i(vddc)
 meas tran idd_core_avg avg idd_core from=16.875u to=20u
+meas tran idd_clock_avg avg idd_clock from=16.875u to=20u
 meas tran idd_total_avg avg idd_total from=16.875u to=20u
 meas tran reference_avg avg ibhp_pin from=16.875u to=20u
 meas tran xi_max max v(xi) from=16.875u to=20u
@@ -37,11 +43,15 @@ meas tran xi_first_max max v(xi) from=2u to=5.125u
 meas tran xi_first_min min v(xi) from=2u to=5.125u
 let idd_ua = idd_core_avg * 1e6
 let idd_total_ua = idd_total_avg * 1e6
+let idd_clock_ua = idd_clock_avg * 1e6
+let idd_with_clock_ua = (idd_core_avg + idd_clock_avg) * 1e6
 let ibhp_pin_ua = reference_avg * 1e6
 let xi_amplitude_mv = (xi_max - xi_min) / 2 * 1e3
 let xi_start_amplitude_mv = (xi_first_max - xi_first_min) / 2 * 1e3
 print idd_ua
 print idd_total_ua
+print idd_clock_ua
+print idd_with_clock_ua
 print ibhp_pin_ua
 print xi_start_amplitude_mv
 print xi_amplitude_mv

@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "logic"
 RTL = [ROOT / "rtl" / "xo_search.sv"]
 BENCH = [ROOT / "tests" / "rtl" / "crystal_detector.sv", ROOT / "tests" / "rtl" / "xo_search_bench.sv"]
-RESET_TEST = [ROOT / "rtl" / "xo_search_cosim.sv", ROOT / "tests" / "rtl" / "xo_search_reset_tb.sv"]
+RESET_TEST = [ROOT / "rtl" / name for name in ("xo_divider.sv", "xo_logic.sv", "xo_logic_cosim.sv")] + [
+    ROOT / "tests" / "rtl" / "xo_logic_reset_tb.sv"]
 DIVIDER = [ROOT / "rtl" / "xo_divider.sv", ROOT / "tests" / "rtl" / "xo_divider_tb.sv"]
 KIT_VERILOG = ("sg13g2_stdcell.v", "sg13g2_udp.v")
 
@@ -116,8 +117,8 @@ def main():
     figure(bench, "failures", "xo_search_bench")
 
     if not arguments.no_reset_test:
-        reset = simulate("xo_search_reset_tb", RTL + RESET_TEST, folder)
-        figure(reset, "unknown_outputs", "xo_search_reset_tb")
+        reset = simulate("xo_logic_reset_tb", RTL + RESET_TEST, folder, libraries=kit_libraries())
+        figure(reset, "unknown_outputs", "xo_logic_reset_tb")
 
     if not arguments.no_divider:
         divider = simulate("xo_divider_tb", DIVIDER, folder, libraries=kit_libraries())

@@ -31,6 +31,9 @@ xlpm gate xo vb lpe quench vdd 0 gm_lpm
 xpeak xi vthp vthn vbp det_en pk rp tp tn vdd 0 peak_det
 xlatch pk rp tp tn det_clk det vdd 0 strongarm_latch
 xdet_load det_l det vddl 0 sg13g2_buf_1
+vclk_en_s clk_en_s 0 dc {vdd}
+rclk_en_s clk_en_s clk_en 1k
+xslicer xi clk_en hpe vbp clk16 vdd vddc 0 clock_slicer
 cwire_vb vb 0 5f
 cwire_vbp vbp 0 5f
 

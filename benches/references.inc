@@ -1,7 +1,8 @@
 * Bench supplies and references
 
-* supplies, logic drivers apart
+* supplies: core, clock path, and the logic's drivers and loads
 vdd vdd 0 {vdd}
+vddc vddc 0 {vdd}
 vddl vddl 0 {vdd}
 
 * bench references

@@ -1,4 +1,4 @@
-Clock slicer through a mode change
+Clock slicer and prescaler through a mode change
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -7,6 +7,7 @@ vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
 vddr vddr 0 {vdd}
 vddl vddl 0 {vdd}
+vddp vddp 0 {vdd}
 ven clk_en 0 {vdd}
 
 * modes, LPM from 5 us to 18 us
@@ -44,17 +45,40 @@ rxi xi_s xi 1k
 .include benches/crystal.inc
 xpads xi 0 0 crystal_pads
 
-* slicer, its clock into a kit buffer on its own supply and 6 fF of prescaler input
+* slicer, its clock into a kit buffer on its own supply and the prescaler
 xdut xi clk_en hpe vbp clk16 vdd vddc 0 clock_slicer
 xpin clk16_pin clk16 vddl 0 sg13g2_buf_1
-cprescaler clk16 0 6f
+xprescaler clk16 mc pre vddp 0 prescaler
 
-.options method=gear reltol=1e-4
+* PRE into the divider's clock gate and synchroniser flip-flops and 4 fF of wire
+xgate gclk pre vddl vddl 0 sg13g2_lgcp_1
+xload1 load1 load1_n pre 0 vddl vddl 0 sg13g2_dfrbp_1
+xload2 load2 load2_n pre 0 vddl vddl 0 sg13g2_dfrbp_1
+cwire pre 0 4f
+
+* MC from a three-bit XNOR shift register on PRE, period 7 from reset: 0 1 1 0 1 0 0
+* MC changes 25 ns after PRE rises, near the latest that the divider's flip-flop allows.
+apre [pre] [pre_d] pre_bridge
+.model pre_bridge adc_bridge(in_low={vdd / 2 - 0.01} in_high={vdd / 2 + 0.01})
+vreset reset 0 pwl(0 {vdd} 200n {vdd} 201n 0)
+areset [reset] [reset_d] pre_bridge
+abit0 feedback_d pre_d null reset_d mc_d mc_n_d bit
+abit1 mc_d pre_d null reset_d bit1_d bit1_n_d bit
+abit2 bit1_d pre_d null reset_d bit2_d bit2_n_d bit
+.model bit d_dff(clk_delay=25n reset_delay=1n)
+afeedback [bit1_d bit2_d] feedback_d xnor
+.model xnor d_xnor(rise_delay=1n fall_delay=1n)
+amc [mc_d] [mc] mc_bridge
+.model mc_bridge dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
+
+* The deck holds no motional arm, so every node gets a 1 Tohm shunt, which with the looser truncation
+* error keeps the prescaler's first stages from stopping the run on a time step too small.
+.options method=gear reltol=1e-4 trtol=1 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save phase clk16 vddc vdd#branch vddc#branch
+save phase clk16 pre mc vddc vdd#branch vddc#branch vddp#branch
 echo "slicer: 336 crystal cycles through HPM, quench, LPM at 15, 80, 50 and 170 mV and back to HPM"
 tran 0.25n 21u 0 0.25n
 
@@ -82,7 +106,10 @@ print slicer_lpm_vdd_na
 let clock = v(clk16)
 let supply = v(vddc)
 let reference = v(phase)
-wrdata slicer_edges.txt reference clock supply
+let pre_v = v(pre)
+let mc_v = v(mc)
+let prescaler_a = -i(vddp)
+wrdata slicer_edges.txt reference clock supply pre_v mc_v prescaler_a
 .endc
 
 .end

@@ -41,6 +41,7 @@ def main():
     print(f"expected_margin_ohm = {net:.2f}")
     print(f"code_held = {figures['code_held']}")
     print(f"idd_lpm_ua = {figures['idd_lpm_ua']:.4f}")
+    print(f"idd_clock_ua = {figures['idd_clock_ua']:.4f}")
     print(f"iref_pin_ua = {figures['iref_pin_ua']:.4f}")
     print(f"ibhp_pin_ua = {figures['ibhp_pin_ua']:.4f}")
     print(f"xi_amplitude_mv = {figures['xi_amplitude_mv']:.4f}")

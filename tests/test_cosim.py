@@ -8,7 +8,7 @@ from winxo import circuit, measure, spice, wake
 @pytest.mark.parametrize(
     "line",
     [
-        "Unable to open input file 'xo_search.vvp'",
+        "Unable to open input file 'xo_logic.vvp'",
         "Warning: mismatched XSPICE/co-simulator input counts: 11/12.",
         "Warning: mismatched XSPICE/co-simulator output counts: 12/11.",
         "Error: no such vector v(xi)",
@@ -33,6 +33,8 @@ def test_logic_loads_from_folder_with_capitals(tmp_path, held):
     outputs = [f"v({wake.output_net(name)})" for name in ("hold", "hpe", "code4", "code3", "code2", "code1", "code0")]
     hp = "dc 0" if held else f"dc {context.vdd}"
     body = circuit.supplies() + wake.logic_lines(image, 13, context.vdd, hp=hp, held=held) + [
+        "vdet det 0 dc 0",
+        "vpre pre 0 pulse(0 1.2 0 1n 1n 249n 500n)",
         ".options method=gear",
         ".control",
         "set wr_singlescale",

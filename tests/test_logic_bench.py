@@ -18,7 +18,8 @@ def run(tmp_path, *tables, reset_test=False):
     if not reset_test:
         arguments.append("--no-reset-test")
     result = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True,
-                            env={"PATH": "/usr/local/bin:/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path / "run")})
+                            env={"PATH": "/usr/local/bin:/usr/bin:/bin", "PDK_ROOT": os.environ.get("PDK_ROOT", ""),
+                                 "SIGNOFF_DIR": str(tmp_path / "run")})
     print(result.stdout[-2000:], result.stderr[-2000:])
     return result
 

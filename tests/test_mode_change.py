@@ -95,6 +95,7 @@ def synthetic_record(timeline, lpm_rate, hpm_rate):
         "v(xdut.xbank.plate_i)": np.where(time < entry, 0.0, xi - 0.5),
         "v(xdut.xbank.plate_o)": np.zeros_like(time),
         crystal.MOTIONAL: 1e-4 * amplitude * np.cos(OMEGA * time),
+        "v(clk16)": np.where(np.cos(OMEGA * time - 1.0) > 0, 1.2, 0.0),
         "code_word": np.full_like(time, 12.0),
         "state_word": state.astype(float),
     }
@@ -135,6 +136,24 @@ def test_measure_run_on_known_record():
     figures.update(top_margin_to_lpm_v=-0.29, top_margin_to_hpm_v=-0.31)
     assert mode_change.failures(figures, 12, 1.2)[-1] == "TOP falls 0.310 V below XI or XO (top_margin_to_hpm_v)"
     assert len(mode_change.failures(figures, 12, 1.2)) == 3
+    assert figures["clk16_lost_to_lpm"] == 0 and figures["clk16_lost_to_hpm"] == 0
+
+
+def test_lost_clock_cycle_is_counted():
+    timeline = mode_change.Timeline(lpm_settle=1e-6, lpm_window=4e-6, hpm_settle=1e-6, hpm_window=4e-6)
+    table = synthetic_record(timeline, 2e4, 5e4)
+    # One CLK16 pulse missing at the LPM entry, and one extra pulse on the way back to HPM
+    time = table["time"]
+    rise = (math.ceil((4e-6 * OMEGA - 1 + math.pi / 2) / (2 * math.pi)) * 2 * math.pi + 1 - math.pi / 2) / OMEGA
+    table["v(clk16)"] = np.where((time > rise - 5e-9) & (time < rise + 0.5 / crystal.FS + 5e-9), 0.0,
+                                 table["v(clk16)"])
+    back = 4e-6 + timeline.lpm_settle + timeline.lpm_window + 0.5e-6
+    low = rise + round((back + 1e-6 - rise) * crystal.FS) / crystal.FS + 0.75 / crystal.FS
+    table["v(clk16)"] = np.where((time > low) & (time < low + 5e-9), 1.2, table["v(clk16)"])
+    figures = mode_change.measure_run(table, timeline, 1.2)
+    assert figures["clk16_lost_to_lpm"] == 1
+    assert figures["clk16_lost_to_hpm"] == -1
+    assert "CLK16 lost 1 cycles against the crystal (to_lpm)" in mode_change.failures(figures, 12, 1.2)
 
 
 def test_measure_run_catches_wrong_code_and_dying_hpm():
@@ -163,6 +182,8 @@ def test_logic_sequence_through_cosim(tmp_path):
     timeline = mode_change.Timeline(lpm_settle=2e-6, lpm_window=2e-6, hpm_settle=1e-6, hpm_window=1e-6)
     outputs = [f"v({wake.output_net(name)})" for name in ("quench", "lpe", "hpe")]
     body = circuit.supplies() + wake.logic_lines(image, 10, context.vdd, hp=timeline.hp_source(context.vdd)) + [
+        "vdet det 0 dc 0",
+        "vpre pre 0 pulse(0 1.2 0 1n 1n 249n 500n)",
         ".options method=gear",
         ".control",
         "set wr_singlescale",

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import crystal
 
-CONTROLS = ["hpe", "lpe", "quench", "code0", "code1", "code2", "code3", "code4", "det_en", "det_clk"]
+CONTROLS = ["hpe", "lpe", "quench", "code0", "code1", "code2", "code3", "code4", "det_en", "det_clk", "clk_en", "mc"]
 
 REFERENCES = Path(__file__).resolve().parent.parent / "benches" / "references.inc"
 
@@ -20,9 +20,11 @@ def supplies():
 def top():
     return [
         "xdut xi xo ibhp iref vthp vthn hpe lpe quench code0 code1 code2 code3 code4",
-        "+ det_en det_clk det vdd 0 winxo",
-        "* logic input load on DET",
+        "+ det_en det_clk det clk_en mc clk16 pre vdd vddc 0 winxo",
+        "* logic input loads on DET and PRE, and a kit buffer on CLK16 for the chip",
         "xdetbuf det_l det vddl 0 sg13g2_buf_1",
+        "xprebuf pre_l pre vddl 0 sg13g2_buf_1",
+        "xclk16buf clk16_l clk16 vddl 0 sg13g2_buf_1",
     ]
 
 

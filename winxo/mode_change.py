@@ -73,13 +73,13 @@ def transient_lines(timeline, vdd, options):
     """Trapezoidal run of the whole sequence, saving only the nodes that are judged."""
     period = 1 / crystal.FS
     threshold = vdd / 2
-    saved = [f"v({node})" for node in NODES + [TOP]] + ["l.xxtal.lm#branch"]
+    saved = [f"v({node})" for node in NODES + [TOP, "clk16"]] + ["l.xxtal.lm#branch"]
     saved += [f"v({wake.output_net(name)})" for name in CODE_BITS + list(STATE_BITS)]
     code_word = " + ".join(f"(v({name}) gt {threshold:.4g}) * {2 ** (4 - index)}"
                            for index, name in enumerate(CODE_BITS))
     state_word = " + ".join(f"(v({wake.output_net(name)}) gt {threshold:.4g}) * {weight}"
                             for name, weight in STATE_BITS.items())
-    columns = [f"v({node})" for node in NODES] + [crystal.MOTIONAL, "code_word", "state_word"]
+    columns = [f"v({node})" for node in NODES] + [crystal.MOTIONAL, "v(clk16)", "code_word", "state_word"]
     lines = [
         f".options method=trap {options}".rstrip(),
         ".control",
@@ -186,10 +186,30 @@ def amplitude_at(centres, amplitudes, start, stop):
     return float(amplitudes[keep].mean())
 
 
+def cycles_lost(table, start, stop, vdd):
+    """Crystal cycles less CLK16 periods between the first and last CLK16 rising edge in a window.
+
+    Crystal cycles are counted on the motional current's rising zero crossings, interpolated to a
+    fraction, so a delay through the slicer that moves by less than half a period is no miss.
+    """
+    part = window(table, start, stop)
+    time, current = part["time"], part[crystal.MOTIONAL]
+    up = np.flatnonzero((current[:-1] < 0) & (current[1:] >= 0))
+    crossings = time[up] - current[up] * (time[up + 1] - time[up]) / (current[up + 1] - current[up])
+    level = part["v(clk16)"] - vdd / 2
+    up = np.flatnonzero((level[:-1] < 0) & (level[1:] >= 0))
+    edges = time[up] - level[up] * (time[up + 1] - time[up]) / (level[up + 1] - level[up])
+    edges = edges[(edges > crossings[0]) & (edges < crossings[-1])] if crossings.size else edges
+    if edges.size < 2 or crossings.size < 2:
+        raise measure.MeasureError(f"no CLK16 or crystal cycles from {start * 1e6:.2f} to {stop * 1e6:.2f} us")
+    position = np.interp(edges[[0, -1]], crossings, np.arange(crossings.size))
+    return int(round(position[1] - position[0])) - (edges.size - 1)
+
+
 def measure_run(table, timeline, vdd):
     """Figures of the mode-change record.
 
-    Edges before the crystal's release belong to the logic's reset, which is the quench state.
+    Edges before the crystal's release belong to the start of the bridges and are left out.
     """
     time = table["time"]
     state = table["state_word"].round().astype(int)
@@ -242,6 +262,12 @@ def measure_run(table, timeline, vdd):
     figures["xi_min_to_hpm_at_us"] = when * 1e6
     figures["hpm_end_xi_mv"] = amplitude_at(centres, amplitudes, time[-1] - 4e-6, time[-1]) * 1e3
 
+    # Count CLK16 edges against crystal cycles through each change, until XI's DC level has settled
+    spans = {"to_lpm": (mode_quench - 1e-6, min(lpm_entry + timeline.lpm_settle, hpm_return)),
+             "to_hpm": (hpm_return - 1e-6, time[-1])}
+    for change, (start, stop) in spans.items():
+        figures[f"clk16_lost_{change}"] = cycles_lost(table, start, stop, vdd)
+
     # Measure the envelope growth in LPM and after the return to HPM
     start = lpm_entry + timeline.lpm_settle
     ratio, margin, cycles = growth(table, start, min(timeline.lpm_window, hpm_return - start))
@@ -275,6 +301,9 @@ def failures(figures, code, vdd):
     for name in top_margin_names():
         if name in figures and figures[name] < -HEADROOM:
             found.append(f"TOP falls {-figures[name]:.3f} V below XI or XO ({name})")
+    for change in ("to_lpm", "to_hpm"):
+        if figures[f"clk16_lost_{change}"] != 0:
+            found.append(f"CLK16 lost {figures[f'clk16_lost_{change}']} cycles against the crystal ({change})")
     return found
 
 
@@ -302,14 +331,16 @@ def plot(path, table, vdd):
 
 def run(context, code, arm_current, timeline=None, options="reltol=1e-4 abstol=1e-14 vntol=1e-8", load_at_hp_fall=False):
     """The whole sequence on transistors from a preloaded arm current; returns its figures, with the
-    CPU time of the run. With load_at_hp_fall LOAD comes in the cycle of the HP fall, and not in HPM."""
+    CPU time of the run. The logic starts in HPM at the code with the clocks running, and with
+    load_at_hp_fall the code comes again by LOAD in the cycle of the HP fall."""
     timeline = timeline or Timeline()
-    voltages = wake.operating_point(context, code, arm_current, "hpm", "mode_change_op")
-    image = wake.compile_logic(context)
+    levels = dict(circuit.code_levels(code, "hpm"), clk_en=1)
+    voltages = wake.operating_point(context, code, arm_current, name="mode_change_op", levels=levels)
+    image = wake.compile_logic(context, hold_code=code, hpm=True)
 
     body = circuit.supplies() + circuit.top() + wake.crystal_with_preload(arm_current, timeline.release)
     load = timeline.load_at_hp_fall(context.vdd) if load_at_hp_fall else None
-    body += wake.logic_lines(image, code, context.vdd, hp=timeline.hp_source(context.vdd), load=load)
+    body += wake.logic_lines(image, code, context.vdd, hp=timeline.hp_source(context.vdd), held=True, load=load)
     body += [f".ic v({node})={value:.9g}" for node, value in sorted(voltages.items())]
     body += transient_lines(timeline, context.vdd, options)
 
@@ -318,7 +349,7 @@ def run(context, code, arm_current, timeline=None, options="reltol=1e-4 abstol=1
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
-    columns = ["time"] + [f"v({node})" for node in NODES] + [crystal.MOTIONAL, "code_word", "state_word"]
+    columns = ["time"] + [f"v({node})" for node in NODES] + [crystal.MOTIONAL, "v(clk16)", "code_word", "state_word"]
     table = measure.read_table(context.folder / "mode_change.txt", columns)
     if table["time"][-1] < 0.999 * timeline.stop:
         raise measure.MeasureError(f"record ends at {table['time'][-1] * 1e6:.2f} us")

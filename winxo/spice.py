@@ -13,7 +13,8 @@ MODELS = PDK / "libs.tech" / "ngspice" / "models"
 OSDI = PDK / "libs.tech" / "ngspice" / "osdi"
 STDCELL = PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 LIMITS = ROOT / "signoff" / "winxo.limits.toml"
-LEAVES = ["gm_lpm", "bias_dac", "gm_hpm", "load_bank", "peak_det", "strongarm_latch"]
+DRAWN = ["gm_lpm", "bias_dac", "peak_det", "strongarm_latch"]
+LEAVES = ["gm_lpm", "bias_dac", "gm_hpm", "load_bank", "peak_det", "strongarm_latch", "clock_slicer", "prescaler"]
 
 # Log lines that void a run. The co-simulation lines are warnings to ngspice, which then runs on
 # with the logic dead, so they are caught here.
@@ -192,12 +193,13 @@ def have_ngspice():
     return shutil.which("ngspice") is not None
 
 
-def bench_context(bench, arguments, tag=""):
-    """Context of a command bench: the sign-off run's, or CORNER [TEMP] given by hand."""
+def bench_context(bench, arguments, tag="", cells=None):
+    """Context of a command bench: the sign-off run's, or CORNER [TEMP] given by hand, with the
+    leaf netlists that cells names in place of spice/."""
     if os.environ.get("SIGNOFF_HEADER"):
         return Context()
     name = arguments[0] if arguments else "tt"
     temp = arguments[1] if len(arguments) > 1 and arguments[1] else None
     corner = resolve_corner(name, temp)
     folder = ROOT / "build" / bench / f"{corner}_{temp or 'nominal'}{tag}"
-    return Context(corner, folder, temp)
+    return Context(corner, folder, temp, cells=cells)

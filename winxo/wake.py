@@ -7,9 +7,13 @@ from . import circuit, crystal, decks, measure, search, spice
 
 # d_cosim vectors, first listed node on the top bit of the wrapper's ports
 LOGIC_INPUTS = ["clk", "rst_n", "hp", "start", "load", "load_code4", "load_code3", "load_code2", "load_code1",
-                "load_code0", "det", "clk_stopped"]
+                "load_code0", "det", "pre"]
 LOGIC_OUTPUTS = ["code4", "code3", "code2", "code1", "code0", "hpe", "lpe", "quench", "det_en", "det_clk", "hold",
-                 "fault", "clk_en", "clk_run", "clk_ok"]
+                 "fault", "clk_en", "clk_ok", "mc", "clk32k"]
+# Inputs that come from the core rather than from bench sources
+CORE_OUTPUTS = ("det", "pre")
+RTL = ("xo_search.sv", "xo_divider.sv", "xo_logic.sv", "xo_logic_cosim.sv")
+KIT_VERILOG = ("sg13g2_stdcell.v", "sg13g2_udp.v")
 SETTLE = 1e-6
 CYCLES = 300
 NODE = re.compile(r"^\s*(v\()?([A-Za-z0-9_.#]+)\)?\s*=\s*([-+0-9.eE]+)\s*$")
@@ -20,25 +24,30 @@ def output_net(name):
     return name if name in circuit.CONTROLS else f"{name}_pin"
 
 
-def compile_logic(context, hold_code=None):
-    """Compile the search logic for d_cosim in the run folder, started in HOLD at hold_code if given.
+def compile_logic(context, hold_code=None, hpm=False):
+    """Compile the logic for d_cosim in the run folder, started with the clocks on in HOLD at
+    hold_code if given (in HPM with hpm).
 
     The deck names the image relative to the run folder, because ngspice lowercases the
     d_cosim arguments and a path with capitals would not open.
     """
-    image = context.folder / "xo_search.vvp"
-    sources = [str(spice.ROOT / "rtl" / name) for name in ("xo_search.sv", "xo_search_cosim.sv")]
-    defines = [] if hold_code is None else [f"-DHOLD_CODE={int(hold_code)}"]
-    result = subprocess.run(["iverilog", "-g2012", *defines, "-s", "xo_search_cosim", "-o", str(image)] + sources,
+    image = context.folder / "xo_logic.vvp"
+    sources = [str(spice.ROOT / "rtl" / name) for name in RTL]
+    kit = [argument for name in KIT_VERILOG for argument in ("-l", str(spice.PDK / "libs.ref" / "sg13g2_stdcell" /
+                                                                      "verilog" / name))]
+    defines = [] if hold_code is None else [f"-DHOLD_CODE={int(hold_code)}"] + (["-DHPM_START"] if hpm else [])
+    result = subprocess.run(["iverilog", "-g2012", *defines, "-s", "xo_logic_cosim", "-o", str(image)] + sources + kit,
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise spice.SpiceError(f"iverilog failed: {result.stderr.strip()}")
     return image
 
 
-def operating_point(context, code, arm_current, mode="lpm", name="wake_op"):
-    """Node voltages of a static mode at the code, with the preload current in the arm."""
-    body = circuit.static_bench(circuit.code_levels(code, mode), crystal_with_preload(arm_current))
+def operating_point(context, code, arm_current, mode="lpm", name="wake_op", levels=None):
+    """Node voltages of a static mode at the code (or of the control levels given), with the preload
+    current in the arm."""
+    levels = levels or circuit.code_levels(code, mode)
+    body = circuit.static_bench(levels, crystal_with_preload(arm_current))
     body += [".control", "op", "print all", ".endc"]
     context.run(name, "\n".join(body))
     voltages = {}
@@ -76,13 +85,12 @@ def logic_lines(image, code, vdd, hp="dc 0", held=False, load=None):
     ]
     for bit, level in zip((4, 3, 2, 1, 0), bits):
         lines.append(f"vload_code{bit} load_code{bit}_s 0 dc {vdd if level else 0}")
-    lines.append("vclk_stopped clk_stopped_s 0 dc 0")
-    driven = [name for name in LOGIC_INPUTS if name != "det"]
+    driven = [name for name in LOGIC_INPUTS if name not in CORE_OUTPUTS]
     for name in driven:
         lines += [f"r{name}_in {name}_s {name}_in 1k", f"c{name}_in {name}_in 0 10f"]
     lines += [
         "* logic",
-        f"alogic_in [{' '.join(name if name == 'det' else name + '_in' for name in LOGIC_INPUTS)}] "
+        f"alogic_in [{' '.join(name if name in CORE_OUTPUTS else name + '_in' for name in LOGIC_INPUTS)}] "
         f"[{' '.join('d_' + name for name in LOGIC_INPUTS)}] logic_adc",
         # Use one threshold, because a level between two thresholds reaches Icarus as X, and 0 to X
         # to 1 is two rising edges, which ran every counter of the logic at twice the clock
@@ -103,25 +111,26 @@ def logic_lines(image, code, vdd, hp="dc 0", held=False, load=None):
 def run(context, code, hold_amplitude, transimpedance):
     """The 300-cycle run; returns the figures of the whole circuit."""
     arm_current = hold_amplitude / transimpedance
-    voltages = operating_point(context, code, arm_current)
+    voltages = operating_point(context, code, arm_current, levels=dict(circuit.code_levels(code, "lpm"), clk_en=1))
     image = compile_logic(context, hold_code=code)
 
     body = circuit.supplies() + circuit.top() + crystal_with_preload(arm_current)
     body += logic_lines(image, code, context.vdd, held=True)
     body += [f".ic v({node})={value:.9g}" for node, value in sorted(voltages.items())]
-    vectors = [crystal.MOTIONAL, "idd", "iref_pin", "ibhp_pin", "v(xi)", "v(xo)"]
+    vectors = [crystal.MOTIONAL, "idd", "idd_clock", "iref_pin", "ibhp_pin", "v(xi)", "v(xo)"]
     vectors += [f"v({output_net(name)})" for name in LOGIC_OUTPUTS]
     body += decks.tran_lines(
         "wake.txt", CYCLES, vectors, start=SETTLE, uic=False,
         before_write=[
             "let idd = -i(vdd)",
+            "let idd_clock = -i(vddc)",
             "let iref_pin = (v(iref) - v(iref_s)) / 10k",
             "let ibhp_pin = (v(ibhp) - v(ibhp_s)) / 10k",
         ],
         options="reltol=1e-5 abstol=1e-14 vntol=1e-8",
     )
     context.run("wake", "\n".join(body))
-    columns = ["time", crystal.MOTIONAL, "idd", "iref_pin", "ibhp_pin"]
+    columns = ["time", crystal.MOTIONAL, "idd", "idd_clock", "iref_pin", "ibhp_pin"]
     table = measure.read_table(context.folder / "wake.txt", columns)
     time = table["time"] - table["time"][0]
     ratio = measure.envelope_ratio(time, table[crystal.MOTIONAL], CYCLES)
@@ -141,6 +150,7 @@ def run(context, code, hold_amplitude, transimpedance):
         "envelope_ratio": ratio,
         "code_held": code_held,
         "idd_lpm_ua": idd * 1e6,
+        "idd_clock_ua": float(table["idd_clock"].mean()) * 1e6,
         "iref_pin_ua": float(table["iref_pin"].mean()) * 1e6,
         "ibhp_pin_ua": float(table["ibhp_pin"].mean()) * 1e6,
         "xi_amplitude_mv": float((table["v(xi)"].max() - table["v(xi)"].min()) / 2) * 1e3,

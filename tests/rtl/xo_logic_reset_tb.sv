@@ -1,19 +1,21 @@
-// Search logic reset test
+// Logic reset test
 
 `timescale 1ns / 1ps
 
-module xo_search_reset_tb;
+module xo_logic_reset_tb;
 
   localparam int Combinations = 64;
   localparam int ResetCycles = 2;
   localparam int CyclesAfter = 4;
 
   logic        clk = 1'b0;
+  logic        clk_pre = 1'b0;
   logic        rst_n;
-  logic [14:0] outputs[Combinations];
-  logic [14:0] packed_outputs[Combinations];
+  logic [15:0] outputs[Combinations];
+  logic [15:0] packed_outputs[Combinations];
 
   always #500 clk = ~clk;
+  always #250 clk_pre = ~clk_pre;
 
   // One logic and one d_cosim wrapper for each level of HP, START, LOAD and DET and four values
   // of LOAD_CODE, each with the product's counts and starting unknown at power-up
@@ -28,9 +30,9 @@ module xo_search_reset_tb;
 
     logic [4:0] code;
     logic hpe, lpe, quench, det_en, det_clk, hold, fault;
-    logic clk_en, clk_run, clk_ok;
+    logic clk_en, clk_ok, mc, clk32k;
 
-    xo_search dut (
+    xo_logic dut (
         .clk      (clk),
         .rst_n    (rst_n),
         .hp       (Hp),
@@ -38,7 +40,7 @@ module xo_search_reset_tb;
         .load     (Load),
         .load_code(LoadCode),
         .det      (Det),
-        .clk_stopped(Det),
+        .clk_pre  (clk_pre),
         .code     (code),
         .hpe      (hpe),
         .lpe      (lpe),
@@ -48,27 +50,28 @@ module xo_search_reset_tb;
         .hold     (hold),
         .fault    (fault),
         .clk_en   (clk_en),
-        .clk_run  (clk_run),
-        .clk_ok   (clk_ok)
+        .clk_ok   (clk_ok),
+        .mc       (mc),
+        .clk32k   (clk32k)
     );
 
-    xo_search_cosim wrapper (
-        .din ({clk, rst_n, Hp, Start, Load, LoadCode, Det, Det}),
+    xo_logic_cosim wrapper (
+        .din ({clk, rst_n, Hp, Start, Load, LoadCode, Det, clk_pre}),
         .dout(packed_outputs[combination])
     );
 
-    assign outputs[combination] = {code, hpe, lpe, quench, det_en, det_clk, hold, fault, clk_en, clk_run,
-                                   clk_ok};
+    assign outputs[combination] = {code, hpe, lpe, quench, det_en, det_clk, hold, fault, clk_en, clk_ok, mc,
+                                   clk32k};
   end
 
   int unknown = 0;
   int checks = 0;
 
   // Count the bits of a value that are X or Z
-  function automatic int unknown_bits(input logic [14:0] value);
+  function automatic int unknown_bits(input logic [15:0] value);
     int count;
     count = 0;
-    for (int index = 0; index < 15; index++)
+    for (int index = 0; index < 16; index++)
     if (value[index] === 1'bx || value[index] === 1'bz) count++;
     return count;
   endfunction
@@ -98,7 +101,7 @@ module xo_search_reset_tb;
   endfunction
 
   initial begin
-    $display("search logic reset test: %0d combinations of the inputs", Combinations);
+    $display("logic reset test: %0d combinations of the inputs", Combinations);
 
     // Power up with every register unknown, then reset before the first clock edge
     rst_n = 1'b1;
@@ -116,7 +119,7 @@ module xo_search_reset_tb;
       check("after reset");
     end
 
-    $display("%0d checks of 30 output bits each", checks);
+    $display("%0d checks of 32 output bits each", checks);
     $display("unknown_outputs = %0d", unknown);
     $finish;
   end

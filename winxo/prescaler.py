@@ -1,18 +1,9 @@
-#!/usr/bin/env python3
-"""Prescaler periods against the MC pattern"""
-
-import os
-import sys
-from pathlib import Path
+"""Prescaler periods against the modulus pattern of the slicer bench"""
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from . import measure
 
-from winxo import command, measure  # noqa: E402
-
-RESET_RELEASE = 0.2e-6
-SETTLE = 1.0e-6
 MC_DELAY = 125e-9
 LEAST_PERIODS = 5
 
@@ -53,21 +44,13 @@ def edge_times(time, value, vdd, centres, rising):
     return np.array(result)
 
 
-def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    table = measure.read_table(folder / "prescaler_edges.txt", ["time", "clk_v", "pre_v", "mc_v", "supply_a"])
-    time = table["time"]
-    clk = table["clk_v"]
-    pre = table["pre_v"]
-    mc = table["mc_v"]
-    vdd = float(np.max(clk))
-    print(f"prescaler: {len(time)} points to {time[-1] * 1e6:.2f} us, VDD {vdd:.3f} V", flush=True)
-
+def figures(time, clk, pre, mc, supply_a, vdd, settle, reset_release):
+    """Ratio in each modulus, periods off the pattern, current and PRE's edges after `settle`."""
     # find the edges
     clk_rises = crossings(time, clk, vdd / 2, True)
     pre_rises = crossings(time, pre, vdd / 2, True)
     pre_falls = crossings(time, pre, vdd / 2, False)
-    pre_rises = pre_rises[pre_rises > RESET_RELEASE]
+    pre_rises = pre_rises[pre_rises > reset_release]
     if len(pre_rises) < 2 * LEAST_PERIODS:
         raise measure.MeasureError(f"only {len(pre_rises)} PRE rising edges after reset")
 
@@ -85,7 +68,7 @@ def main():
     counted = 0
     for index in range(len(pre_rises) - 1):
         start, end = pre_rises[index], pre_rises[index + 1]
-        if start < SETTLE:
+        if start < settle:
             continue
         cycles = int(np.count_nonzero((clk_rises > start) & (clk_rises <= end)))
         fall = pre_falls[(pre_falls > start) & (pre_falls < end)]
@@ -105,29 +88,20 @@ def main():
     print(f"prescaler: PRE high for {min(highs)} to {max(highs)} CLK cycles", flush=True)
 
     # average supply over whole PRE periods
-    first = pre_rises[pre_rises >= SETTLE][0]
+    first = pre_rises[pre_rises >= settle][0]
     last = pre_rises[-1]
     inside = (time >= first) & (time <= last)
-    charge = np.trapezoid(table["supply_a"][inside], time[inside])
+    charge = np.trapezoid(supply_a[inside], time[inside])
     supply_ua = 1e6 * charge / (time[inside][-1] - time[inside][0])
 
     # PRE edges
-    rises = pre_rises[pre_rises >= SETTLE]
-    falls = pre_falls[pre_falls >= SETTLE]
+    rises = pre_rises[pre_rises >= settle]
+    falls = pre_falls[pre_falls >= settle]
     rise_ns = 1e9 * np.max(edge_times(time, pre, vdd, rises, True))
     fall_ns = 1e9 * np.max(edge_times(time, pre, vdd, falls, False))
-    settled = time >= SETTLE
+    settled = time >= settle
     swing = (np.max(pre[settled]) - np.min(pre[settled])) / vdd
 
-    print(f"ratio_low = {np.mean(lengths[0]):.6g}")
-    print(f"ratio_high = {np.mean(lengths[1]):.6g}")
-    print(f"pattern_errors = {errors}")
-    print(f"prescaler_ua = {supply_ua:.6g}")
-    print(f"pre_high_cycles = {np.mean(highs):.6g}")
-    print(f"pre_rise_ns = {rise_ns:.6g}")
-    print(f"pre_fall_ns = {fall_ns:.6g}")
-    print(f"pre_swing = {swing:.6g}")
-
-
-if __name__ == "__main__":
-    command.run(main, "prescaler")
+    return {"ratio_low": float(np.mean(lengths[0])), "ratio_high": float(np.mean(lengths[1])), "pattern_errors": errors,
+            "prescaler_ua": supply_ua, "pre_high_cycles": float(np.mean(highs)), "pre_rise_ns": rise_ns,
+            "pre_fall_ns": fall_ns, "pre_swing": float(swing)}

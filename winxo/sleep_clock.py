@@ -1,0 +1,84 @@
+"""Whole circuit in LPM with the clock outputs running"""
+
+import math
+import resource
+
+import numpy as np
+
+from . import circuit, crystal, decks, measure, wake
+
+# The divider is logic in d_cosim and draws nothing on transistors, so its budget, which the flow's
+# power report bounds in its own row, stands in for it in the total
+DIVIDER_BUDGET_UA = 0.4
+START_CYCLES = 16
+
+
+def settled_amplitude(core, code):
+    """XI amplitude at which the model's large-signal Rn at the code falls to Rm."""
+    low, high = 1e-3, 1.0
+    if core.rn(code, low) < crystal.RM:
+        raise measure.MeasureError(f"code {code} does not sustain the crystal at {low * 1e3:g} mV")
+    for _ in range(40):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if core.rn(code, middle) > crystal.RM else (low, middle)
+    return math.sqrt(low * high)
+
+
+def rising(time, value, threshold):
+    """Interpolated times at which a record crosses a threshold upwards."""
+    level = value - threshold
+    index = np.flatnonzero((level[:-1] < 0) & (level[1:] >= 0))
+    return time[index] - level[index] * (time[index + 1] - time[index]) / (level[index + 1] - level[index])
+
+
+def periods(clk16, clk32k):
+    """CLK16 rising edges in each whole CLK32K period, from one CLK32K rising edge to the next."""
+    return [int(np.count_nonzero((clk16 >= start) & (clk16 < stop))) for start, stop in zip(clk32k[:-1], clk32k[1:])]
+
+
+def run(context, code, amplitude, transimpedance, cycles):
+    """The whole circuit preloaded at `amplitude` on XI, in HOLD at `code` with the clocks running."""
+    arm_current = amplitude / transimpedance
+    levels = circuit.code_levels(code, "lpm")
+    levels["clk_en"] = 1
+    voltages = wake.operating_point(context, code, arm_current, levels=levels, name="sleep_clock_op")
+    image = wake.compile_logic(context, hold_code=code)
+
+    body = circuit.supplies() + circuit.top() + wake.crystal_with_preload(arm_current)
+    body += wake.logic_lines(image, code, context.vdd, held=True)
+    body += [f".ic v({node})={value:.9g}" for node, value in sorted(voltages.items())]
+    vectors = [crystal.MOTIONAL, "idd_core", "idd_clock", "v(xi)", "v(clk16)", "v(clk32k_pin)", "v(mc)"]
+    body += decks.tran_lines(
+        "sleep_clock.txt", cycles, vectors, start=wake.SETTLE, uic=False,
+        before_write=["let idd_core = -i(vdd) - (v(iref) - v(iref_s)) / 10k - (v(ibhp) - v(ibhp_s)) / 10k",
+                      "let idd_clock = -i(vddc)"],
+        options="reltol=1e-4 abstol=1e-14 vntol=1e-8",
+    )
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    context.run("sleep_clock", "\n".join(body))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    table = measure.read_table(context.folder / "sleep_clock.txt", ["time"] + vectors)
+
+    # Currents and the envelope over the whole run
+    time = table["time"] - table["time"][0]
+    figures = {
+        "envelope_ratio": measure.envelope_ratio(time, table[crystal.MOTIONAL], cycles),
+        "idd_core_ua": float(table["idd_core"].mean()) * 1e6,
+        "idd_clock_ua": float(table["idd_clock"].mean()) * 1e6,
+        "xi_amplitude_mv": float(np.ptp(table["v(xi)"][time > time[-1] / 2]) / 2) * 1e3,
+        "cpu_s": (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime),
+    }
+    figures["idd_sleep_clock_ua"] = figures["idd_core_ua"] + figures["idd_clock_ua"] + DIVIDER_BUDGET_UA
+
+    # CLK16 against crystal cycles after the first few, and CLK32K periods in CLK16 cycles
+    threshold = context.vdd / 2
+    crossings = rising(time, table[crystal.MOTIONAL], 0.0)
+    edges = rising(time, table["v(clk16)"], threshold)
+    edges = edges[(edges > crossings[START_CYCLES]) & (edges < crossings[-1])]
+    if edges.size < 2:
+        raise measure.MeasureError("CLK16 does not run")
+    position = np.interp(edges[[0, -1]], crossings, np.arange(crossings.size))
+    figures["clk16_missed"] = int(round(position[1] - position[0])) - (edges.size - 1)
+    figures["clk32k_periods"] = periods(rising(time, table["v(clk16)"], threshold),
+                                        rising(time, table["v(clk32k_pin)"], threshold))
+    return figures
