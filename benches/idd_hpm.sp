@@ -11,7 +11,8 @@ xxtal xi xo crystal_arm preload={ipreload} release=1n
 * preload, set by benches/idd_hpm.py to the settled motional current of the corner
 .param ipreload=0.32m
 
-.options method=trap reltol=1e-4
+* 0.01 fF on every node, as in the whole-circuit runs with the clocks on
+.options method=trap reltol=1e-4 cshunt=1e-17
 .control
 set num_threads=1
 

@@ -107,3 +107,21 @@ def shunt_lines(arm, nodes=FLOATING, ohms=1e10):
     if not arm:
         return [f".options rshunt={ohms:g}"]
     return [f"rshunt_{node.replace('.', '_')} {node} 0 {ohms:g}" for node in nodes]
+
+
+def core_shunts(nodes, ohms=1e12):
+    """A 1e12 ohm shunt, 1 pA at a volt, on every node of the core in a transient with the arm.
+
+    With the slicer and the prescaler switching, whole-circuit transients stopped on a time step
+    too small at 4 to 7 us at tt, at the prescaler's dynamic nodes first. The shunts leave the
+    crystal arm's own nodes alone, which a global shunt would load.
+    """
+    return [f"rshunt_core{index} {node} 0 {ohms:g}" for index, node in enumerate(sorted(nodes))
+            if node.startswith("xdut.")]
+
+
+# With the slicer and the prescaler switching, whole-circuit transients stopped on a time step too
+# small at the kit buffers' and the prescaler's inner nodes, which carry almost no capacitance.
+# 0.01 fF on every node let the run through. On the crystal arm's inner node it is 0.5% of Cm to
+# ground, which is lossless and moves the frequency, not the envelope.
+CLOCK_OPTIONS = "cshunt=1e-17"

@@ -329,7 +329,8 @@ def plot(path, table, vdd):
     pyplot.close(figure)
 
 
-def run(context, code, arm_current, timeline=None, options="reltol=1e-4 abstol=1e-14 vntol=1e-8", load_at_hp_fall=False):
+def run(context, code, arm_current, timeline=None, options=f"reltol=1e-4 abstol=1e-14 vntol=1e-8 {circuit.CLOCK_OPTIONS}",
+        load_at_hp_fall=False):
     """The whole sequence on transistors from a preloaded arm current; returns its figures, with the
     CPU time of the run. The logic starts in HPM at the code with the clocks running, and with
     load_at_hp_fall the code comes again by LOAD in the cycle of the HP fall."""
@@ -342,6 +343,7 @@ def run(context, code, arm_current, timeline=None, options="reltol=1e-4 abstol=1
     load = timeline.load_at_hp_fall(context.vdd) if load_at_hp_fall else None
     body += wake.logic_lines(image, code, context.vdd, hp=timeline.hp_source(context.vdd), held=True, load=load)
     body += [f".ic v({node})={value:.9g}" for node, value in sorted(voltages.items())]
+    body += circuit.core_shunts(voltages)
     body += transient_lines(timeline, context.vdd, options)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

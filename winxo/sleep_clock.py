@@ -47,12 +47,13 @@ def run(context, code, amplitude, transimpedance, cycles):
     body = circuit.supplies() + circuit.top() + wake.crystal_with_preload(arm_current)
     body += wake.logic_lines(image, code, context.vdd, held=True)
     body += [f".ic v({node})={value:.9g}" for node, value in sorted(voltages.items())]
+    body += circuit.core_shunts(voltages)
     vectors = [crystal.MOTIONAL, "idd_core", "idd_clock", "v(xi)", "v(clk16)", "v(clk32k_pin)", "v(mc)"]
     body += decks.tran_lines(
         "sleep_clock.txt", cycles, vectors, start=wake.SETTLE, uic=False,
         before_write=["let idd_core = -i(vdd) - (v(iref) - v(iref_s)) / 10k - (v(ibhp) - v(ibhp_s)) / 10k",
                       "let idd_clock = -i(vddc)"],
-        options="reltol=1e-4 abstol=1e-14 vntol=1e-8",
+        options=f"reltol=1e-4 abstol=1e-14 vntol=1e-8 {circuit.CLOCK_OPTIONS}",
     )
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     context.run("sleep_clock", "\n".join(body))

@@ -117,6 +117,7 @@ def run(context, code, hold_amplitude, transimpedance):
     body = circuit.supplies() + circuit.top() + crystal_with_preload(arm_current)
     body += logic_lines(image, code, context.vdd, held=True)
     body += [f".ic v({node})={value:.9g}" for node, value in sorted(voltages.items())]
+    body += circuit.core_shunts(voltages)
     vectors = [crystal.MOTIONAL, "idd", "idd_clock", "iref_pin", "ibhp_pin", "v(xi)", "v(xo)"]
     vectors += [f"v({output_net(name)})" for name in LOGIC_OUTPUTS]
     body += decks.tran_lines(
@@ -127,7 +128,7 @@ def run(context, code, hold_amplitude, transimpedance):
             "let iref_pin = (v(iref) - v(iref_s)) / 10k",
             "let ibhp_pin = (v(ibhp) - v(ibhp_s)) / 10k",
         ],
-        options="reltol=1e-5 abstol=1e-14 vntol=1e-8",
+        options=f"reltol=1e-5 abstol=1e-14 vntol=1e-8 {circuit.CLOCK_OPTIONS}",
     )
     context.run("wake", "\n".join(body))
     columns = ["time", crystal.MOTIONAL, "idd", "idd_clock", "iref_pin", "ibhp_pin"]
