@@ -11,14 +11,12 @@ xxtal xi xo crystal_arm preload={ipreload} release=1n
 * preload, set by benches/idd_hpm.py to the settled motional current of the corner
 .param ipreload=0.32m
 
-* 0.01 fF on every node, as in the whole-circuit runs with the clocks on
-.options method=trap reltol=1e-4 cshunt=1e-17
+.options method=trap reltol=1e-4
 .control
 set num_threads=1
 
-* clocks on, as in HPM once the crystal runs
-let supply = @vdd[dc]
-alter vclk_en_s dc = $&supply
+* The clocks stay off (CLK_EN low): the slicer bench gives their HPM current, and with the slicer
+* switching this deck stopped on a time step too small at the kit buffers' inner nodes.
 
 * core current at the operating point, before the crystal is let go
 op
@@ -33,9 +31,7 @@ let idd_total = -i(vdd)
 let ibhp_pin = (v(ibhp) - v(ibhp_s)) / 10k
 let iref_pin = (v(iref) - v(iref_s)) / 10k
 let idd_core = idd_total - ibhp_pin - iref_pin
-let idd_clock = -i(vddc)
 meas tran idd_core_avg avg idd_core from=16.875u to=20u
-meas tran idd_clock_avg avg idd_clock from=16.875u to=20u
 meas tran idd_total_avg avg idd_total from=16.875u to=20u
 meas tran reference_avg avg ibhp_pin from=16.875u to=20u
 meas tran xi_max max v(xi) from=16.875u to=20u
@@ -44,15 +40,11 @@ meas tran xi_first_max max v(xi) from=2u to=5.125u
 meas tran xi_first_min min v(xi) from=2u to=5.125u
 let idd_ua = idd_core_avg * 1e6
 let idd_total_ua = idd_total_avg * 1e6
-let idd_clock_ua = idd_clock_avg * 1e6
-let idd_with_clock_ua = (idd_core_avg + idd_clock_avg) * 1e6
 let ibhp_pin_ua = reference_avg * 1e6
 let xi_amplitude_mv = (xi_max - xi_min) / 2 * 1e3
 let xi_start_amplitude_mv = (xi_first_max - xi_first_min) / 2 * 1e3
 print idd_ua
 print idd_total_ua
-print idd_clock_ua
-print idd_with_clock_ua
 print ibhp_pin_ua
 print xi_start_amplitude_mv
 print xi_amplitude_mv

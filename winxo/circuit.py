@@ -12,6 +12,24 @@ REFERENCES = Path(__file__).resolve().parent.parent / "benches" / "references.in
 FLOATING = ["xdut.xlpm.tail1", "xdut.xlpm.tail2", "xdut.xlpm.tail3", "xdut.xdac.sum"]
 
 
+def inner_nodes(cell, instance):
+    """Every node of a schematic subcircuit other than its ports, named as in the top's instance."""
+    text = (Path(__file__).resolve().parent.parent / "spice" / f"{cell}.spice").read_text()
+    ports, nodes = [], set()
+    for line in text.splitlines():
+        words = line.split(";")[0].split()
+        if words and words[0].lower() == ".subckt":
+            ports = [word.lower() for word in words[2:]]
+        elif words and words[0][0].lower() == "x":
+            nodes.update(word.lower() for word in [word for word in words[1:] if "=" not in word][:-1])
+    nodes -= set(ports)
+    return [f"xdut.{instance}.{node}" for node in sorted(nodes) if not node[0].isdigit()]
+
+
+# The clock path's nodes float while CLK_EN is low, and the prescaler's dynamic nodes always can
+CLOCK_NODES = inner_nodes("clock_slicer", "xslicer") + inner_nodes("prescaler", "xprescaler")
+
+
 def supplies():
     """Core and logic supplies, bench references and threshold, shared with the plain decks."""
     return [f".include {REFERENCES}"]
@@ -96,7 +114,7 @@ def static_bench(levels, crystal_lines=None, quenched=None):
     return lines + shunt_lines(arm=any("crystal_arm" in line for line in crystal_lines))
 
 
-def shunt_lines(arm, nodes=FLOATING, ohms=1e10):
+def shunt_lines(arm, nodes=FLOATING + CLOCK_NODES, ohms=1e10):
     """Shunts of 1e10 ohm, 100 pA at a volt and under 0.05% of any branch current.
 
     Without them the operating point failed in some slow_cold samples, and a detector run at tt

@@ -7,9 +7,10 @@ import numpy as np
 
 from . import circuit, crystal, decks, measure, wake
 
-# The divider is logic in d_cosim and draws nothing on transistors, so its budget, which the flow's
-# power report bounds in its own row, stands in for it in the total
-DIVIDER_BUDGET_UA = 0.4
+# The divider is logic in d_cosim and draws nothing on transistors, so the flow's power report of
+# its current design (0.718 uA at tt, scripts/flow.py at commit a818230) stands in for it in the total.
+# The divider_current row checks that figure again in every sign-off run.
+DIVIDER_UA = 0.72
 START_CYCLES = 16
 
 
@@ -69,7 +70,7 @@ def run(context, code, amplitude, transimpedance, cycles):
         "xi_amplitude_mv": float(np.ptp(table["v(xi)"][time > time[-1] / 2]) / 2) * 1e3,
         "cpu_s": (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime),
     }
-    figures["idd_sleep_clock_ua"] = figures["idd_core_ua"] + figures["idd_clock_ua"] + DIVIDER_BUDGET_UA
+    figures["idd_sleep_clock_ua"] = figures["idd_core_ua"] + figures["idd_clock_ua"] + DIVIDER_UA
 
     # CLK16 against crystal cycles after the first few, and CLK32K periods in CLK16 cycles
     threshold = context.vdd / 2
