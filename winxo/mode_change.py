@@ -335,8 +335,7 @@ def run(context, code, arm_current, timeline=None, options=f"reltol=1e-4 abstol=
     CPU time of the run. The logic starts in HPM at the code with the clocks running, and with
     load_at_hp_fall the code comes again by LOAD in the cycle of the HP fall."""
     timeline = timeline or Timeline()
-    levels = dict(circuit.code_levels(code, "hpm"), clk_en=1)
-    voltages = wake.operating_point(context, code, arm_current, name="mode_change_op", levels=levels)
+    voltages = wake.operating_point(context, code, arm_current, "hpm", "mode_change_op")
     image = wake.compile_logic(context, hold_code=code, hpm=True)
 
     body = circuit.supplies() + circuit.top() + wake.crystal_with_preload(arm_current, timeline.release)

@@ -11,7 +11,8 @@ from . import circuit, crystal, decks, measure, wake
 # its current design (0.718 uA at tt, scripts/flow.py at commit a818230) stands in for it in the total.
 # The divider_current row checks that figure again in every sign-off run.
 DIVIDER_UA = 0.72
-START_CYCLES = 16
+# The operating point has the slicer off, so it starts with the run, and CLK16 is counted after 5 us
+START_CYCLES = 80
 
 
 def settled_amplitude(core, code):
@@ -38,11 +39,13 @@ def periods(clk16, clk32k):
 
 
 def run(context, code, amplitude, transimpedance, cycles):
-    """The whole circuit preloaded at `amplitude` on XI, in HOLD at `code` with the clocks running."""
+    """The whole circuit preloaded at `amplitude` on XI, in HOLD at `code` with the clocks running.
+
+    The operating point is taken with CLK_EN low, because with the slicer's chain at its trip
+    point it failed at fast_hot, so the slicer starts when the run does.
+    """
     arm_current = amplitude / transimpedance
-    levels = circuit.code_levels(code, "lpm")
-    levels["clk_en"] = 1
-    voltages = wake.operating_point(context, code, arm_current, levels=levels, name="sleep_clock_op")
+    voltages = wake.operating_point(context, code, arm_current, name="sleep_clock_op")
     image = wake.compile_logic(context, hold_code=code)
 
     body = circuit.supplies() + circuit.top() + wake.crystal_with_preload(arm_current)

@@ -43,11 +43,9 @@ def compile_logic(context, hold_code=None, hpm=False):
     return image
 
 
-def operating_point(context, code, arm_current, mode="lpm", name="wake_op", levels=None):
-    """Node voltages of a static mode at the code (or of the control levels given), with the preload
-    current in the arm."""
-    levels = levels or circuit.code_levels(code, mode)
-    body = circuit.static_bench(levels, crystal_with_preload(arm_current))
+def operating_point(context, code, arm_current, mode="lpm", name="wake_op"):
+    """Node voltages of a static mode at the code, with the preload current in the arm."""
+    body = circuit.static_bench(circuit.code_levels(code, mode), crystal_with_preload(arm_current))
     body += [".control", "op", "print all", ".endc"]
     context.run(name, "\n".join(body))
     voltages = {}
@@ -111,7 +109,7 @@ def logic_lines(image, code, vdd, hp="dc 0", held=False, load=None):
 def run(context, code, hold_amplitude, transimpedance):
     """The 300-cycle run; returns the figures of the whole circuit."""
     arm_current = hold_amplitude / transimpedance
-    voltages = operating_point(context, code, arm_current, levels=dict(circuit.code_levels(code, "lpm"), clk_en=1))
+    voltages = operating_point(context, code, arm_current)
     image = compile_logic(context, hold_code=code)
 
     body = circuit.supplies() + circuit.top() + crystal_with_preload(arm_current)

@@ -64,11 +64,35 @@ The design keeps the third attempt with stage 3's input at 2u/0.13u, which fits 
 
 **The detector's follower current was half its design value.** The follower bias copies the DAC's reference diode, which was drawn as nine units rather than the two units that the copy assumed, so each follower ran near 50 nA. The copy is now four of the reference's nine units.
 
+## clock_slicer
+
+**A rhigh current reference starved the slicer at slow_cold.** The first slicer biased its tails from a rhigh reference of about 10 nA a unit, which falls to about a third of that at slow_cold, and there the LPM chain did not square at all (145 CLK16 edges missed). The second attempt takes the LPM bias from one DAC unit on VBP (14.3 nA from the external IREF at every corner) and the HPM bias from a 2.7 Mohm rhigh, held on while VBP settles after HPE falls, and squares 15 mV at slow_cold in the nominal run.
+
+**The diode-loaded stages skew the duty.** The gain stages are current-starved inverters with PMOS diode loads, which clip hard on one side and softly on the other, and the next stage takes about 15 ns to recover from the hard side against 2.5 ns from the soft one. The LPM duty at 80 mV is 61.7 to 66.2% at tt and up to 75.5% at slow_cold against a window of 40 to 60%, and the HPM duty reaches 57.5% at fast_hot. A differential first stage (three versions, 14 to 29 nA a side) gained only 1 to 2 at 16 MHz and never squared 15 mV, and NMOS diode clamps that made the stages symmetric cut the gain below one. The third attempt added a duty servo that integrates CLK16 against its complement onto the input bias, but the resistor mix that feeds it to the input turned the integrator proportional with about 10 mV of range, so the duty at slow_cold stayed at 71 to 75%, while its Rn cost rose to 3.46 ohm and its operating point failed at some corners. The second attempt is the one built, and the duty rows stand in the pending list.
+
+**The chain's DC levels move with the amplitude.** Between the stages the DC level follows the rectified swing, so at slow_cold sample 1 the step from 80 to 50 mV on XI lost 11 edges. At fast_hot the starved edge stage pulls its output only to about 0.45 V, so the output inverter conducts from rail to rail in every cycle (1.5 to 4.7 uA in LPM) and sample 1 loses 62 edges. Neither is fixed.
+
+**rhigh and pseudo-resistors between the stages.** A 3 Mohm rhigh bias at a later stage's input carried about 50 fF of its own capacitance and passed a quarter of the signal, and MOS pseudo-resistors in its place rectified an 80 mV swing and pumped the node by about 35 mV, which latched the next stage. Both were dropped, and only the input is AC-coupled.
+
+## prescaler
+
+**The TSPC first stages stopped the run.** The first prescaler bench stopped with a time step too small at the first stage of a TSPC flip-flop while CLK rose, where a clocked PMOS turns off with both ends near VDD, and gear, reltol, cshunt, gmin and itl4 did not help. A 0.05 ns step cap worked at 739 s a run. Decks without the crystal arm now shunt every node with 1e12 ohm and run with trtol=1, which gives the same current within 0.1% in a third of the time, and the whole-circuit decks shunt the core's nodes by name (below).
+
+## xo_divider
+
+**Kit flip-flops at 2 MHz cost more than the budget.** The stock flow's power report books about 63 fJ a clock cycle on each idle flip-flop, about 0.1 uA at 2 MHz, so the first divider, with its 15 flip-flops clocked at PRE's rate and the default clock tree, drew 4.08 uA against 0.4 uA. A tree of sg13g2_buf_2 without delay matching brought it to 2.59 uA. A tree of kit clock gates now clocks all but two flip-flops at a fraction of PRE (the count at 524 kHz, CLK32K's half at 131 kHz, the accumulator once a period, the synchroniser and MC only near the end of each half), and with no clock tree on PRE and the gated clocks the divider draws 0.718 uA. The two flip-flops and two gates that stay on PRE take 0.36 uA alone, so the budget would need another structure, and the row stands in the pending list.
+
+**An unset gated rate overstated the power.** Without its edge rate set, OpenSTA gave each gated clock a rate 29 to 54% above the one that the bench's VCD shows. The power script now sets each gate output's rate from the VCD.
+
 ## Search logic
 
 **LOAD skipped the mode quench.** The logic took LOAD before HP, so LOAD in the cycle where HP fell raised LPE one cycle later, and LOAD during the mode quench cut it short. A reset in HPM did the same, because the reset state turned both gm off and opened the bank. The bank then opened on a full HPM swing, and at tt XI peaked at 1.556 V and the bottom plates fell to -0.436 V. LOAD with HP low in the reset state, in HPM or in the mode quench now runs the whole mode quench before HOLD, and reset is the quench state (HPE and QUENCH high), from which the logic leaves through the mode quench. The logic testbench checks LOAD in the cycle of the HP fall, LOAD during the mode quench and reset while HPM runs against its reference sequencer.
 
 **The wake bench could no longer load HOLD from reset.** With the fix above, LOAD after reset runs the 320-cycle mode quench, longer than the 300 crystal cycles of the wake run. The wake bench now compiles the logic with its registers started in HOLD at the searched code, as the analog nodes start from their operating point, and applies neither reset nor LOAD.
+
+**CLK_EN rose before the crystal could drive the slicer.** A search ends on a failing step, so XI at HOLD is 13 to 44 mV, and HPM from power-up starts from microvolts. CLK_EN now rises in HOLD at the first DET = 1, with the detector strobed every 32 cycles until then, and in HPM after 4096 cycles, and it stays low while FAULT is set. A search first lowers the divider's run in a ClockStop state and lowers CLK_EN only after the divider's acknowledge, or after 64 cycles when the crystal has stopped.
+
+**Forcing the divider's reset reset the search too.** The d_cosim wrapper that starts the logic in HOLD first forced the divider's reset port alone, but the port is one net with the search logic's reset, so the search went back to its quench state. The wrapper now resets the whole logic for a nanosecond and then sets the search registers.
 
 ## Layout
 
@@ -77,6 +101,8 @@ The design keeps the third attempt with stage 3's input at 2u/0.13u, which fits 
 **Square pads notched the tracks.** The first pads were 0.4 um squares on 0.3 um tracks, so two pads 0.2 um apart on one track left a notch that failed M2.b. Each pad is now as wide as its track and longer along it.
 
 ## Benches and measurement
+
+**The clock path stopped the whole-circuit transients.** With the slicer and the prescaler switching, the sleep-clock run stopped with a time step too small at 4 to 12 us at tt, first at the prescaler's dynamic nodes and then at kit buffers' inner nodes, and idd_hpm with CLK_EN high stopped at 0.47 us. Named 1e12 ohm shunts on the prescaler nodes moved the stop from 4.4 to 6.9 us, shunts on every core node to 12.1 us, and 0.01 fF on every node (`cshunt`) let the run through. Static decks with the arm now shunt the clock path's inner nodes too, after the search's release deck lost its operating point at slow_cold with the slicer off. idd_hpm runs with CLK_EN low, and the slicer bench gives the clocks' HPM current.
 
 **Gear integration damped the crystal.** With gear at 62 points a cycle, the HPM crystal decayed from 251 to 95 mV in 750 cycles, which is numerical damping alone. Every run that judges the crystal envelope uses trapezoidal integration.
 
