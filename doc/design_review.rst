@@ -9,7 +9,8 @@ cut was then reviewed on its netlists and benches, with short runs outside CI, w
 gave findings R12 to R19.
 
 The release was reviewed in turn on its netlists, benches, logic and layout, with
-independent runs outside CI, which gave findings R20 to R24.
+independent runs outside CI, which gave findings R20 to R24. The plan of the clock outputs
+was reviewed by reading it and working its cases by hand, which gave findings R25 to R29.
 
 The last column says what shows the fix and on which run. "CI" is a sign-off run of
 ``.ci/run`` on a clean clone: in rows R1 to R19 and C1 the run of commit 92b2789 (gm_lpm
@@ -379,4 +380,74 @@ Review of the release
      - The datasheet names its run by command, commit and date.
      - ``make test``: the datasheet test on a made-up run checks the first line for the
        command, the commit and the date, and for no folder.
+
+Review of the clock-output plan
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and its state
+   * - R25
+     - Kit flip-flops at 16 MHz would cost about 0.3 uA each, so a divider of kit cells on
+       CLK16 could not meet the sleep-clock budget.
+     - serious
+     - A transistor prescaler (a divide-by-2/3 cell of two TSPC flip-flops and two static
+       toggle stages) divides CLK16 by 8 or 9, and xo_divider counts 61 of its periods,
+       most of its flip-flops behind kit clock gates at a fraction of PRE.
+     - CI: the slicer bench gives the prescaler's current on the slicer's own CLK16
+       (``prescaler_current``, at most 0.3 uA at tt), and the flow gives the divider's
+       (``divider_current``, 0.718 uA at tt, missed against 0.4 uA after four recorded
+       designs and listed in the pending list). The sleep-clock bench gives LPM with the
+       clocks running (``idd_sleep_clock``).
+   * - R26
+     - CLK_EN rose before the crystal could drive the slicer: at HOLD after a search, in
+       HPM from power-up and with FAULT set.
+     - serious
+     - CLK_EN rises in HOLD at the first DET = 1 (the detector strobed every 32 cycles
+       until then) and in HPM after 4096 cycles, stays low while FAULT is set, and CLK_OK
+       rises once the divider has started.
+     - ``make test`` and CI: the logic bench predicts CLK_EN, CLK_RUN and CLK_OK on every
+       cycle of its 100 cases, among them HOLD entered below the trip, HPM from power-up,
+       an HP fall before the HPM count, and the three FAULT cases, with 0 failures. The
+       short test checks the detector on in HOLD until the first DET = 1.
+   * - R27
+     - The mode quench takes XI to about 20 to 37 mV, below a slicer that needs 30 mV.
+     - serious
+     - The slicer's input is AC-coupled and biased at its replica's trip point, and the
+       slicer bench follows a mode change's envelope down to 15 mV with the DC steps of
+       both changes.
+     - CI: the slicer bench at four corners with two mismatch samples each. The slicer
+       squares 15 mV at tt and slow_hot in every run, but loses edges at slow_cold and
+       fast_hot in sample 1, and its duty is outside its windows. These rows stand in the
+       pending list after three recorded designs (design failures, clock_slicer).
+       ``make mode-change`` counts CLK16 cycles lost at each change but was not run with
+       the clock path (pending list).
+   * - R28
+     - A pseudo-resistor could not follow the DC steps of a mode change.
+     - serious
+     - XI alone is tapped, through 20 fF, and the input is biased through about 1.1 Mohm
+       of rhigh, which costs about 1.1 ohm of LPM Rn.
+     - The slicer bench steps XI's DC level by 0.71 V with a 4 us time constant, at 15 mV
+       into LPM and at 30 mV back into HPM. ``make rn MODE=lpm CODE=15 CORNER=tt`` with and without a
+       slicer in the core gave 320.91 and 319.78 ohm (a run outside CI).
+   * - R29
+     - CLK_EN gated CLK16 at a random point of its cycle, so a runt pulse could upset the
+       divider, and with no edge after it the divider could not finish its period.
+     - serious
+     - To stop, the logic lowers the divider's run in a ClockStop state; the divider ends
+       a low half period, halts at its reset count with CLK32K low and acknowledges, and
+       only then CLK_EN falls. The divider's flip-flops are clocked through kit clock
+       gates. A restart is from the reset count.
+     - CI: the divider bench (2344 periods and 197,373 checks: every period 488 or 489,
+       nine 489s in every 32, duty, a stop at every one of the 61 PRE positions of both
+       halves and a restart after each, 300 random resets) with 0 failures, and its
+       planted fault (a halt at the end of a high half) caught. The logic bench covers
+       START while the clocks run, with the divider acknowledging at once, after 17 and 33
+       cycles and never (the 64-cycle time-out).
 

@@ -44,8 +44,7 @@ SEARCH_MODEL_COLUMNS = [("Model's code", "model_searched_code", None), ("Model e
 WAKE_COLUMNS = [
     ("Code", "searched_code", None), ("Code held", "code_held", None), ("Envelope ratio", "envelope_ratio", 5),
     ("Expected", "expected_ratio", 5), ("Margin (ohm)", "margin_ohm", 1), ("Expected (ohm)", "expected_margin_ohm", 1),
-    ("Core current (uA)", "idd_lpm_ua", 3), ("Clock path (uA)", "idd_clock_ua", 3),
-    ("With the sleep clock (uA)", "idd_sleep_clock_ua", 3), ("XI amplitude (mV)", "xi_amplitude_mv", 2),
+    ("Core current (uA)", "idd_lpm_ua", 3), ("Clock path (uA)", "idd_clock_ua", 3), ("XI amplitude (mV)", "xi_amplitude_mv", 2),
 ]
 CLOCK_COLUMNS = [
     ("CLK16 edges missed", "missed_edges", None), ("Duty in HPM (%)", "duty_hpm_pct", 1),
@@ -454,7 +453,9 @@ def clocks(sheet):
     flow = sheet.runs_of("flow")
     parts.append(f"The divider draws {figure_range(flow, 'divider_current_ua', 3, 'uA')} at tt (flow power report "
                  f"with the divider bench's switching activity), and LPM with the sleep clock running draws "
-                 f"{sheet.typical('wake.idd_sleep_clock_ua', 'uA')} at tt (wake bench, the divider's budget added).\n")
+                 f"{sheet.typical('sleep_clock.idd_sleep_clock_ua', 'uA')} at tt (sleep-clock bench at the settled swing, the "
+                 "divider's figure from the flow added). The slicer's HPM phase-noise floor is "
+                 f"{figure_range(sheet.runs_of('slicer_noise'), 'pn_floor_dbc', 1, 'dBc/Hz')} (an estimate from .noise).\n")
     return "\n".join(parts)
 
 

@@ -1,6 +1,6 @@
 # Winxo
 
-Winxo is a dual-mode 16 MHz crystal-oscillator core for IHP SG13G2. It is the reference clock and the sleep clock of a Bluetooth Low Energy radio. In high-performance mode (HPM) a one-stage Pierce gm drives the crystal with 6 pF of cap_cmim load on each node. In low-power mode (LPM) the load bank is disconnected and a three-stage common-source gm with rhigh loads keeps the crystal running on a few microamps, because negative resistance grows with the inverse square of the load capacitance. At start-up a search logic trims the LPM bias: it steps a five-bit bias DAC down from full code while an amplitude detector sees the crystal start within a fixed dwell, then adds two codes of guard. The LPM path is drawn (gm_lpm, bias_dac, peak_det and strongarm_latch), and every LPM row is judged on their extracted netlists. Every device is sg13_lv, from 1.08 to 1.32 V over -20 to 70 C.
+Winxo is a dual-mode 16 MHz crystal-oscillator core for IHP SG13G2. It is the reference clock and the sleep clock of a Bluetooth Low Energy radio. In high-performance mode (HPM) a one-stage Pierce gm drives the crystal with 6 pF of cap_cmim load on each node. In low-power mode (LPM) the load bank is disconnected and a three-stage common-source gm with rhigh loads keeps the crystal running on a few microamps, because negative resistance grows with the inverse square of the load capacitance. At start-up a search logic trims the LPM bias: it steps a five-bit bias DAC down from full code while an amplitude detector sees the crystal start within a fixed dwell, then adds two codes of guard. Two clock outputs serve the chip: CLK16, the crystal clock squared to the rails by a slicer in both modes, and CLK32K, a 32.768 kHz sleep clock that a transistor prescaler and a synthesised divider make from it (488 or 489 crystal cycles a period, 15625 in every 32 periods). The LPM path is drawn (gm_lpm, bias_dac, peak_det and strongarm_latch), and every LPM row is judged on their extracted netlists. Every device is sg13_lv, from 1.08 to 1.32 V over -20 to 70 C.
 
 ```
                  IBHP                                          VTHP VTHN
@@ -16,7 +16,13 @@ Winxo is a dual-mode 16 MHz crystal-oscillator core for IHP SG13G2. It is the re
        |       ^ VB   LPE  QUENCH                     +-------------------------------+   RST_N
        |     +----------+   CODE[4:0]                    | CODE HPE LPE QUENCH DET_EN DET_CLK HOLD FAULT
        |     | bias_dac |<--------------------------------+
-       |     +----------+<-- IREF
+       |     +----------+<-- IREF                       | CLK_EN, and RUN and STOPPED with the divider
+       |                                                  v
+       +------------------------------------------> +--------------+ CLK16 +-----------+ PRE +------------+
+              XI, AC-coupled                        | clock_slicer |------>| prescaler |---->| xo_divider |-- CLK32K
+                                                    +--------------+   |   | by 8 or 9 |<----| (RTL)      |-- CLK_OK
+                                                                       |   +-----------+  MC +------------+
+                                                                       +-- CLK16
    [crystal between XI and XO: 16 MHz, Cm 1.95 fF, Rm 42.5 ohm, C0 1 pF, 4 pF pad and trace per node]
 ```
 
@@ -77,7 +83,9 @@ Each LPM block is drawn by its own klayout.db script in `layout/` from the kit's
 
 ### Mode changes
 
-`make mode-change CORNER=...` runs the whole core on the schematic with the search logic through d_cosim: HPM at the searched code, started at the settled motional current that the model bench finds at that corner, HP low, the 320-cycle mode quench with the bank connected, LPM at the held code, then HP high again. `make mode-change-load CORNER=...` runs the same sequence with the code given by LOAD in the clock cycle in which HP falls, rather than in HPM. Each run prints the node extremes over every time point, and the lowest TOP (the well of gm_hpm's PMOS) less the higher of XI and XO around each change. One run takes about 45 minutes of CPU time.
+`make mode-change CORNER=...` runs the whole core on the schematic with the logic through d_cosim: HPM at the searched code with the clocks running, started at the settled motional current that the model bench finds at that corner, HP low, the 320-cycle mode quench with the bank connected, LPM at the held code, then HP high again. `make mode-change-load CORNER=...` runs the same sequence with the code given again by LOAD in the clock cycle in which HP falls. Each run prints the node extremes over every time point, the lowest TOP (the well of gm_hpm's PMOS) less the higher of XI and XO around each change, and the CLK16 cycles lost against the crystal's cycles through each change (`clk16_lost_to_lpm` and `clk16_lost_to_hpm`, 0 expected).
+
+The table below is of the runs of commit 9576ad0, made before the clock path was added, which took about 45 minutes of CPU time each. With the slicer and prescaler switching, a whole-circuit run goes about 30 crystal cycles a CPU-minute, so the 8,000-cycle sequence takes about 4.5 CPU-hours a corner, and it has not been run with the clock path yet (pending list).
 
 | | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -129,14 +137,15 @@ make test        # the logic's short test and the measurement tests
 
 | Target | What it runs |
 |---|---|
-| `make mode-change CORNER=...` | HPM to LPM and back on transistors, about 45 minutes |
+| `make sleep-clock CORNER=...` | the whole circuit in LPM with the drawn blocks extracted, the slicer and prescaler on transistors and the logic through d_cosim, 1300 crystal cycles: two CLK32K periods in CLK16 cycles, the current with the clocks running and the envelope |
+| `make mode-change CORNER=...` | HPM to LPM and back on transistors with the clocks running, CLK16 cycles lost at each change |
 | `make mode-change-load CORNER=...` | the same with the code given by LOAD in the cycle of the HP fall |
 | `make crossings` | each block's shortest bench at five crossings of the ranges |
 | `make hpm-power-up` | HPM power-up at slow_cold from two starting states |
 | `make preload-sweep` | the wake bench with the preload at 0.85 and 1.15 of its value |
 | `make drive-sweep CORNER=... CODE=...` | mean current and fundamental Gm of gm_lpm from 10 to 300 mV on XI |
 | `make code-step CORNER=slow_cold` | stage currents at each strobe of a search against their DC values |
-| `make logic` | the search logic's self-checking testbench and reset test, and the divider's testbench |
+| `make logic` | the search logic's self-checking testbench, the divider's testbench and the reset test of the whole logic |
 | `make flow` | the stock OpenROAD flow on the search logic and the divider |
 | `make model` | the model at the four corners with the four LPM blocks extracted, and its envelope tables for the logic bench, about 6 minutes on 3 cores |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last sign-off run, which it makes first when there is none |
@@ -153,13 +162,14 @@ The project is judged by `signoff`, a tool that the project needs and does not c
 | `peak_det.toml` | analog | DRC, LVS and `peak_gain`, PK - RP per mV of XI amplitude at 16 MHz, at least 0.15 |
 | `strongarm_latch.toml` | analog | DRC, LVS and `wrong_decisions`, none in eight strobes at 10 mV of overdrive of each sign |
 
-While rows stand in `signoff/pending`, the run ends SIGNOFF OPEN. The project adds its own rows to the core: `search_boundary` (Rb inside its window), `dac_headroom` and `dac_floor` (c200 within the DAC range) and `no_arm_hpm_cold_high_supply` (a crossing kept as a row). The drawn blocks' own rows run at the four corners with eight mismatch samples each. A longer run of the DAC's row outside CI (`signoff sim signoff/bias_dac.toml dac_steps --corner slow_cold --samples 100`, commit 9fb4735) gave a smallest step of 0.81 of the mean step on average (sigma 0.12) and one sample of the hundred at 0.238, below the row's 0.25, so about 1% of parts would miss the row while every step stays positive and the DAC monotonic. Five planted faults are checked: a wrong-polarity park in gm_hpm (caught by rn_hpm), a load bank sized from a tenth of the cap_cmim density (caught by the pulling row of the model bench), a layout short from gate3 to XO in gm_lpm and a DAC unit drawn in the wrong branch (both caught by LVS), and a guard step in the search logic that wraps past code 31 (caught by the logic bench).
+While rows stand in `signoff/pending`, the run ends SIGNOFF OPEN. The project adds its own rows to the core: `search_boundary` (Rb inside its window), `dac_headroom` and `dac_floor` (c200 within the DAC range) and `no_arm_hpm_cold_high_supply` (a crossing kept as a row), and for the clock outputs the slicer bench's rows (CLK16 edges missed, duty in each mode, slicer and prescaler currents, the prescaler's ratio in both moduli and its modulus pattern, at the four corners with two mismatch samples where they judge function), the sleep-clock current at tt against the specification's 6 uA and the 4.5 uA budget, and the divider's bench and current. The drawn blocks' own rows run at the four corners with eight mismatch samples each. A longer run of the DAC's row outside CI (`signoff sim signoff/bias_dac.toml dac_steps --corner slow_cold --samples 100`, commit 9fb4735) gave a smallest step of 0.81 of the mean step on average (sigma 0.12) and one sample of the hundred at 0.238, below the row's 0.25, so about 1% of parts would miss the row while every step stays positive and the DAC monotonic. Seven planted faults are checked: a wrong-polarity park in gm_hpm (caught by rn_hpm), a load bank sized from a tenth of the cap_cmim density (caught by the pulling row of the model bench), a layout short from gate3 to XO in gm_lpm and a DAC unit drawn in the wrong branch (both caught by LVS), a guard step in the search logic that wraps past code 31 (caught by the logic bench), a divider that halts at the end of a high half period (caught by the divider bench) and a slicer bias device drawn ten units wide (caught by the slicer's LPM current row).
 
 ## Ports
 
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
+| VDDC | supply | the slicer's and prescaler's own supply, at VDD's level, which keeps their 16 MHz edges off the oscillator's supply |
 | XI, XO | analog | crystal input and output |
 | IBHP | analog in | HPM bias, 5 uA sunk by the bench, opened and clamped to VSS while gm_hpm is off |
 | IREF | analog in | DAC reference, 200 nA sunk by the bench, opened and clamped to VSS while LPE is low |
@@ -168,14 +178,26 @@ While rows stand in `signoff/pending`, the run ends SIGNOFF OPEN. The project ad
 | CODE[4:0] | input | LPM bias code |
 | DET_EN, DET_CLK | input | detector enable and latch strobe |
 | DET | output | 1 when the XI amplitude exceeded the threshold at the last strobe |
+| CLK_EN | input | slicer enable, CLK16 held low and the slicer's bias off while it is low |
+| MC | input | prescaler modulus, 1 for a divide by 9, set just after a PRE rising edge and read in the last quarter of that PRE period |
+| CLK16 | output | the crystal clock squared to the rails (on VDDC), while CLK_EN is high |
+| PRE | output | CLK16 divided by 8 or 9, the divider's clock |
 
-The search logic (`rtl/xo_search.sv`) takes CLK, RST_N, HP, START, LOAD, LOAD_CODE[4:0] and DET, and drives CODE, HPE, LPE, QUENCH, DET_EN, DET_CLK, HOLD and FAULT. Its outputs reach the core through kit buffer cells.
+The logic (`rtl/xo_logic.sv`) is the search logic (`rtl/xo_search.sv`) and the divider (`rtl/xo_divider.sv`). It takes CLK, RST_N, HP, START, LOAD, LOAD_CODE[4:0], DET and PRE, and drives CODE, HPE, LPE, QUENCH, DET_EN, DET_CLK, HOLD, FAULT, CLK_EN, MC, CLK32K and CLK_OK. Its outputs reach the core through kit buffer cells. Every CLK16 pin load costs 19.2 nA a femtofarad at 16 MHz and 1.2 V, which no figure here includes beyond one kit buffer's input.
+
+| Logic pin | Direction | Function |
+|---|---|---|
+| CLK32K | output | 32.768 kHz on average: 488 or 489 CLK16 cycles a period, 489 in 9 of every 32, high for 30 PRE periods and low for 31 |
+| CLK_OK | output | CLK16 and CLK32K are valid |
+| HOLD, FAULT | output | a held code, and no start-up at code 31 or a stuck detector |
 
 ## Search and modes
 
 After reset the logic follows HP. In LPM without a valid code it sets CODE to 31, and for each step it quenches the crystal for 1024 clock cycles with gm_lpm off, releases it at the code, waits 5632 cycles and strobes the detector. While DET is 1 it steps CODE down. At the first code where DET is 0 it holds that code plus two (at most 31). DET = 0 at code 31 or DET = 1 at code 0 raises FAULT and holds code 31. START clears the valid code and searches again. LOAD takes LOAD_CODE to HOLD, at once in an LPM state, and through the whole mode quench after reset, in HPM or during the mode quench, where the bank may still carry the HPM swing. Reset is the quench state (HPE and QUENCH high, LPE low), because it can arrive while HPM runs, and the logic leaves it through the mode quench.
 
 Going from HPM to LPM with a valid code, the logic closes the quench switch for 320 cycles with the bank still connected and gm_hpm off (gm_hpm runs only while HPE is high and QUENCH low), then opens the bank and enables gm_lpm at the held code, so the crystal keeps running. The mode quench leaves the crystal nodes at their HPM level, and only the search's step quench pulls them to VSS. Entering HPM, gm_hpm lowers its bypass gate slowly while TOP, the well of its PMOS, is held at VDD, so that no PMOS drain junction is forward-biased. Going from LPM to HPM it switches at once. An HP request during a search abandons it, and the search runs again on the next LPM entry.
+
+CLK_EN rises in HOLD at the first DET = 1, because a search ends on a failing step with XI at 13 to 44 mV, so the detector stays on and is strobed every 32 cycles until the crystal has grown past its trip. In HPM the detector has no bias, so CLK_EN rises 4096 cycles after HPM is entered, longer than the slowest HPM start. CLK_EN stays low while FAULT is set. The divider starts from its reset count 16 cycles after CLK_EN rises, and CLK_OK rises once it runs. Both clocks run through the mode changes. A search stops the crystal, so before it starts the logic lowers the divider's run in a ClockStop state, the divider ends a low half period of CLK32K and acknowledges, and only then CLK_EN falls (after 64 cycles without an acknowledge, when the crystal has stopped). START therefore stops CLK16 and CLK32K for the whole search, up to 213 ms, with CLK_OK low.
 
 ## Model
 
