@@ -16,6 +16,8 @@ def main():
     parser.add_argument("corner", nargs="?", default="tt")
     parser.add_argument("temp", nargs="?", default="")
     parser.add_argument("--cycles", type=int, default=1300, help="crystal cycles (1300 hold two CLK32K periods)")
+    parser.add_argument("--remeasure", action="store_true",
+                        help="measure the record of the last run at the corner again, without simulating")
     parser.add_argument("--extracted", action="store_true",
                         help="take the drawn blocks from build/extracted (signoff extract), run by hand")
     options = parser.parse_args()
@@ -30,19 +32,23 @@ def main():
     print(f"sleep-clock bench at {context.corner} ({context.temp:g} C, {context.vdd:g} V), seed {context.seed}, "
           f"{'drawn blocks extracted' if cells or os.environ.get('SIGNOFF_NETLIST') else 'schematic'}", flush=True)
 
-    # Search, then start from the settled swing at the held code
-    result = search.run_search(context)
-    code = result["code"]
-    amplitude = sleep_clock.settled_amplitude(result["model"], code)
-    print(f"whole circuit at code {code}, {options.cycles} cycles from the settled {amplitude * 1e3:.2f} mV on XI",
-          flush=True)
-    figures = sleep_clock.run(context, code, amplitude, result["transimpedance"][code], options.cycles)
+    # Measure the last record again, or search and start from the settled swing at the held code
+    if options.remeasure:
+        figures = sleep_clock.measure_table(context.folder / "sleep_clock.txt", options.cycles, context.vdd)
+    else:
+        result = search.run_search(context)
+        code = result["code"]
+        amplitude = sleep_clock.settled_amplitude(result["model"], code)
+        print(f"whole circuit at code {code}, {options.cycles} cycles from the settled {amplitude * 1e3:.2f} mV on XI",
+              flush=True)
+        figures = sleep_clock.run(context, code, amplitude, result["transimpedance"][code], options.cycles)
+        print(f"held_code = {code}")
+        print(f"settled_xi_mv = {amplitude * 1e3:.3f}")
+        print(f"cpu_s = {figures['cpu_s']:.6g}")
 
     # Print the figures, each CLK32K period in CLK16 cycles
-    print(f"held_code = {code}")
-    print(f"settled_xi_mv = {amplitude * 1e3:.3f}")
     for name in ("envelope_ratio", "xi_amplitude_mv", "idd_core_ua", "idd_clock_ua", "idd_sleep_clock_ua",
-                 "clk16_missed", "cpu_s"):
+                 "clk16_missed"):
         print(f"{name} = {figures[name]:.6g}")
     for index, length in enumerate(figures["clk32k_periods"]):
         print(f"clk32k_period_{index + 1}_cycles = {length}")

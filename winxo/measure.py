@@ -37,6 +37,14 @@ def read_table(path, columns=None):
     return table
 
 
+def time_average(time, value):
+    """Mean of a record over time, since the simulator's steps crowd round every edge."""
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or time[-1] <= time[0]:
+        raise MeasureError("record too short to average")
+    return float(np.trapezoid(np.asarray(value, dtype=float), time) / (time[-1] - time[0]))
+
+
 def uniform(time, value, points_per_period, frequency):
     """Resample onto a uniform grid of points_per_period a period."""
     time = np.asarray(time, dtype=float)

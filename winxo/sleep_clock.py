@@ -13,6 +13,7 @@ from . import circuit, crystal, decks, measure, wake
 DIVIDER_UA = 0.72
 # The operating point has the slicer off, so it starts with the run, and CLK16 is counted after 5 us
 START_CYCLES = 80
+VECTORS = [crystal.MOTIONAL, "idd_core", "idd_clock", "v(xi)", "v(clk16)", "v(clk32k_pin)", "v(mc)"]
 
 
 def settled_amplitude(core, code):
@@ -52,9 +53,8 @@ def run(context, code, amplitude, transimpedance, cycles):
     body += wake.logic_lines(image, code, context.vdd, held=True)
     body += [f".ic v({node})={value:.9g}" for node, value in sorted(voltages.items())]
     body += circuit.core_shunts(voltages)
-    vectors = [crystal.MOTIONAL, "idd_core", "idd_clock", "v(xi)", "v(clk16)", "v(clk32k_pin)", "v(mc)"]
     body += decks.tran_lines(
-        "sleep_clock.txt", cycles, vectors, start=wake.SETTLE, uic=False,
+        "sleep_clock.txt", cycles, VECTORS, start=wake.SETTLE, uic=False,
         before_write=["let idd_core = -i(vdd) - (v(iref) - v(iref_s)) / 10k - (v(ibhp) - v(ibhp_s)) / 10k",
                       "let idd_clock = -i(vddc)"],
         options=f"reltol=1e-4 abstol=1e-14 vntol=1e-8 {circuit.CLOCK_OPTIONS}",
@@ -62,21 +62,27 @@ def run(context, code, amplitude, transimpedance, cycles):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     context.run("sleep_clock", "\n".join(body))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    table = measure.read_table(context.folder / "sleep_clock.txt", ["time"] + vectors)
+    figures = measure_table(context.folder / "sleep_clock.txt", cycles, context.vdd)
+    figures["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return figures
+
+
+def measure_table(path, cycles, vdd):
+    """Figures of a sleep-clock record: currents, envelope, CLK16 against the crystal and CLK32K periods."""
+    table = measure.read_table(path, ["time"] + VECTORS)
 
     # Currents and the envelope over the whole run
     time = table["time"] - table["time"][0]
     figures = {
         "envelope_ratio": measure.envelope_ratio(time, table[crystal.MOTIONAL], cycles),
-        "idd_core_ua": float(table["idd_core"].mean()) * 1e6,
-        "idd_clock_ua": float(table["idd_clock"].mean()) * 1e6,
+        "idd_core_ua": measure.time_average(time, table["idd_core"]) * 1e6,
+        "idd_clock_ua": measure.time_average(time, table["idd_clock"]) * 1e6,
         "xi_amplitude_mv": float(np.ptp(table["v(xi)"][time > time[-1] / 2]) / 2) * 1e3,
-        "cpu_s": (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime),
     }
     figures["idd_sleep_clock_ua"] = figures["idd_core_ua"] + figures["idd_clock_ua"] + DIVIDER_UA
 
     # CLK16 against crystal cycles after the first few, and CLK32K periods in CLK16 cycles
-    threshold = context.vdd / 2
+    threshold = vdd / 2
     crossings = rising(time, table[crystal.MOTIONAL], 0.0)
     edges = rising(time, table["v(clk16)"], threshold)
     edges = edges[(edges > crossings[START_CYCLES]) & (edges < crossings[-1])]

@@ -144,13 +144,13 @@ def run(context, code, hold_amplitude, transimpedance):
 
     # Core current, bench references excluded
     core = table["idd"] - table["iref_pin"] - table["ibhp_pin"]
-    idd = float(core.mean())
+    idd = measure.time_average(table["time"], core)
     return {
         "envelope_ratio": ratio,
         "code_held": code_held,
         "idd_lpm_ua": idd * 1e6,
-        "idd_clock_ua": float(table["idd_clock"].mean()) * 1e6,
-        "iref_pin_ua": float(table["iref_pin"].mean()) * 1e6,
-        "ibhp_pin_ua": float(table["ibhp_pin"].mean()) * 1e6,
+        "idd_clock_ua": measure.time_average(table["time"], table["idd_clock"]) * 1e6,
+        "iref_pin_ua": measure.time_average(table["time"], table["iref_pin"]) * 1e6,
+        "ibhp_pin_ua": measure.time_average(table["time"], table["ibhp_pin"]) * 1e6,
         "xi_amplitude_mv": float((table["v(xi)"].max() - table["v(xi)"].min()) / 2) * 1e3,
     }
