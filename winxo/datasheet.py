@@ -44,14 +44,13 @@ SEARCH_MODEL_COLUMNS = [("Model's code", "model_searched_code", None), ("Model e
 WAKE_COLUMNS = [
     ("Code", "searched_code", None), ("Code held", "code_held", None), ("Envelope ratio", "envelope_ratio", 5),
     ("Expected", "expected_ratio", 5), ("Margin (ohm)", "margin_ohm", 1), ("Expected (ohm)", "expected_margin_ohm", 1),
-    ("Core current (uA)", "idd_lpm_ua", 3), ("Clock path (uA)", "idd_clock_ua", 3), ("XI amplitude (mV)", "xi_amplitude_mv", 2),
-]
+    ("Core current (uA)", "idd_lpm_ua", 3), ("Clock path, off (uA)", "idd_clock_ua", 3), ("XI (mV)", "xi_amplitude_mv", 2)]
 CLOCK_COLUMNS = [
     ("CLK16 edges missed", "missed_edges", None), ("Duty in HPM (%)", "duty_hpm_pct", 1),
     ("Duty in LPM (%)", "duty_lpm_pct", 1), ("Slicer in HPM (uA)", "slicer_hpm_ua", 2),
     ("Slicer in LPM (uA)", "slicer_lpm_ua", 3), ("Prescaler (uA)", "prescaler_ua", 3),
-    ("Ratio, MC low", "ratio_low", None), ("Ratio, MC high", "ratio_high", None),
-]
+    ("Ratio, MC low", "ratio_low", None), ("Ratio, MC high", "ratio_high", None)]
+SLEEP_CLOCK_ROWS = ("wake.idd_lpm_ua", "slicer.slicer_lpm_ua", "slicer.prescaler_ua", "flow.divider_current_ua")
 STATE_WORDS = {
     "Init": ("RST_N low", "while RST_N is low, then 1", "both gm off, quench switch closed"),
     "HighPower": ("HP = 1 from any state, or LOAD with HP = 1", "while HP = 1",
@@ -451,10 +450,11 @@ def clocks(sheet):
                  "each corner.\n\n" + corner_table(sheet, "slicer", CLOCK_COLUMNS) + "\n"
                  if sheet.runs_of("slicer") else "The slicer bench was not run in this run.\n")
     flow = sheet.runs_of("flow")
+    currents = [(sheet.spread_of(name) or {}).get("typical") for name in SLEEP_CLOCK_ROWS]
     parts.append(f"The divider draws {figure_range(flow, 'divider_current_ua', 3, 'uA')} at tt (flow power report "
                  f"with the divider bench's switching activity), and LPM with the sleep clock running draws "
-                 f"{sheet.typical('sleep_clock.idd_sleep_clock_ua', 'uA')} at tt (sleep-clock bench at the settled swing, the "
-                 "divider's figure from the flow added). The slicer's HPM phase-noise floor is "
+                 f"{with_unit(sum(currents), 'uA') if None not in currents else 'not measured'} at tt (the core, slicer, prescaler and "
+                 "divider rows at tt added, the goal idd_sleep_clock_ua). The slicer's HPM phase-noise floor is "
                  f"{figure_range(sheet.runs_of('slicer_noise'), 'pn_floor_dbc', 1, 'dBc/Hz')} (an estimate from .noise).\n")
     return "\n".join(parts)
 
@@ -582,7 +582,7 @@ def waveforms(sheet):
         parts.append("The wake bench was not run in this run.\n")
     else:
         parts.append("The wake bench runs 300 crystal cycles of the whole circuit at the searched code with the logic "
-                     "in HOLD through d_cosim and the clocks running. The envelope ratio compares the motional current "
+                     "in HOLD through d_cosim and the clock path held off. The envelope ratio compares the motional current "
                      "over the last tenth of the run with the first tenth.\n\n" + corner_table(sheet, "wake", WAKE_COLUMNS) + "\n")
         tt = [run for run in sheet.runs_of("wake", "tt") if run.sample is None and (run.folder / "wake.txt").is_file()]
         if tt:

@@ -63,12 +63,13 @@ def crystal_with_preload(arm_current, release=SETTLE):
     return circuit.crystal_network(arm=True, arm_current=arm_current, release=release)
 
 
-def logic_lines(image, code, vdd, hp="dc 0", held=False, load=None):
+def logic_lines(image, code, vdd, hp="dc 0", held=False, load=None, clock_path=True):
     """Search logic through d_cosim, fed and read through bridges with real edges.
 
     hp is the source of the HP request (LPM unless given). The logic is reset and loaded with
     the code just after reset, or by the source load if given, or with held it starts in HOLD
-    (an image compiled with hold_code) and sees neither reset nor LOAD.
+    (an image compiled with hold_code) and sees neither reset nor LOAD. Without clock_path the
+    logic's CLK_EN and MC go to pins of their own, and the core's are held low.
     """
     if load is None:
         load = "dc 0" if held else f"pwl(0 {vdd} 1.2u {vdd} 1.3u 0)"
@@ -102,7 +103,10 @@ def logic_lines(image, code, vdd, hp="dc 0", held=False, load=None):
         "* logic outputs through kit buffers",
     ]
     for name in LOGIC_OUTPUTS:
-        lines.append(f"x{name}_buf {output_net(name)} {name}_a vddl 0 sg13g2_buf_2")
+        net = output_net(name) if clock_path or name not in ("clk_en", "mc") else f"{name}_pin"
+        lines.append(f"x{name}_buf {net} {name}_a vddl 0 sg13g2_buf_2")
+    if not clock_path:
+        lines += ["* clock path held off", "vclk_en_off clk_en 0 dc 0", "vmc_off mc 0 dc 0"]
     return lines
 
 
@@ -113,7 +117,9 @@ def run(context, code, hold_amplitude, transimpedance):
     image = compile_logic(context, hold_code=code)
 
     body = circuit.supplies() + circuit.top() + crystal_with_preload(arm_current)
-    body += logic_lines(image, code, context.vdd, held=True)
+    # The clock path is held off, because with it switching the whole-circuit runs took several
+    # times longer and some stopped on a time step too small; the sleep-clock bench runs it
+    body += logic_lines(image, code, context.vdd, held=True, clock_path=False)
     body += [f".ic v({node})={value:.9g}" for node, value in sorted(voltages.items())]
     body += circuit.core_shunts(voltages)
     vectors = [crystal.MOTIONAL, "idd", "idd_clock", "iref_pin", "ibhp_pin", "v(xi)", "v(xo)"]
@@ -126,7 +132,7 @@ def run(context, code, hold_amplitude, transimpedance):
             "let iref_pin = (v(iref) - v(iref_s)) / 10k",
             "let ibhp_pin = (v(ibhp) - v(ibhp_s)) / 10k",
         ],
-        options=f"reltol=1e-5 abstol=1e-14 vntol=1e-8 {circuit.CLOCK_OPTIONS}",
+        options="reltol=1e-5 abstol=1e-14 vntol=1e-8",
     )
     context.run("wake", "\n".join(body))
     columns = ["time", crystal.MOTIONAL, "idd", "idd_clock", "iref_pin", "ibhp_pin"]
