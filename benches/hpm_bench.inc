@@ -67,3 +67,11 @@ rshunt_branch3 xdut.xdac.branch3 0 1e13
 rshunt_branch4 xdut.xdac.branch4 0 1e13
 rshunt_mirror xdut.xpeak.mirror 0 1e13
 rshunt_latch xdut.xlatch.tail 0 1e13
+
+* The clock path is off, so its inner nodes get shunts and the prescaler's bistable stages a state,
+* without which the operating point failed at slow_cold (rn_hpm and no_arm_hpm)
+.include benches/clock_shunts.inc
+.nodeset v(xdut.xprescaler.q1)=0 v(xdut.xprescaler.q1b)={vdd} v(xdut.xprescaler.q2)=0 v(xdut.xprescaler.q2b)={vdd}
+.nodeset v(xdut.xprescaler.q3)=0 v(xdut.xprescaler.q3b)={vdd} v(xdut.xprescaler.q4)=0 v(xdut.xprescaler.q4b)={vdd}
+.nodeset v(xdut.xprescaler.three_m)={vdd} v(xdut.xprescaler.three_mb)=0 v(xdut.xprescaler.four_m)={vdd} v(xdut.xprescaler.four_mb)=0
+

@@ -72,8 +72,9 @@ amc [mc_d] [mc] mc_bridge
 .model mc_bridge dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
 
 * The deck holds no motional arm, so every node gets a 1 Tohm shunt, which with the looser truncation
-* error keeps the prescaler's first stages from stopping the run on a time step too small.
-.options method=gear reltol=1e-4 trtol=1 rshunt=1e12
+* error keeps the prescaler's first stages from stopping the run on a time step too small. Two mismatch
+* samples still stopped there (slow_cold and slow_hot, sample 1) until every node also got 0.01 fF.
+.options method=gear reltol=1e-4 trtol=1 rshunt=1e12 cshunt=1e-17
 .control
 set num_threads=1
 set wr_singlescale

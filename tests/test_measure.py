@@ -323,3 +323,13 @@ def test_stepped_drive_line_amplitudes_and_charge(tmp_path):
         offset = charge[part].mean() * 2 * math.pi * crystal.FS / amplitude
         print(f"step of {amplitude * 1e3:.0f} mA: mean charge {offset:.2e} of its swing")
         assert abs(offset) < 0.01
+
+
+def test_clock_shunts_include_matches_its_generator():
+    import importlib.util
+    from pathlib import Path
+    root = Path(__file__).resolve().parent.parent
+    spec = importlib.util.spec_from_file_location("clock_shunts", root / "scripts" / "clock_shunts.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    assert (root / "benches" / "clock_shunts.inc").read_text() == module.text()

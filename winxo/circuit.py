@@ -26,6 +26,13 @@ def inner_nodes(cell, instance):
     return [f"xdut.{instance}.{node}" for node in sorted(nodes) if not node[0].isdigit()]
 
 
+# Give the prescaler's bistable stages a state, since without it the release deck's operating point
+# failed in four slow_cold samples with the clock path off
+PRESCALER_NODESET = (".nodeset " + " ".join(f"v(xdut.xprescaler.q{bit})=0 v(xdut.xprescaler.q{bit}b)={{vdd}}"
+                                           for bit in (1, 2, 3, 4))
+                     + " v(xdut.xprescaler.three_m)={vdd} v(xdut.xprescaler.three_mb)=0"
+                     + " v(xdut.xprescaler.four_m)={vdd} v(xdut.xprescaler.four_mb)=0")
+
 # The clock path's nodes float while CLK_EN is low, and the prescaler's dynamic nodes always can
 CLOCK_NODES = inner_nodes("clock_slicer", "xslicer") + inner_nodes("prescaler", "xprescaler")
 
@@ -105,6 +112,7 @@ def static_bench(levels, crystal_lines=None, quenched=None):
     # Give the detector's bistable hold latch a state, and start the LPM stage sources at VSS
     # while LPE leaves them floating, since either failed operating points at slow_cold
     lines.append(".nodeset v(xdut.xlatch.held)=0 v(xdut.xlatch.held_n)={vdd}")
+    lines.append(PRESCALER_NODESET)
     if levels.get("lpe") != 1:
         lines.append(".nodeset v(xdut.xlpm.source1)=0 v(xdut.xlpm.source2)=0 v(xdut.xlpm.source3)=0")
     # Start the crystal nodes at VSS in the quench state, where only the quench pull-down holds
