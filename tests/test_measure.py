@@ -78,6 +78,13 @@ def test_release_deck_keeps_the_arm_loss(tmp_path):
     assert ratio == pytest.approx(0.99296, abs=1e-4)
 
 
+def test_clock_options_keep_the_arm_loss(tmp_path):
+    # The whole-circuit runs with the clocks on put 0.01 fF on every node, the arm's inner nodes too
+    ratio = passive_release_ratio(tmp_path, circuit.shunt_lines(arm=True) + [f".options {circuit.CLOCK_OPTIONS}"])
+    print(f"passive crystal with the clock runs' options: ratio {ratio:.6f}")
+    assert ratio == pytest.approx(0.99296, abs=1e-4)
+
+
 def test_global_shunt_loads_the_arm(tmp_path):
     # A global rshunt of 1e10 ohm on the arm's inner node acts as about 2.6 kohm in series
     ratio = passive_release_ratio(tmp_path, circuit.shunt_lines(arm=False))
