@@ -422,7 +422,7 @@ Review of the clock-output plan
      - The slicer's input is AC-coupled and biased at its replica's trip point, and the
        slicer bench follows a mode change's envelope down to 15 mV with the DC steps of
        both changes.
-     - CI: the slicer bench at four corners with a mismatch sample each. The slicer
+     - CI: the slicer bench at four corners with two mismatch samples each. The slicer
        squares 15 mV at tt and slow_hot in every run, but loses edges at slow_cold and
        fast_hot in sample 1, and its duty is outside its windows. These rows stand in the
        pending list after three recorded designs (design failures, clock_slicer).

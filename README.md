@@ -162,7 +162,7 @@ The project is judged by `signoff`, a tool that the project needs and does not c
 | `peak_det.toml` | analog | DRC, LVS and `peak_gain`, PK - RP per mV of XI amplitude at 16 MHz, at least 0.15 |
 | `strongarm_latch.toml` | analog | DRC, LVS and `wrong_decisions`, none in eight strobes at 10 mV of overdrive of each sign |
 
-While rows stand in `signoff/pending`, the run ends SIGNOFF OPEN. The project adds its own rows to the core: `search_boundary` (Rb inside its window), `dac_headroom` and `dac_floor` (c200 within the DAC range) and `no_arm_hpm_cold_high_supply` (a crossing kept as a row), and for the clock outputs the slicer bench's rows (CLK16 edges missed, duty in each mode, slicer and prescaler currents, the prescaler's ratio in both moduli and its modulus pattern, at the four corners with a mismatch sample where they judge function), the divider's bench and current, and a goal that adds the core's, slicer's, prescaler's and divider's currents at tt (`idd_sleep_clock_ua`) against the 4.5 uA budget of LPM with the sleep clock running, tighter than the specification's 6 uA. `make sleep-clock` runs those parts together, too slowly for CI. The drawn blocks' own rows run at the four corners with eight mismatch samples each. A longer run of the DAC's row outside CI (`signoff sim signoff/bias_dac.toml dac_steps --corner slow_cold --samples 100`, commit 9fb4735) gave a smallest step of 0.81 of the mean step on average (sigma 0.12) and one sample of the hundred at 0.238, below the row's 0.25, so about 1% of parts would miss the row while every step stays positive and the DAC monotonic. Seven planted faults are checked: a wrong-polarity park in gm_hpm (caught by rn_hpm), a load bank sized from a tenth of the cap_cmim density (caught by the pulling row of the model bench), a layout short from gate3 to XO in gm_lpm and a DAC unit drawn in the wrong branch (both caught by LVS), a guard step in the search logic that wraps past code 31 (caught by the logic bench), a divider that halts at the end of a high half period (caught by the divider bench) and a slicer bias device drawn ten units wide (caught by the slicer's LPM current row).
+While rows stand in `signoff/pending`, the run ends SIGNOFF OPEN. The project adds its own rows to the core: `search_boundary` (Rb inside its window), `dac_headroom` and `dac_floor` (c200 within the DAC range) and `no_arm_hpm_cold_high_supply` (a crossing kept as a row), and for the clock outputs the slicer bench's rows (CLK16 edges missed, duty in each mode, slicer and prescaler currents, the prescaler's ratio in both moduli and its modulus pattern, at the four corners with two mismatch samples where they judge function), the divider's bench and current, and a goal that adds the core's, slicer's, prescaler's and divider's currents at tt (`idd_sleep_clock_ua`) against the 4.5 uA budget of LPM with the sleep clock running, tighter than the specification's 6 uA. `make sleep-clock` runs those parts together, too slowly for CI. The drawn blocks' own rows run at the four corners with eight mismatch samples each. A longer run of the DAC's row outside CI (`signoff sim signoff/bias_dac.toml dac_steps --corner slow_cold --samples 100`, commit 9fb4735) gave a smallest step of 0.81 of the mean step on average (sigma 0.12) and one sample of the hundred at 0.238, below the row's 0.25, so about 1% of parts would miss the row while every step stays positive and the DAC monotonic. Seven planted faults are checked: a wrong-polarity park in gm_hpm (caught by rn_hpm), a load bank sized from a tenth of the cap_cmim density (caught by the pulling row of the model bench), a layout short from gate3 to XO in gm_lpm and a DAC unit drawn in the wrong branch (both caught by LVS), a guard step in the search logic that wraps past code 31 (caught by the logic bench), a divider that halts at the end of a high half period (caught by the divider bench) and a slicer bias device drawn ten units wide (caught by the slicer's LPM current row).
 
 ## Ports
 
