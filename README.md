@@ -28,7 +28,7 @@ Winxo is a dual-mode 16 MHz crystal-oscillator core for IHP SG13G2. It is the re
 
 ## Results
 
-The figures come from the sign-off run that `.ci/run` made on a clean clone of commit 9fb4735 (SIGNOFF PASS for all five configurations, 865 s of wall time and 5631 s of CPU time on 8 cores; the same run of commit cb5b839, whose later changes touch the layout helpers without changing a GDS, one drive helper and the documents, gave the same values in 818 s and 5319 s of CPU time), except the schematic column, which is one `signoff sim signoff/winxo.toml search wake model rn_hpm idd_hpm no_arm_hpm no_arm_lpm --corner tt --schematic --samples 0` of the same commit. In the sign-off run gm_lpm, bias_dac, peak_det and strongarm_latch are their extracted layouts, and gm_hpm and load_bank are schematics with estimated wire loads. The typical corner is tt at 1.2 V and 27 C. The worst value is over the four corners of the limits (tt, slow_cold, slow_hot and fast_hot), with eight mismatch samples each where the row asks for them.
+The figures of the core's rows come from the sign-off run that `.ci/run` made on a clean clone of commit 9fb4735 (SIGNOFF PASS for all five configurations, 865 s of wall time and 5631 s of CPU time on 8 cores), before the clock path was added, except the schematic column, which is one `signoff sim signoff/winxo.toml search wake model rn_hpm idd_hpm no_arm_hpm no_arm_lpm --corner tt --schematic --samples 0` of the same commit. The clock rows come from the clean-clone run of commit 5600b51, which ended SIGNOFF FAIL for winxo: with the clock path in the core, the search bench's release deck lost its operating point at slow_cold in six of nine runs, so the search and wake rows were not measured at slow_cold, and one slicer run (fast_hot, sample 2) stopped before its post script. At tt that run gave 2.82 uA of LPM current (now a time average), an envelope ratio of 1.0234 and 271.0 ohm of Rn at the searched code (272.1 ohm before the clock path). These items stand in the pending list. In the sign-off runs gm_lpm, bias_dac, peak_det and strongarm_latch are their extracted layouts, and gm_hpm, load_bank, clock_slicer and the prescaler are schematics. The typical corner is tt at 1.2 V and 27 C. The worst value is over the four corners of the limits, with mismatch samples where the row asks for them.
 
 | Figure | Limit | Schematic, tt | Extracted, tt | Worst of the corners | Bench |
 |---|---|---|---|---|---|
@@ -55,6 +55,14 @@ The figures come from the sign-off run that `.ci/run` made on a clean clone of c
 | Detector gain PK - RP per mV of XI (peak_det) | at least 0.15 | | | 0.228 (slow_hot, sample 2) | peak_gain |
 | Latch wrong decisions at 10 mV overdrive (strongarm_latch) | 0 | | | 0 | latch_strobe |
 | Rn of the drawn gm_lpm alone at full code | at least 200 ohm | | | 340.3 ohm (slow_hot, sample 2) | rn_core |
+| CLK16 edges missed through a mode change's envelope down to 15 mV (clock_slicer and prescaler) | 0 | | 0 | 62 (fast_hot, sample 1), missed | slicer |
+| CLK16 duty in HPM at 380 mV | 45 to 55% | | 51.75% | 57.5% (fast_hot, sample 1), missed | slicer |
+| CLK16 duty in LPM at 80 mV | 40 to 60% | | 62.11%, missed | 75.5% (slow_cold, sample 1), missed | slicer |
+| Slicer current in LPM and in HPM at tt | at most 0.5 uA and 5 uA | | 0.470 uA, 2.937 uA | stated at tt | slicer |
+| Prescaler current at tt | at most 0.3 uA | | 0.261 uA | stated at tt | slicer |
+| Prescaler ratio with MC low and high, periods off the pattern | 8, 9, 0 | | 8, 9, 0 | 8, 9, 0 in every measured run | slicer |
+| Divider bench failures, divider current at tt (flow power report) | 0, at most 0.4 uA | | | 0, 0.718 uA, missed | logic, flow |
+| LPM with the sleep clock at tt (goal: core, slicer, prescaler and divider rows added) | at most 4.5 uA | | 4.27 uA (commit 5600b51) | stated at tt | goal |
 
 The logic and the flow simulate no process corner, so their figures stand in the last column, and the drawn blocks' own rows are judged on their extracted netlists only. The search bench runs the model's search on each corner's and sample's own parameters and prints the start level that it measures on transistors (2.65 to 6.76 uV at XI), the pass boundary Rb that follows from it with the 5632-cycle dwell (187.3 to 317.6 ohm), and the window (Rn(c200 - 2), Rn(c200 + 2)] in which Rb must lie, which it does in every sample. The searched code is one or two codes above c200 at the nominal corners, and one to four over the samples (four at slow_hot sample 1, which the search_margin row, stated at the nominal corners, does not judge). Rn at the searched code spans 224.9 ohm (fast_hot, sample 1) to 471.0 ohm (slow_cold, sample 4). The LPM current is 2.88 uA at tt (code 14), 2.14 uA at slow_cold (code 12), 4.52 uA at slow_hot (code 25) and 4.74 uA at fast_hot (code 21), below the 6 uA that the specification states at tt at every corner. The HPM current is measured from the settled motional current that the model bench finds (0.468 mA at tt, 381 mV on XI).
 
