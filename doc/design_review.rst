@@ -12,13 +12,12 @@ The release was reviewed in turn on its netlists, benches, logic and layout, wit
 independent runs outside CI, which gave findings R20 to R24. The plan of the clock outputs
 was reviewed by reading it and working its cases by hand, which gave findings R25 to R29.
 
-The last column says what shows the fix and on which run. In rows R25 to R29 "CI" is the
-clean-clone run of commit 5600b51, which ended SIGNOFF FAIL for winxo (see the README).
 The last column says what shows the fix and on which run. "CI" is a sign-off run of
 ``.ci/run`` on a clean clone: in rows R1 to R19 and C1 the run of commit 92b2789 (gm_lpm
 extracted, the other blocks on the schematic), and in rows R20 to R24 the run of commit
 9fb4735 (gm_lpm, bias_dac, peak_det and strongarm_latch extracted, the HPM blocks on the
-schematic), whose figures the README gives. A run named by its make target was made once
+schematic), whose figures the README gives, and in rows R25 to R29 the run of commit 5600b51,
+which ended SIGNOFF FAIL for winxo (see the README). A run named by its make target was made once
 outside CI and its result is recorded here.
 
 Review of the plan
