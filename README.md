@@ -63,6 +63,7 @@ The figures of the core's rows come from the sign-off run that `.ci/run` made on
 | Prescaler ratio with MC low and high, periods off the pattern | 8, 9, 0 | | 8, 9, 0 | 8, 9, 0 in every measured run | slicer |
 | Divider bench failures, divider current at tt (flow power report) | 0, at most 0.4 uA | | | 0, 0.718 uA, missed | logic, flow |
 | LPM with the sleep clock at tt (goal: core, slicer, prescaler and divider rows added) | at most 4.5 uA | | 4.27 uA (commit 5600b51) | stated at tt | goal |
+| Slicer's HPM phase-noise floor, estimate from .noise at 380 mV | none | | -121.6 dBc/Hz (`signoff sim signoff/winxo.toml slicer_noise --corner tt`, circuits of commit 5600b51) | | slicer_noise |
 
 The logic and the flow simulate no process corner, so their figures stand in the last column, and the drawn blocks' own rows are judged on their extracted netlists only. The search bench runs the model's search on each corner's and sample's own parameters and prints the start level that it measures on transistors (2.65 to 6.76 uV at XI), the pass boundary Rb that follows from it with the 5632-cycle dwell (187.3 to 317.6 ohm), and the window (Rn(c200 - 2), Rn(c200 + 2)] in which Rb must lie, which it does in every sample. The searched code is one or two codes above c200 at the nominal corners, and one to four over the samples (four at slow_hot sample 1, which the search_margin row, stated at the nominal corners, does not judge). Rn at the searched code spans 224.9 ohm (fast_hot, sample 1) to 471.0 ohm (slow_cold, sample 4). The LPM current is 2.88 uA at tt (code 14), 2.14 uA at slow_cold (code 12), 4.52 uA at slow_hot (code 25) and 4.74 uA at fast_hot (code 21), below the 6 uA that the specification states at tt at every corner. The HPM current is measured from the settled motional current that the model bench finds (0.468 mA at tt, 381 mV on XI).
 
