@@ -37,6 +37,13 @@ def read_table(path, columns=None):
     return table
 
 
+def rising(time, value, threshold):
+    """Interpolated times at which a record crosses a threshold upwards."""
+    level = np.asarray(value, dtype=float) - threshold
+    index = np.flatnonzero((level[:-1] < 0) & (level[1:] >= 0))
+    return time[index] - level[index] * (time[index + 1] - time[index]) / (level[index + 1] - level[index])
+
+
 def time_average(time, value):
     """Mean of a record over time, since the simulator's steps crowd round every edge."""
     time = np.asarray(time, dtype=float)

@@ -193,12 +193,8 @@ def cycles_lost(table, start, stop, vdd):
     fraction, so a delay through the slicer that moves by less than half a period is no miss.
     """
     part = window(table, start, stop)
-    time, current = part["time"], part[crystal.MOTIONAL]
-    up = np.flatnonzero((current[:-1] < 0) & (current[1:] >= 0))
-    crossings = time[up] - current[up] * (time[up + 1] - time[up]) / (current[up + 1] - current[up])
-    level = part["v(clk16)"] - vdd / 2
-    up = np.flatnonzero((level[:-1] < 0) & (level[1:] >= 0))
-    edges = time[up] - level[up] * (time[up + 1] - time[up]) / (level[up + 1] - level[up])
+    crossings = measure.rising(part["time"], part[crystal.MOTIONAL], 0.0)
+    edges = measure.rising(part["time"], part["v(clk16)"], vdd / 2)
     edges = edges[(edges > crossings[0]) & (edges < crossings[-1])] if crossings.size else edges
     if edges.size < 2 or crossings.size < 2:
         raise measure.MeasureError(f"no CLK16 or crystal cycles from {start * 1e6:.2f} to {stop * 1e6:.2f} us")

@@ -27,13 +27,6 @@ def settled_amplitude(core, code):
     return math.sqrt(low * high)
 
 
-def rising(time, value, threshold):
-    """Interpolated times at which a record crosses a threshold upwards."""
-    level = value - threshold
-    index = np.flatnonzero((level[:-1] < 0) & (level[1:] >= 0))
-    return time[index] - level[index] * (time[index + 1] - time[index]) / (level[index + 1] - level[index])
-
-
 def periods(clk16, clk32k):
     """CLK16 rising edges in each whole CLK32K period, from one CLK32K rising edge to the next."""
     return [int(np.count_nonzero((clk16 >= start) & (clk16 < stop))) for start, stop in zip(clk32k[:-1], clk32k[1:])]
@@ -83,13 +76,13 @@ def measure_table(path, cycles, vdd):
 
     # CLK16 against crystal cycles after the first few, and CLK32K periods in CLK16 cycles
     threshold = vdd / 2
-    crossings = rising(time, table[crystal.MOTIONAL], 0.0)
-    edges = rising(time, table["v(clk16)"], threshold)
+    crossings = measure.rising(time, table[crystal.MOTIONAL], 0.0)
+    edges = measure.rising(time, table["v(clk16)"], threshold)
     edges = edges[(edges > crossings[START_CYCLES]) & (edges < crossings[-1])]
     if edges.size < 2:
         raise measure.MeasureError("CLK16 does not run")
     position = np.interp(edges[[0, -1]], crossings, np.arange(crossings.size))
     figures["clk16_missed"] = int(round(position[1] - position[0])) - (edges.size - 1)
-    figures["clk32k_periods"] = periods(rising(time, table["v(clk16)"], threshold),
-                                        rising(time, table["v(clk32k_pin)"], threshold))
+    figures["clk32k_periods"] = periods(measure.rising(time, table["v(clk16)"], threshold),
+                                        measure.rising(time, table["v(clk32k_pin)"], threshold))
     return figures
